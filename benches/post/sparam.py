@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# sparam.py    S-parameter figures from the sparam bench
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from tools import rfmeasure as rf
+
+BAND = (3.1e9, 4.85e9)
+STABILITY = (0.1e9, 20e9)
+
+
+def s_parameters(forward, reverse):
+    """Two-port S-parameters from port voltages with a 1 V source behind 50 ohm."""
+    freq, driven = rf.read_wrdata(forward, ["v(p1)", "v(rf_out)", "v(rf_in)", "v(xdut.d1)"])
+    freq_reverse, reversed_ = rf.read_wrdata(reverse, ["v(p1)", "v(rf_out)"])
+    if len(freq) != len(freq_reverse) or (abs(freq - freq_reverse) > 1e-6 * freq).any():
+        raise ValueError("forward and reverse runs have different frequencies")
+    s11 = 2 * driven["v(p1)"] - 1
+    s21 = 2 * driven["v(rf_out)"]
+    s12 = 2 * reversed_["v(p1)"]
+    s22 = 2 * reversed_["v(rf_out)"] - 1
+    return freq, s11, s21, s12, s22, driven
+
+
+def main(folder):
+    freq, s11, s21, s12, s22, driven = s_parameters(folder / "forward.dat", folder / "reverse.dat")
+    s21_band = rf.db20(rf.in_band(freq, s21, *BAND))
+    s11_band = rf.db20(rf.in_band(freq, s11, *BAND))
+    k_factor = rf.in_band(freq, rf.rollett_k(s11, s21, s12, s22), *STABILITY)
+
+    freq_untrimmed, untrimmed = rf.read_wrdata(folder / "untrimmed.dat", ["v(p1)", "v(rf_out)"])
+    s11_untrimmed = rf.db20(rf.in_band(freq_untrimmed, 2 * untrimmed["v(p1)"] - 1, *BAND))
+
+    print(f"s21_min_db = {rf.worst(s21_band, 'min'):.4f}")
+    print(f"s21_ripple_db = {rf.ripple_db(s21_band):.4f}")
+    print(f"s11_max_db = {rf.worst(s11_band, 'max'):.4f}")
+    print(f"s11_untrimmed_db = {rf.worst(s11_untrimmed, 'max'):.4f}")
+    print(f"k_min = {rf.worst(k_factor, 'min'):.4f}")
+    print(f"s21_4g_db = {rf.value_at(freq, rf.db20(s21), 4e9):.4f}")
+
+    # First stage at 4 GHz, ro and the real next stage included
+    first_stage_gain = abs(driven["v(xdut.d1)"] / driven["v(rf_in)"])
+    input_impedance = 50 * driven["v(p1)"] / (1 - driven["v(p1)"])
+    print(f"a1_4g = {rf.value_at(freq, first_stage_gain, 4e9):.3f}")
+    print(f"rin_4g_ohm = {rf.value_at(freq, input_impedance.real, 4e9):.2f}")
+
+
+if __name__ == "__main__":
+    main(Path(os.environ["SIGNOFF_DIR"]))

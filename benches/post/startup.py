@@ -1,0 +1,29 @@
+# ----------------------------------------------------------------------------
+# startup.py    Start-up ratio from the startup bench
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from tools import rfmeasure as rf
+
+# The stack current is read from the L1 drop. I_NOM is the trim target.
+R_L1 = 2 * 3.14159265 * 4e9 * 3.4e-9 / 10
+I_NOM = 3.0e-3
+RAMP_READ = 5e-6
+FORCED_READ = 9e-6
+
+
+def main(folder):
+    time, vectors = rf.read_wrdata(folder / "startup.dat", ["v(rf_r)", "v(rf_f)"])
+    ramp = rf.value_at(time, vectors["v(rf_r)"], RAMP_READ) / R_L1 / I_NOM
+    forced = rf.value_at(time, vectors["v(rf_f)"], FORCED_READ) / R_L1 / I_NOM
+    print(f"ramp_ratio = {ramp:.4f}")
+    print(f"forced_ratio = {forced:.4f}")
+    print(f"bias_ratio = {rf.farthest_from([ramp, forced], 1.0):.4f}")
+
+
+if __name__ == "__main__":
+    main(Path(os.environ["SIGNOFF_DIR"]))

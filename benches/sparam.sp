@@ -1,0 +1,47 @@
+UWB LNA S-parameters and stability after trim
+* ----------------------------------------------------------------------------
+* sparam.sp    S-parameters and stability factor after trim
+* ----------------------------------------------------------------------------
+* Two ac runs (each port driven in turn through 50 ohm) give the four
+* S-parameters, so no .sp analysis is used.
+
+.include ../cells/uwb_lna_analog.spice
+.include include/bench_pins.inc
+
+.param vdd=1.2
+.csparam vddc={vdd}
+
+vsup vdd 0 {vdd}
+xdut vdd 0 rf_in rf_out iref clk code0 code1 code2 code3 trim_en cmp uwb_lna_analog
+
+* Ports
+* The input port is DC-blocked in the bench. The output already has the
+* on-chip coupling capacitor, so its port connects directly.
+vs1 s1 0 dc 0 ac 1
+rs1 s1 p1 50
+cb1 p1 rf_in 100p
+vs2 s2 0 dc 0 ac 0
+rs2 s2 rf_out 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Untrimmed, reset code 1000
+ac dec 40 1e8 20e9
+wrdata untrimmed.dat v(p1) v(rf_out)
+
+set iref_search = 1.5e-3
+.include include/trim_search.ctl
+
+* Trimmed, port 1 then port 2 driven
+ac dec 40 1e8 20e9
+wrdata forward.dat v(p1) v(rf_out) v(rf_in) v(xdut.d1)
+alter vs1 ac=0
+alter vs2 ac=1
+ac dec 40 1e8 20e9
+wrdata reverse.dat v(p1) v(rf_out)
+.endc
+
+.end

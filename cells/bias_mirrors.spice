@@ -1,0 +1,65 @@
+* ----------------------------------------------------------------------------
+* bias_mirrors.spice    M1D, switched replica stack, M2D and M5D
+* ----------------------------------------------------------------------------
+
+.subckt bias_mirrors vdd vss itrim ig2 ibuf irep trim_en
+
+* M1 gate reference
+* An M1 unit narrowed to 1/21 of M1, because its larger VDS raises its
+* current against the 1/20 share. Its source resistor is
+* 21 x R_L1, so its VGS follows M1 with the L1 drop included.
+xm1d itrim itrim s1d vss sg13_lv_nmos w=11.4u l=0.2u ng=4
+xr1d s1d vss vss rppd w=2u l=1.24u    $ about 179 ohm, 21 x R_L1
+
+* Replica stack, half of M1 and M2
+* Its gates are taken at itrim ahead of Rg1, so it settles within a clock.
+* The degeneration (2 x R_L1) and the drain resistor (2 x R_L4) make its VGS
+* and VDS follow M1 with the coil drops included.
+xm1r_01 d1r itrim s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
+xm1r_02 d1r itrim s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
+xm1r_03 d1r itrim s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
+xm1r_04 d1r itrim s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
+xm1r_05 d1r itrim s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
+xm1r_06 d1r itrim s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
+xm1r_07 d1r itrim s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
+xm1r_08 d1r itrim s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
+xm1r_09 d1r itrim s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
+xm1r_10 d1r itrim s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
+xr1s s1r vss vss rppd w=20u l=1.05u   $ about 17.1 ohm, 2 x R_L1
+xr4r d1r xr vss rppd w=10u l=0.45u    $ about 18.6 ohm, 2 x R_L4
+xm2r_01 irep g2r xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_02 irep g2r xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_03 irep g2r xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_04 irep g2r xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_05 irep g2r xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_06 irep g2r xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_07 irep g2r xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_08 irep g2r xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_09 irep g2r xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_10 irep g2r xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+
+* Replica enable
+* The switch sits in the M2R gate line, so no drop is put in series with the
+* replica. The pass device is a pMOS because vg2 sits near vdd - 0.25 V.
+xinv trim_en_b trim_en vdd vss sg13g2_inv_1
+xmsw g2r trim_en_b ig2 vdd sg13_lv_pmos w=4u l=0.13u ng=2    $ a few kohm, settles the 0.25 pF gate line in 1 ns
+xmpd g2r trim_en_b vss vss sg13_lv_nmos w=1u l=0.13u         $ holds M2R off in use
+
+* M2 gate reference
+* X is set by ig2 through RX, and M2D (1/30 of M2) adds VGS2 on top.
+xm2d ig2 ig2 xd vss sg13_lv_nmos w=6.6u l=0.2u ng=2
+xrx xd vss vss rppd w=1u l=15u        $ about 4 kohm, 0.4 V at 100 uA
+xcg2 ig2 vss cap_cmim w=26u l=26u     $ 1 pF
+
+* Buffer sink reference
+xm5d ibuf ibuf vss vss sg13_lv_nmos w=4u l=0.3u ng=1    $ 1/35 of M5
+xcb5 ibuf vss cap_cmim w=26u l=26u     $ 1 pF
+
+* Wire loads
+xw1 itrim vss cparasitic c=10f
+xw2 ig2 vss cparasitic c=10f
+xw3 ibuf vss cparasitic c=10f
+xw4 irep vss cparasitic c=10f
+xw5 g2r vss cparasitic c=5f
+
+.ends bias_mirrors

@@ -1,0 +1,135 @@
+Design failures
+===============
+
+Each failure met while designing the macro is kept here with its cause and
+the fix. Open items are also listed in ``signoff/pending``.
+
+1 Analog core
+-------------
+
+1.1 First-stage gain collapsed to 1.2
+   Cause: L5 (3 nH) and Cc1 (1 pF) formed a series resonance with the gate
+   capacitance of M2 near 4 GHz, which loaded d1 with a few ohms. Fix: L5 cut
+   to 0.25 nH and Cc1 raised to 2.3 pF, so the branch is a plain coupling path,
+   and L4, R1, L6 and L7 retuned together (S21 rose from 9 dB to 18 dB at tt).
+
+1.2 The 1.08 V stack did not close with M2 at 0.13 um
+   Cause: with its source 0.4 V above vss, a 100 um by 0.13 um M2 needed
+   0.66 V of VGS at 3 mA (reverse short-channel effect and body effect), so
+   vg2 sat within 0.15 V of vdd at tt. Fix: M2 at 200 um by 0.2 um (VGS
+   0.52 V).
+
+1.3 Noise figure of 5.9 dB at 3.1 GHz, 85 C
+   Cause: the first tuning maximised gain only, and the input match was poor
+   at the lower band edge. Fix: tuning with the 85 C noise figure in the
+   objective, which moved L1 to 3.4 nH and M1 to 240 um (3.9 dB at tt and
+   4.1 dB at ss_hot after the fix, noise bench).
+
+1.4 The replica fell into triode at high codes
+   Cause: the enable switch was a 40 um pMOS in series with the replica
+   drain. It dropped 0.25 V at code 8 and 0.58 V at code 15, so I_S / (2
+   I_rep) reached 1.16 at code 15 and the search ended two codes high. Fix:
+   the switch moved into the M2R gate line, where it carries no current
+   (ratio 1.005 to 1.008 at tt, replica_ratio bench).
+
+1.5 Search centred on code 10 at tt
+   Cause: M1D runs at a VDS equal to its VGS, so at one unit of twenty it
+   carried more than its share and I_S at code 8 was 2.87 mA. Fix: M1D
+   narrowed to 1/21 of M1 with its source resistor scaled to 21 R_L1 (code 8
+   at tt).
+
+1.6 M1D was left off the DAC output
+   Cause: bias_mirrors had separate ports for the DAC current and the M1 gate
+   line, and nothing joined them, so the first operating point showed the gate
+   line at 0 V. Fix: the diode nodes are the itrim, ig2 and ibuf ports.
+
+1.7 rf_out floated at DC
+   Cause: the output port had a bench DC block in series with the on-chip
+   coupling capacitor. Fix: the output port connects directly, because Cout
+   already blocks DC.
+
+1.8 vg2 feed in triode at ss_hot (open)
+   Cause: the constant-gm current rises about 50% from -20 C to 85 C, and X
+   follows it through RX, so vg2 rises to within 0.1 V of vdd at 1.08 V and
+   the feed pMOS has -55 mV of margin. The stack itself keeps 110 mV
+   (headroom bench). It stays open in ``signoff/pending``.
+
+2 Bias and trim DAC
+-------------------
+
+2.1 Start-up that throttled itself
+   Cause: the first start-up sensed the loop at the nMOS gate n1, which the
+   kick current also raised, so the kick stopped with the loop at a few nA and
+   the ss_cold current was 95% of final 5 us after a 1 us ramp. Fix: the loop
+   current is sensed through a mirror on vbp, with the pull-down gated by
+   vbpc.
+
+2.2 Start-up left on at ff_cold
+   Cause: the pull-down returned to vss, and vbpc at 0.8 V kept it on against
+   the sense mirror, so the kicker injected 21 uA and I_base came out 54%
+   high. Fix: the pull-down returns to vnc, so it turns off as the loop comes
+   up.
+
+2.3 Settling hidden by the measurement
+   Cause: the DAC settling was compared with the value 19.5 ns after each
+   edge, which hid a 0.6% tail from the recovery of vbp. Fix: the deck
+   compares with an operating point at each code.
+
+3 Trim comparator
+-----------------
+
+3.1 Kickback offset
+   Cause: the input pair kicked both bare sense nodes by about 150 mV, and
+   the dips differ because RSM is 2.5% larger than RSP, which moved the
+   threshold by 2 to 3 mV. Fix: a matched 2 pF cap_cmim on each sense node.
+
+3.2 Latch offset through a low pair gain
+   Cause: an 8 um tail ran the input pair at a large overdrive, and the latch
+   mismatch reached the input as 3 mV rms. Fix: a 1 um tail and 6 um by 0.6 um
+   latch devices (about 1 mV rms).
+
+3.3 Hysteresis of 2.25 mV
+   Cause: a nand2 input loads its driver differently with the state held on
+   its other input. Fix: a kit buffer between each latch output and its nand2.
+
+4 Logic and benches
+-------------------
+
+4.1 A missing logic image passed unnoticed
+   Cause: with no ``trim_sar.vvp``, ngspice prints "Unable to open input
+   file", runs on with every logic output at 0 and exits 0. Fix: the logic
+   test checks for the file and for that message, and the decks count
+   failures against expected values.
+
+4.2 Comparisons in ngspice control blocks
+   Cause: ``<``, ``>`` and ``!=`` are read as redirections. Fix: ``lt``,
+   ``gt`` and ``ne``.
+
+4.3 Results lost between operating points
+   Cause: every analysis starts a new plot, so vectors set during the code
+   search were gone after the next op. Fix: the search keeps its bits in
+   control variables (``set``).
+
+4.4 Invalid temperature after the search
+   Cause: the corner temperature was read from a resistor before any
+   analysis, when instance temperatures are not yet set up, and the kit
+   resistors then reported a temperature below their range. Fix: one
+   operating point runs first.
+
+4.5 Noise spectrum plot not found
+   Cause: the spectrum plot is only named ``noise1`` when no other analysis
+   ran before. Fix: ``setplot previous`` after the noise analysis.
+
+4.6 Start-up bench stopped at ff_cold
+   Cause: with ``uic`` the forced-off copy started from all nodes at 0 V with
+   the supply at 1.32 V, and ngspice found no initial time step. Fix: the run
+   starts from an operating point, which the hold devices keep off.
+
+5 Tools
+-------
+
+5.1 ngspice .sp analysis crashes on the whole LNA
+   Cause: ngspice 45 ends with a segmentation fault in the .sp analysis of
+   the complete core, while each block alone runs. Fix: the sparam bench takes
+   the four S-parameters from two ac runs, each port driven in turn through
+   50 ohm.

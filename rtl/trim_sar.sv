@@ -1,0 +1,85 @@
+// ----------------------------------------------------------------------------
+// trim_sar.sv    Successive-approximation search of the bias trim code
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module trim_sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       cmp,
+    input  logic [3:0] fuse_code,
+    input  logic       fuse_valid,
+    output logic [3:0] code,
+    output logic       trim_en,
+    output logic       done
+);
+
+    localparam logic [3:0] MIDSCALE = 4'b1000;
+
+    logic       start_last;
+    logic       searched;
+    logic       busy;
+    logic       settle;
+    logic       finished;
+    logic [3:0] trial;
+    logic [3:0] result;
+
+    // Search state
+    // Every flop resets to a constant, so the fuse load below needs no
+    // asynchronous-load flop and works with the clock stopped.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_last <= 1'b0;
+            searched   <= 1'b0;
+            busy       <= 1'b0;
+            settle     <= 1'b0;
+            finished   <= 1'b0;
+            trial      <= 4'b0000;
+            result     <= MIDSCALE;
+        end else begin
+            start_last <= start;
+
+            if (busy) begin
+                if (settle) begin
+                    // The replica turns on with trim_en, so the first cycle
+                    // only lets it settle and its decision is not used.
+                    settle <= 1'b0;
+                end else begin
+                    result <= (cmp ? (result & ~trial) : result) | (trial >> 1);
+                    trial  <= trial >> 1;
+                    if (trial[0]) begin
+                        busy     <= 1'b0;
+                        finished <= 1'b1;
+                    end
+                end
+            end else if (start && !start_last) begin
+                searched <= 1'b1;
+                busy     <= 1'b1;
+                settle   <= 1'b1;
+                finished <= 1'b0;
+                trial    <= MIDSCALE;
+                result   <= MIDSCALE;
+            end
+        end
+    end
+
+    // Outputs
+    // Until the first search the fuses drive the DAC directly. The fuse
+    // inputs are static, so this path has no timing of its own.
+    always_comb begin
+        if (searched) begin
+            code = result;
+            done = finished;
+        end else if (fuse_valid) begin
+            code = fuse_code;
+            done = 1'b1;
+        end else begin
+            code = MIDSCALE;
+            done = 1'b0;
+        end
+        trim_en = busy;
+    end
+
+endmodule
