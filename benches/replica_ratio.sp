@@ -25,7 +25,7 @@ xtw tw 0 0 rppd w=0.5u l=20u
 set num_threads=1
 alter vten dc=$&vddc
 alter iiref dc=1.5m
-foreach code 0 8 15
+foreach code 0 8 12 13 15
   let b3 = floor($code/8)
   let b2 = floor(($code - 8*b3)/4)
   let b1 = floor(($code - 8*b3 - 4*b2)/2)
@@ -45,7 +45,7 @@ foreach code 0 8 15
   let i_rep = (v(vdd) - v(xdut.irep))*41/r_unit
   let ratio_code = i_stage/(2*i_rep)
   echo "code $code"
-  print i_stage i_rep ratio_code v(xdut.x) v(xdut.ig2) v(xdut.irep) v(xdut.xcore.xbias.xr) v(xdut.xcore.xbias.d1r) v(xdut.xcore.xbias.s1r) v(xdut.itrim) v(xdut.d1) v(rf_in)
+  print i_stage i_rep ratio_code v(xdut.irep) v(iref) v(xdut.x)
 end
 .endc
 

@@ -15,41 +15,43 @@ xr1d s1d vss vss rppd w=2u l=1.24u    $ about 179 ohm, 21 x R_L1
 * Its gates are taken at itrim ahead of Rg1, so it settles within a clock.
 * The degeneration (2 x R_L1) and the drain resistor (2 x R_L4) make its VGS
 * and VDS follow M1 with the coil drops included.
-xm1r_01 d1r itrim s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
-xm1r_02 d1r itrim s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
-xm1r_03 d1r itrim s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
-xm1r_04 d1r itrim s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
-xm1r_05 d1r itrim s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
-xm1r_06 d1r itrim s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
-xm1r_07 d1r itrim s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
-xm1r_08 d1r itrim s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
-xm1r_09 d1r itrim s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
-xm1r_10 d1r itrim s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
+xm1r_01 d1r g1r s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
+xm1r_02 d1r g1r s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
+xm1r_03 d1r g1r s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
+xm1r_04 d1r g1r s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
+xm1r_05 d1r g1r s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
+xm1r_06 d1r g1r s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
+xm1r_07 d1r g1r s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
+xm1r_08 d1r g1r s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
+xm1r_09 d1r g1r s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
+xm1r_10 d1r g1r s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
 xr1s s1r vss vss rppd w=20u l=1.05u   $ about 17.1 ohm, 2 x R_L1
 xr4r d1r xr vss rppd w=10u l=0.45u    $ about 18.6 ohm, 2 x R_L4
-xm2r_01 irep g2r xr vss sg13_lv_nmos w=10u l=0.2u ng=4
-xm2r_02 irep g2r xr vss sg13_lv_nmos w=10u l=0.2u ng=4
-xm2r_03 irep g2r xr vss sg13_lv_nmos w=10u l=0.2u ng=4
-xm2r_04 irep g2r xr vss sg13_lv_nmos w=10u l=0.2u ng=4
-xm2r_05 irep g2r xr vss sg13_lv_nmos w=10u l=0.2u ng=4
-xm2r_06 irep g2r xr vss sg13_lv_nmos w=10u l=0.2u ng=4
-xm2r_07 irep g2r xr vss sg13_lv_nmos w=10u l=0.2u ng=4
-xm2r_08 irep g2r xr vss sg13_lv_nmos w=10u l=0.2u ng=4
-xm2r_09 irep g2r xr vss sg13_lv_nmos w=10u l=0.2u ng=4
-xm2r_10 irep g2r xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_01 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_02 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_03 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_04 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_05 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_06 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_07 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_08 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_09 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_10 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
 
 * Replica enable
-* The switch sits in the M2R gate line, so no drop is put in series with the
-* replica. The pass device is a pMOS because vg2 sits near vdd - 0.25 V.
+* The switch sits in the M1R gate line, so no drop is put in series with the
+* replica. It is on the itrim side because that node is held by M1D and the
+* DAC and recovers from the charge of the gate line within a nanosecond,
+* while vg2 recovers over hundreds of nanoseconds.
 xinv trim_en_b trim_en vdd vss sg13g2_inv_1
-xmsw g2r trim_en_b ig2 vdd sg13_lv_pmos w=4u l=0.13u ng=2    $ a few kohm, settles the 0.25 pF gate line in 1 ns
-xmpd g2r trim_en_b vss vss sg13_lv_nmos w=1u l=0.13u         $ holds M2R off in use
+xmsw g1r trim_en itrim vss sg13_lv_nmos w=4u l=0.13u ng=2    $ a few kohm, settles the 0.3 pF gate line in 1 ns
+xmpd g1r trim_en_b vss vss sg13_lv_nmos w=1u l=0.13u         $ holds M1R off in use
 
 * M2 gate reference
 * X is set by ig2 through RX, and M2D (1/30 of M2) adds VGS2 on top.
 xm2d ig2 ig2 xd vss sg13_lv_nmos w=6.6u l=0.2u ng=2
 xrx xd vss vss rppd w=1u l=15u        $ about 4 kohm, 0.4 V at 100 uA
-xcg2 ig2 vss cap_cmim w=26u l=26u     $ 1 pF
+xcg2 ig2 vss cap_cmim w=82u l=82u     $ 10 pF, holds vg2 when the replica turns on
 
 * Buffer sink reference
 xm5d ibuf ibuf vss vss sg13_lv_nmos w=4u l=0.3u ng=1    $ 1/35 of M5
@@ -60,6 +62,6 @@ xw1 itrim vss cparasitic c=10f
 xw2 ig2 vss cparasitic c=10f
 xw3 ibuf vss cparasitic c=10f
 xw4 irep vss cparasitic c=10f
-xw5 g2r vss cparasitic c=5f
+xw5 g1r vss cparasitic c=5f
 
 .ends bias_mirrors

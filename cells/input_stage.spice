@@ -30,7 +30,7 @@ xm1_19 d1 g1 rf_in vss sg13_lv_nmos w=12u l=0.2u ng=4
 xm1_20 d1 g1 rf_in vss sg13_lv_nmos w=12u l=0.2u ng=4
 
 * Gate bias and RF ground
-xrg1 vb1 g1 vss rppd w=1u l=20u    $ about 5 kohm, isolates the gate from the bias line
+xrg1 vb1 g1 vss rppd w=0.5u l=77u   $ about 40 kohm, so Cg1 barely loads the replica gate line
 xcg1 g1 vss cap_cmim w=40u l=40u   $ 2.4 pF, 17 ohm at 3.9 GHz
 
 * Source capacitor

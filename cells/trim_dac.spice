@@ -98,9 +98,9 @@ xc3_16 c3    vbpc p3_16 vdd  sg13_lv_pmos w=20u l=0.5u ng=4
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
-* Switches are 1u x 0.13u a unit, about 60 mV on-drop. The dump side goes
-* straight to vss. Its switch then saturates and holds the bit node one VSG
-* above vss, so the units stay in saturation while steered off.
+* Switches are 1u x 0.13u a unit, about 60 mV on-drop. The dump side goes to
+* a diode like M1D, so a bit node moves little when its bit changes and the
+* cascodes kick little charge into vbpc during the search.
 
 xi0   code0n code0 vdd vss sg13g2_inv_1
 xi1   code1n code1 vdd vss sg13g2_inv_1
@@ -108,13 +108,17 @@ xi2   code2n code2 vdd vss sg13g2_inv_1
 xi3   code3n code3 vdd vss sg13g2_inv_1
 
 xs0   c0   code0n itrim vdd  sg13_lv_pmos w=2u  l=0.13u ng=1
-xd0   c0   code0  vss   vdd  sg13_lv_pmos w=2u  l=0.13u ng=1
+xd0   c0   code0  dump  vdd  sg13_lv_pmos w=2u  l=0.13u ng=1
 xs1   c1   code1n itrim vdd  sg13_lv_pmos w=4u  l=0.13u ng=1
-xd1   c1   code1  vss   vdd  sg13_lv_pmos w=4u  l=0.13u ng=1
+xd1   c1   code1  dump  vdd  sg13_lv_pmos w=4u  l=0.13u ng=1
 xs2   c2   code2n itrim vdd  sg13_lv_pmos w=8u  l=0.13u ng=2
-xd2   c2   code2  vss   vdd  sg13_lv_pmos w=8u  l=0.13u ng=2
+xd2   c2   code2  dump  vdd  sg13_lv_pmos w=8u  l=0.13u ng=2
 xs3   c3   code3n itrim vdd  sg13_lv_pmos w=16u l=0.13u ng=4
-xd3   c3   code3  vss   vdd  sg13_lv_pmos w=16u l=0.13u ng=4
+xd3   c3   code3  dump  vdd  sg13_lv_pmos w=16u l=0.13u ng=4
+
+* Dump load
+xmdump dump dump sdump vss sg13_lv_nmos w=11.4u l=0.2u ng=4
+xrdump sdump vss vss rppd w=2u l=1.24u
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -131,5 +135,6 @@ xw7   code2n vss  cparasitic c=2f
 xw8   code3n vss  cparasitic c=2f
 xw9   vbp    vss  cparasitic c=10f
 xw10  vbpc   vss  cparasitic c=10f
+xw11  dump   vss  cparasitic c=5f
 
 .ends trim_dac

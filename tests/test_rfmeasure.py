@@ -344,3 +344,9 @@ def test_farthest_from_rejects_garbled():
         rf.farthest_from([1.0, float("nan")], 1.0)
     with pytest.raises(ValueError):
         rf.farthest_from([], 1.0)
+
+
+def test_trim_error_signed_keeps_direction():
+    assert rf.trim_error_pct(3.15e-3, 1.5e-3, signed=True) == pytest.approx(5.0)
+    assert rf.trim_error_pct(2.85e-3, 1.5e-3, signed=True) == pytest.approx(-5.0)
+    assert rf.trim_error_pct(2.85e-3, 1.5e-3) == pytest.approx(5.0)

@@ -245,12 +245,13 @@ def edge_time(t, v, level, rising=True, after=0.0):
 # Bias figures
 # ----------------------------------------------------------------------------
 
-def trim_error_pct(i_stage, i_ref, ratio=2.0):
-    """100 |I_S - ratio I_REF| / (ratio I_REF)."""
+def trim_error_pct(i_stage, i_ref, ratio=2.0, signed=False):
+    """100 |I_S - ratio I_REF| / (ratio I_REF), or with its sign kept."""
     target = ratio * i_ref
     if target == 0 or not math.isfinite(target) or not math.isfinite(i_stage):
         raise ValueError("currents must be finite and the target not zero")
-    return 100.0 * abs(i_stage - target) / abs(target)
+    error = 100.0 * (i_stage - target) / abs(target)
+    return error if signed else abs(error)
 
 
 def vds_margin_mv(pairs):

@@ -1,0 +1,76 @@
+# ----------------------------------------------------------------------------
+# plot_datasheet.py    Datasheet curves from the tt sparam and noise runs
+# ----------------------------------------------------------------------------
+# Writes doc/img/sparam_tt.png and doc/img/noise_tt.png from the data that
+# `signoff sim signoff/uwb_lna.toml sparam --corner tt` and the noise bench
+# leave under build/signoff (make plots runs all three steps).
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from tools import rfmeasure as rf
+
+RUNS = ROOT / "build" / "signoff"
+IMAGES = ROOT / "doc" / "img"
+BAND = (3.1, 4.85)
+
+
+def shade_band(axes):
+    axes.axvspan(*BAND, color="0.92", zorder=0)
+
+
+def sparam_plot():
+    folder = RUNS / "uwb_lna.sim.sparam" / "spec" / "sparam" / "tt"
+    freq, forward = rf.read_wrdata(folder / "forward.dat", ["v(p1)", "v(rf_out)", "v(rf_in)", "v(xdut.d1)"])
+    _, reverse = rf.read_wrdata(folder / "reverse.dat", ["v(p1)", "v(rf_out)"])
+    s11 = 2 * forward["v(p1)"] - 1
+    s21 = 2 * forward["v(rf_out)"]
+    s12 = 2 * reverse["v(p1)"]
+    s22 = 2 * reverse["v(rf_out)"] - 1
+    ghz = freq / 1e9
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
+    for axes in (top, bottom):
+        shade_band(axes)
+        axes.grid(True, color="0.8")
+    top.plot(ghz, rf.db20(s21), label="S21")
+    top.plot(ghz, rf.db20(s11), label="S11")
+    top.plot(ghz, rf.db20(s22), label="S22")
+    top.set_ylabel("dB")
+    top.set_ylim(-30, 25)
+    top.legend(loc="lower right")
+    top.set_title("S-parameters after trim, tt, schematic")
+    bottom.semilogy(ghz, rf.rollett_k(s11, s21, s12, s22))
+    bottom.set_ylabel("Stability factor K")
+    bottom.set_xlabel("Frequency (GHz)")
+    bottom.set_xlim(0, 12)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "sparam_tt.png", dpi=90)
+
+
+def noise_plot():
+    folder = RUNS / "uwb_lna.sim.noise" / "spec" / "noise" / "tt"
+    freq, vectors = rf.read_wrdata(folder / "noise.dat", ["inoise_spectrum"])
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    shade_band(axes)
+    axes.grid(True, color="0.8")
+    axes.plot(freq / 1e9, rf.noise_figure_db(vectors["inoise_spectrum"]))
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel("Noise figure (dB)")
+    axes.set_title("Noise figure after trim, tt, schematic")
+    figure.tight_layout()
+    figure.savefig(IMAGES / "noise_tt.png", dpi=90)
+
+
+if __name__ == "__main__":
+    IMAGES.mkdir(parents=True, exist_ok=True)
+    sparam_plot()
+    noise_plot()
