@@ -52,6 +52,7 @@ review: rtl
 	cd $(ROOT) && for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) replica_ratio --corner $$corner | head -1; \
 	    $(SIGNOFF) sim $(CONFIG) headroom --corner $$corner | head -1; \
+	    $(SIGNOFF) sim $(CONFIG) twin_check --corner $$corner --schematic | head -1; \
 	    $(SIGNOFF) sim $(CONFIG) sparam --corner $$corner | head -1; \
 	    $(SIGNOFF) sim $(CONFIG) system --corner $$corner | head -1; \
 	done

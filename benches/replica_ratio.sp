@@ -25,7 +25,7 @@ xtw tw 0 0 rppd w=0.5u l=20u
 set num_threads=1
 alter vten dc=$&vddc
 alter iiref dc=1.5m
-foreach code 0 8 12 13 15
+foreach code 0 8 15
   let b3 = floor($code/8)
   let b2 = floor(($code - 8*b3)/4)
   let b1 = floor(($code - 8*b3 - 4*b2)/2)

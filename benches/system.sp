@@ -38,6 +38,8 @@ iiref iref 0 pwl(0 0 1u 1.5m)
 * ----------------------------------------------------------------------------
 * Logic
 * ----------------------------------------------------------------------------
+* The search starts 6 us after the supply ramp begins, because the bias
+* start-up takes up to 3 us at ss_cold and the replica must have settled.
 
 vclk clks 0 pulse(0 1.2 6.01u 200p 200p 9.8n 20n 8)
 rclk clks clk 50

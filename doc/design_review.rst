@@ -24,9 +24,10 @@ runs named in the last column.
      - The replica carries rppd degeneration of 2 R_L1 and 2 R_L4 in its
        drain, and M1D carries 21 R_L1. The coil drops are in the stack sum.
      - ``replica_ratio`` bench at every corner, codes 0, 8 and 15:
-       I_S / (2 I_rep) is 1.005 to 1.008 at tt, 1.019 to 1.027 at ss_cold,
-       1.023 to 1.037 at ss_hot and 0.984 to 0.988 at ff_cold. The spread is
-       the rppd corner against the fixed coil resistance (see R-11).
+       I_S / (2 I_rep) is 1.006 to 1.009 at tt, 1.020 to 1.028 at ss_cold,
+       1.024 to 1.040 at ss_hot and 0.984 to 0.987 at ff_cold. The spread is
+       the rppd corner against the fixed coil resistance (see R-11), so the
+       2% of the plan holds at tt and ff only.
    * - DR-2
      - A cascoded or switched vg2 feed has no compliance at 1.08 V, so X
        falls and M1 enters triode.
@@ -48,7 +49,7 @@ runs named in the last column.
      - With A1 near 9 the d1 swing reaches triode near -32 dBm at ss_cold, so
        a cubic fit there misses the IIP3 row.
      - Serious
-     - M1 keeps 115 mV of margin at ss_cold after trim, the system tone is
+     - M1 keeps 120 mV of margin at ss_cold after trim, the system tone is
        -40 dBm, and the cubic fit stays at -40 dBm and below.
      - The single-tone sweep comes with the model and is pending.
    * - DR-5
@@ -64,14 +65,21 @@ runs named in the last column.
      - Serious
      - The system bench searches at 27 C and 1.2 V, then starts again from
        0 V at the corner with the code loaded through fuse_code.
-     - ``system`` bench prints its code beside the ``sparam`` code.
+     - ``system`` bench prints its code beside the ``sparam`` code. They
+       agree at tt (8) and ff_cold (4) and differ by one at ss_cold and
+       ss_hot (13 against 12), where the threshold lies within 0.3% of the
+       current at code 13 and the clocked search sees the replica slightly
+       lower than the operating points do. Gain lies within 0.1 dB of S21 at
+       4 GHz at every corner. The ss difference stays open in
+       ``signoff/pending``.
    * - DR-7
      - Device probes vanish after extraction.
      - Moderate
      - VDS from labelled nets, VDSAT from bench twins of one M1 unit, one M2
        unit and one finger of the vg2 feed.
-     - ``headroom`` bench. The twin against direct probe comparison comes
-       with the layout.
+     - ``headroom`` bench, and ``twin_check`` on the schematic at every
+       corner, where the twins give the VDSAT of the probed M1 and M2 units
+       to within 1e-12 V.
    * - DR-8
      - At 0.13 um and low VDS, M1's output resistance halves A1 and lifts
        Rin.
@@ -86,7 +94,8 @@ runs named in the last column.
      - Moderate
      - The trim deck starts from an operating point at 1.2 V and clocks only
        the search.
-     - CPU time per run is printed in the trim log.
+     - The trim log prints the run time of each run (13 to 18 s on the
+       schematic), and the whole sign-off run took 4 min 39 s on 8 cores.
    * - DR-10
      - Kind models runs no DRC, LVS or extraction, so the drawn core has no
        check.
@@ -99,12 +108,14 @@ runs named in the last column.
        with quantisation, supply and random terms the three-sigma sum can
        pass 10% while ten samples still pass.
      - Serious
-     - The coil term is taken from (gm + gmb) R_L1 (measured 1.5 to 3.7% by
-       ``replica_ratio``). The half step moved from 2.5% to 1.6%, which cuts
+     - The coil term is taken from (gm + gmb) R_L1 (measured -1.6 to +4.0%
+       by ``replica_ratio``). The half step moved from 2.5% to 1.6%, which cuts
        the worst quantisation error from 2.8% to 2.2%. R_L1 stays at 8.5 ohm
        because a smaller L1 raised the 85 C noise figure.
-     - ``trim_accuracy`` row and ``trim_step``. The three-sigma budget is
-       kept in the datasheet, and the 100-sample run is pending.
+     - ``trim_accuracy`` row and ``trim_step``, and the project's own row
+       ``trim_three_sigma``, which holds mean plus and minus three sigma of
+       the signed error to 10% (worst 9.1% at ss_cold, 27 C, 1.32 V). The
+       100-sample run is pending.
    * - R-12
      - A 1 us supply ramp can start the constant-gm loop through capacitive
        coupling alone, so a dead start-up branch still passes.

@@ -29,29 +29,37 @@ the fix. Open items are also listed in ``signoff/pending``.
    Cause: the enable switch was a 40 um pMOS in series with the replica
    drain. It dropped 0.25 V at code 8 and 0.58 V at code 15, so I_S / (2
    I_rep) reached 1.16 at code 15 and the search ended two codes high. Fix:
-   the switch moved into the M2R gate line, where it carries no current
-   (ratio 1.005 to 1.008 at tt, replica_ratio bench).
+   the switch moved into a gate line, where it carries no current (ratio
+   1.006 to 1.009 at tt, replica_ratio bench).
 
-1.5 Search centred on code 10 at tt
+1.5 vg2 dipped when the replica turned on
+   Cause: with the switch in the M2R gate line, the gate charge and then the
+   falling replica source pulled vg2 down by 9 to 14 mV, and vg2 recovers
+   over hundreds of nanoseconds, so the clocked search read the replica about
+   1.5% low. Fix: the switch moved to the M1R gate line, which M1D and the
+   DAC hold, vg2 got 10 pF of decoupling, and Rg1 rose to 40 kohm so Cg1
+   barely loads the replica gate line.
+
+1.6 Search centred on code 10 at tt
    Cause: M1D runs at a VDS equal to its VGS, so at one unit of twenty it
    carried more than its share and I_S at code 8 was 2.87 mA. Fix: M1D
    narrowed to 1/21 of M1 with its source resistor scaled to 21 R_L1 (code 8
    at tt).
 
-1.6 M1D was left off the DAC output
+1.7 M1D was left off the DAC output
    Cause: bias_mirrors had separate ports for the DAC current and the M1 gate
    line, and nothing joined them, so the first operating point showed the gate
    line at 0 V. Fix: the diode nodes are the itrim, ig2 and ibuf ports.
 
-1.7 rf_out floated at DC
+1.8 rf_out floated at DC
    Cause: the output port had a bench DC block in series with the on-chip
    coupling capacitor. Fix: the output port connects directly, because Cout
    already blocks DC.
 
-1.8 vg2 feed in triode at ss_hot (open)
+1.9 vg2 feed in triode at ss_hot (open)
    Cause: the constant-gm current rises about 50% from -20 C to 85 C, and X
    follows it through RX, so vg2 rises to within 0.1 V of vdd at 1.08 V and
-   the feed pMOS has -55 mV of margin. The stack itself keeps 110 mV
+   the feed pMOS has -55 mV of margin. The stack itself keeps 117 mV
    (headroom bench). It stays open in ``signoff/pending``.
 
 2 Bias and trim DAC
@@ -70,7 +78,14 @@ the fix. Open items are also listed in ``signoff/pending``.
    high. Fix: the pull-down returns to vnc, so it turns off as the loop comes
    up.
 
-2.3 Settling hidden by the measurement
+2.3 DAC steering kicked the bias lines
+   Cause: with the dump side of every bit tied to vss, a bit change moved the
+   bit node and kicked charge into vbpc through the cascodes during the
+   search. Fix: the dump side goes to a diode like M1D, so the bit node moves
+   little. The search codes did not change with it, so the remaining
+   difference is listed with 4.8.
+
+2.4 Settling hidden by the measurement
    Cause: the DAC settling was compared with the value 19.5 ns after each
    edge, which hid a 0.6% tail from the recovery of vbp. Fix: the deck
    compares with an operating point at each code.
@@ -125,6 +140,31 @@ the fix. Open items are also listed in ``signoff/pending``.
    the supply at 1.32 V, and ngspice found no initial time step. Fix: the run
    starts from an operating point, which the hold devices keep off.
 
+4.7 Search started before the bias settled
+   Cause: the co-simulated logic outputs are 0 in the operating point, so
+   the reset code reached the DAC at the first time step and the search
+   began 30 ns later, while the bias network still settled. The search then
+   ended one code high at ss and one code low at ff. Fix: the trim bench
+   waits 3 us and the system bench starts its search 6 us after the supply
+   ramp begins.
+
+4.8 Clocked and operating-point searches differ at ss (open)
+   Cause: at ss the threshold lies within 0.3% of the current at code 13,
+   and the clocked search sees the replica slightly lower than the operating
+   points do, so the system and trim benches end on 13 and the sparam bench
+   on 12. It stays open in ``signoff/pending``.
+
+4.9 The system search ran thirty times slower
+   Cause: the tone source of the second phase also started at 4 us in the
+   first phase once that phase ran past 4 us, so the search transient took
+   picosecond steps. Fix: the first phase sets the tone amplitude to 0.
+
+4.10 Stack current read before it settled
+   Cause: after the supply step that follows the search, the bias recovers
+   with a time constant of about 150 ns, so I_S read 10 ns after a step from
+   1.2 V to 1.08 V was 6% low. Fix: the trim bench reads I_S about 1 us
+   after the step and checks its drift over the 200 ns before.
+
 5 Tools
 -------
 
@@ -133,3 +173,9 @@ the fix. Open items are also listed in ``signoff/pending``.
    the complete core, while each block alone runs. Fix: the sparam bench takes
    the four S-parameters from two ac runs, each port driven in turn through
    50 ohm.
+
+5.2 The co-simulated logic runs once in an ngspice process
+   Cause: after one analysis the Icarus engine behind d_cosim reports that
+   the simulation has already run, and the logic outputs stay at 0. Fix: the
+   system bench is a command that runs its two transients as two ngspice
+   processes behind the same model header and cells.

@@ -1,0 +1,148 @@
+Lower-band UWB LNA datasheet
+============================
+
+1 Design
+--------
+
+The macro amplifies 3.1 to 4.85 GHz in IHP SG13G2 with sg13_lv MOS from a
+1.2 V supply. The input stage M1 is common gate, so its gm sets the 50 ohm
+match, and L1 from its source to vss resonates the input capacitance near
+3.9 GHz. M1's drain load L4, damped by R1, returns to node x, which C1
+grounds at RF. The common-source device M2 has its source on x and carries
+the whole stack current I_S, so the gain stage costs no current of its own.
+Its load is shunt peaking (L6 with R2) and series peaking (L7) into the
+follower M4, which drives rf_out through the on-chip capacitor Cout. The
+follower gate is AC coupled and biased to vdd, because a DC-coupled follower
+would leave its current sink without headroom.
+
+The main devices are listed in the table below.
+
+=========  ============================  =========  ====================================
+Device     Size                          Current    Reason
+=========  ============================  =========  ====================================
+M1         20 units of 12u/0.2u          3.0 mA     gm + gmb near 40 mS with ro included
+M2         20 units of 10u/0.2u          3.0 mA     VGS of 0.52 V with its source on x
+M4         264u/0.13u                    7 mA       gain near 0.7 into 50 ohm
+M5         140u/0.3u                     7 mA       VDSAT near 0.2 V at 1.08 V
+M1R, M2R   10 units each                 1.5 mA     replica of half the stack width
+=========  ============================  =========  ====================================
+
+The off-core coils are listed in the table below. Each has the series loss
+of a Q of 10 at 4 GHz, which also carries the DC current.
+
+=====  =======  =========  ===================================
+Coil   Value    Loss       Role
+=====  =======  =========  ===================================
+L1     3.4 nH   8.5 ohm    input resonance, DC path of M1
+L4     3.7 nH   9.3 ohm    first-stage load
+L5     0.25 nH  0.6 ohm    series peaking into M2
+L6     2.9 nH   7.3 ohm    shunt peaking with R2
+L7     5.6 nH   14 ohm     series peaking into the follower
+=====  =======  =========  ===================================
+
+The bias comes from a cascoded constant-gm reference (``bias_gen``) with a
+start-up that turns itself off. M1 takes its gate from the diode M1D, fed by
+the trim DAC through its scaled copy of the L1 resistance. M2 takes its gate
+from M2D stacked on RX, fed by one wide uncascoded pMOS, because vg2 sits
+within 0.25 V of vdd. The follower sink mirrors M5D.
+
+2 Ports
+-------
+
+The ports of the analog top ``uwb_lna_analog`` are given in the table below.
+Every logic pin passes through a kit buffer (sg13g2_buf_1).
+
+==========  =========  ===========================================================
+Port        Direction  Function
+==========  =========  ===========================================================
+rf_in       in         50 ohm RF input, DC-blocked outside, at I_S x R_L1
+rf_out      out        RF output through Cout into 50 ohm
+vdd, vss    supply     1.08 to 1.32 V
+iref        in         tester reference current, sunk through RSM during trim
+clk         in         50 MHz trim clock, held low in use
+code[3:0]   in         trim code from trim_sar
+trim_en     in         replica enable, high while the search runs
+cmp         out        1 when the replica drop exceeds the reference drop
+==========  =========  ===========================================================
+
+The ports of the search logic ``trim_sar`` are given in the table below.
+
+============  =========  ==========================================================
+Port          Direction  Function
+============  =========  ==========================================================
+clk           in         trim clock
+rst_n         in         asynchronous reset, active low
+start         in         starts a search on its rising edge
+cmp           in         comparator decision
+fuse_code     in         code held in the fuses
+fuse_valid    in         reset loads fuse_code instead of 1000
+code[3:0]     out        code to the DAC
+trim_en       out        replica enable
+done          out        search finished, or fuses loaded
+============  =========  ==========================================================
+
+3 Curves
+--------
+
+The S-parameters and the stability factor after trim at tt are shown below
+(schematic, ``signoff sim signoff/uwb_lna.toml sparam --corner tt``).
+
+.. image:: img/sparam_tt.png
+
+The noise figure after trim at tt is shown below (schematic,
+``signoff sim signoff/uwb_lna.toml noise --corner tt``).
+
+.. image:: img/noise_tt.png
+
+The rows of the specification with their values at every corner are in the
+results table of the README.
+
+4 Trim
+------
+
+The DAC gives itrim = I_base (0.70 + 0.04 code), where I_base follows the
+constant-gm reference over process. The replica stack (half the width of M1
+and M2) copies I_S while trim_en is high. The comparator compares the drop of
+the replica current across RSP with the drop of the tester current across
+RSM. RSM is RSP plus a bar of about 1.6%, half a step at 27 C, so the search
+ends on the nearest code. The search takes one settle cycle and four bit
+cycles, so done rises 115 ns after the start edge at 50 MHz.
+
+The measured error terms are given in the table below, from schematic runs
+without mismatch unless stated.
+
+=====================================  ============  =====================================
+Term                                   Size          Run
+=====================================  ============  =====================================
+Quantisation, nearest code             -1.3 to 2.2%  ``trim_step`` at tt
+rppd corner against the coil loss      -1.6 to 4.0%  ``replica_ratio``, every corner
+Supply 1.08 to 1.32 V after trim       2.3 to 3.2%   ``trim`` row, difference of the means
+Random, one sigma                      1.2 to 1.8%   ``trim`` row, ten samples a point
+=====================================  ============  =====================================
+
+The rppd term moves the comparator threshold with the resistor corner, so the
+trimmed current sits high at ss (mean error up to 5.4%) and low at ff. The
+worst sample of the sign-off run is 6.8% and the three-sigma bound 9.1%, both
+at ss_cold, 27 C and 1.32 V.
+
+5 Production trim
+-----------------
+
+The code is found once at 27 C on the tester and written to the fuses:
+
+1. Power the macro at 1.2 V with rst_n low and fuse_valid low, so the code
+   is 1000. Wait at least 5 us for the bias to settle.
+2. Sink I_REF = 1.5 mA from iref. The target stack current is 2 x I_REF.
+3. Release rst_n, clock clk at 50 MHz with the clock low between edges, and
+   raise start. done rises 115 ns after the start edge.
+4. Read code[3:0] once done is high. A dedicated readout port is not built
+   yet, so the code is read at the trim_sar outputs.
+5. Write the code to the fuses, which drive fuse_code and fuse_valid. From
+   then on every reset loads the fuse code with the clock stopped.
+6. Release iref (open) and hold clk low in use.
+
+6 Area
+------
+
+The core is not drawn yet, so no area is given. It is listed in
+``signoff/pending``.

@@ -1,0 +1,103 @@
+# hazel-peak: lower-band UWB LNA in IHP SG13G2
+
+hazel-peak is a hard macro that amplifies 3.1 to 4.85 GHz (the DS-UWB lower
+band) for a wearable patient monitor. It is built in IHP SG13G2 with sg13_lv
+MOS at 1.2 V (1.08 to 1.32 V, -20 to 85 C). A common-gate input stage sets
+the 50 ohm match, a common-source stage stacked on it reuses its current,
+and a source follower drives 50 ohm through an on-chip capacitor. A
+constant-gm reference, a 4-bit current DAC, a StrongARM comparator and a
+successive-approximation search (SystemVerilog) trim the input-stage current
+against a reference current forced by the tester.
+
+```
+            vdd ─── L6 ── R2 ──┐ d2 ── L7 ── Cc2 ──┤M4 (follower)── Cout ── rf_out
+                               │                   │
+                 d1 ── Cc1 ── L5 ── g2 ──┤M2       M5 sink
+                 │                        │ x (C1 to vss)
+  rf_in ─┬── M1 (common gate) ── d1 ── L4 ┘
+         L1 (to vss)      gate from M1D
+                                       ┌── replica M1R/M2R ── RSP ─┐
+  bias_gen ─ vbp/vbpc ─ trim_dac ─ itrim ── M1D        iref ── RSM ─┴─ StrongARM ── cmp
+  (constant gm, start-up)  ↑ code[3:0]                                          │
+                           └──────────── trim_sar (SystemVerilog) ◀─────────────┘
+```
+
+The coils L1 and L4 to L7 are lumped models with the series loss of a Q of
+10 at 4 GHz (`cells/coil.spice`) and sit outside the core. The design is
+described in the datasheet, `doc/datasheet.rst`.
+
+## Results
+
+The figures below come from the schematic (no layout is drawn yet), in the
+full sign-off run `make signoff` at the corners of the specification. The
+corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
+85 C) and ff_cold (1.32 V, -20 C).
+
+The table below gives each row of the specification with its limit, the
+value at tt and the worst value over the corners (and over the mismatch
+samples where the row has them).
+
+| Row | Limit | tt | Worst | Worst at |
+|---|---|---|---|---|
+| S21, least in band | at least 12 dB | 18.36 dB | 17.78 dB | ff_cold |
+| S21 ripple in band | at most 3 dB | 2.26 dB | 2.36 dB | ff_cold |
+| S11, greatest in band | at most -9 dB | -11.22 dB | -10.28 dB | ss_hot |
+| S11 before trim (printed) | none | -11.22 dB | -11.22 dB | tt |
+| Stability factor K, 0.1 to 20 GHz | above 1 | 5.03 | 4.50 | ss_hot |
+| Noise figure, greatest in band | at most 5.5 dB | 3.91 dB | 4.15 dB | ss_hot |
+| Start-up, I_S over 3 mA (ramp and forced-off) | 0.5 to 1.5 | 1.007 | 0.688 | ss_cold |
+| Stack margin, VDS - VDSAT of M1 and M2 | at least 50 mV | 179 mV | 117 mV | ss_hot |
+| Trim error, every sample (10 a point) | at most 10% | 6.4% | 6.8% | ss_cold, 27 C, 1.32 V |
+| Supply power while amplifying | at most 18 mW | 12.8 mW | | tt only |
+| Gain of a 4 GHz tone, whole circuit | at least 12 dB | 19.00 dB | 18.58 dB | ss_cold |
+| Trim search time at 50 MHz | at most 200 ns | 115 ns | 115 ns | every corner |
+| IIP3 at 4 GHz (model) | at least -12 dBm | not built | | |
+| Model S21 against transistors | within 0.5 dB | not built | | |
+| Logic bench, reset test, flow | | not built | | |
+| Noise figure, stretch | at most 4.5 dB | 3.91 dB | | tt only |
+| S11, stretch | at most -12 dB | -11.22 dB, missed | | tt only |
+
+The project adds one row of its own. Mean plus and minus three sigma of the
+signed trim error over the ten samples stays within 10% (worst 9.1% at
+ss_cold, 27 C, 1.32 V), so the trim limit also holds for a part at three
+sigma and not only for the worst of ten samples.
+
+Rows that are not met or not built yet are listed with their reasons in
+`signoff/pending`, which CI prints.
+
+## Tools
+
+The project needs the sign-off command `signoff`, installed on the
+machine (`signoff help`). It is the project's sign-off: only a last line of
+SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a run ends
+SIGNOFF OPEN. The other tools are ngspice 45 with XSPICE d_cosim, Icarus
+Verilog, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under
+`$PDK_ROOT`. The datasheet plots need matplotlib (`make plots`).
+
+## Use
+
+The main job runs the whole circuit at the typical corner: power-up, the real
+search at 50 MHz, then a 4 GHz tone with the code loaded through the fuses.
+It prints the code, the search time and the gain.
+
+    make sim
+
+The tests run the unit tests of the measurement code, the block decks and the
+whole sign-off (`signoff run signoff/uwb_lna.toml`).
+
+    make test
+
+`make review` runs the design-review benches at every corner, and
+`make plots` remakes the datasheet curves.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells | one SPICE subcircuit a file, the analog top `uwb_lna_analog` |
+| rtl | trim search logic and its co-simulation wrapper |
+| benches | ngspice decks of the sign-off rows and their post steps |
+| tools | measurement library of the benches, datasheet plots |
+| signoff | configuration, the locked rows, the pending list |
+| tests | unit tests, block decks (`tests/cases`), planted faults |
+| doc | datasheet, design review, design failures |
