@@ -2,7 +2,6 @@
 # test_bench_posts.py    Known-answer tests of the trim and system posts
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import math
 from pathlib import Path
 
@@ -13,15 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 R_L1 = 2 * math.pi * 4e9 * 3.4e-9 / 10
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / "post" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-trim = load("trim")
-system = load("system")
+from benches.post import system, trim
 
 
 # ----------------------------------------------------------------------------
@@ -70,18 +61,6 @@ def test_trim_rejects_bad_runs(tmp_path, change):
 # ----------------------------------------------------------------------------
 # System post helpers
 # ----------------------------------------------------------------------------
-
-def test_code_at_reads_pins():
-    data = {f"v(code{bit})": np.array([0.0, 1.08 * ((11 >> bit) & 1)]) for bit in range(4)}
-    assert system.code_at(data, -1, 1.08) == 11
-    assert system.code_at(data, 0, 1.08) == 0
-
-
-def test_code_at_rejects_mid_supply():
-    data = {f"v(code{bit})": np.array([0.6]) for bit in range(4)}
-    with pytest.raises(ValueError):
-        system.code_at(data, 0, 1.2)
-
 
 def test_set_parameter_once():
     text = "t\n.param system_phase=1\n.param fuse_code=0\n"

@@ -2,7 +2,6 @@
 # test_post_rf.py    Known-answer tests of the sparam, noise, headroom and startup posts
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import math
 from pathlib import Path
 
@@ -13,17 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / "post" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-sparam = load("sparam")
-noise = load("noise")
-headroom = load("headroom")
-startup = load("startup")
+from benches.post import headroom, noise, sparam, startup
 
 
 def printed(capsys):

@@ -350,3 +350,43 @@ def test_trim_error_signed_keeps_direction():
     assert rf.trim_error_pct(3.15e-3, 1.5e-3, signed=True) == pytest.approx(5.0)
     assert rf.trim_error_pct(2.85e-3, 1.5e-3, signed=True) == pytest.approx(-5.0)
     assert rf.trim_error_pct(2.85e-3, 1.5e-3) == pytest.approx(5.0)
+
+
+# ----------------------------------------------------------------------------
+# pin_code and settled_mean
+# ----------------------------------------------------------------------------
+
+def test_pin_code_reads_pins():
+    data = {f"v(code{bit})": np.array([0.0, 1.08 * ((11 >> bit) & 1)]) for bit in range(4)}
+    assert rf.pin_code(data, -1, 1.08) == 11
+    assert rf.pin_code(data, 0, 1.08) == 0
+
+
+def test_pin_code_msb_is_code3():
+    data = {f"v(code{bit})": np.array([1.2 * (bit == 3)]) for bit in range(4)}
+    assert rf.pin_code(data, 0, 1.2) == 8
+
+
+def test_pin_code_rejects_mid_supply():
+    data = {f"v(code{bit})": np.array([0.6]) for bit in range(4)}
+    with pytest.raises(ValueError):
+        rf.pin_code(data, 0, 1.2)
+
+
+def test_settled_mean_of_a_flat_tail():
+    t = np.linspace(0, 1e-6, 1001)
+    v = 3e-3 * (1 - np.exp(-t / 20e-9))
+    assert rf.settled_mean(t, v, 1e-6, 20e-9, 200e-9, 0.5) == pytest.approx(3e-3, rel=1e-6)
+
+
+def test_settled_mean_rejects_a_moving_value():
+    t = np.linspace(0, 1e-6, 1001)
+    v = 3e-3 * (1 - np.exp(-t / 300e-9))
+    with pytest.raises(ValueError):
+        rf.settled_mean(t, v, 1e-6, 20e-9, 200e-9, 0.5)
+
+
+def test_settled_mean_rejects_empty_windows():
+    t = np.linspace(0, 1e-7, 11)
+    with pytest.raises(ValueError):
+        rf.settled_mean(t, t, 1e-6, 20e-9, 200e-9, 0.5)

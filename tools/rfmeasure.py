@@ -241,6 +241,39 @@ def edge_time(t, v, level, rising=True, after=0.0):
     raise ValueError(f"no {sense} crossing of {level:g} after {after:g} s")
 
 
+def pin_code(data, index, vdd, bits=4):
+    """Binary code on the pins code0 (LSB) upwards at one sample.
+
+    A pin within 30% of vdd around mid-supply is neither low nor high, which
+    is an error rather than a guess.
+    """
+    code = 0
+    for bit in range(bits):
+        level = data[f"v(code{bit})"][index]
+        if abs(level - 0.5 * vdd) < 0.3 * vdd:
+            raise ValueError(f"code{bit} is at {level:.3f} V, neither low nor high")
+        code += int(level > 0.5 * vdd) << bit
+    return code
+
+
+def settled_mean(t, v, t_end, window, span, tolerance_pct):
+    """Mean of v over the window before t_end, once it has stopped moving.
+
+    The mean over the same window span seconds earlier must agree within
+    tolerance_pct of the last one, otherwise the value is still settling.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    last = (t >= t_end - window) & (t <= t_end)
+    earlier = (t >= t_end - span - window) & (t <= t_end - span)
+    if not last.any() or not earlier.any():
+        raise ValueError("the windows hold no samples")
+    now, before = float(np.mean(v[last])), float(np.mean(v[earlier]))
+    if abs(now - before) > tolerance_pct / 100 * abs(now):
+        raise ValueError(f"still moving ({before:.6g} to {now:.6g})")
+    return now
+
+
 # ----------------------------------------------------------------------------
 # Bias figures
 # ----------------------------------------------------------------------------

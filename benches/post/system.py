@@ -41,17 +41,6 @@ FAILURE = re.compile(r"error|already run|unknown model|cannot open|unable to", r
 # Logic levels
 # ----------------------------------------------------------------------------
 
-def code_at(data, index, vdd):
-    """Code on the four pins at one sample, rejecting mid-supply levels."""
-    code = 0
-    for bit in range(4):
-        level = data[f"v(code{bit})"][index]
-        if abs(level - 0.5 * vdd) < 0.3 * vdd:
-            raise ValueError(f"code{bit} is at {level:.3f} V, neither low nor high")
-        code += int(level > 0.5 * vdd) << bit
-    return code
-
-
 def check_finished(data, index, vdd, what):
     if data["v(done)"][index] < 0.5 * vdd or data["v(trim_en)"][index] > 0.5 * vdd:
         raise ValueError(f"{what}: done is low or trim_en high")
@@ -116,7 +105,7 @@ def main(folder):
     run_phase(folder, 1)
     time, search = rf.read_wrdata(folder / "search.dat", SEARCH_SIGNALS)
     check_finished(search, -1, SEARCH_VDD, "search")
-    code = code_at(search, -1, SEARCH_VDD)
+    code = rf.pin_code(search, -1, SEARCH_VDD)
     start_edge = rf.edge_time(time, search["v(start)"], 0.5 * SEARCH_VDD)
     done_edge = rf.edge_time(time, search["v(done)"], 0.5 * SEARCH_VDD, after=start_edge)
 
@@ -127,15 +116,11 @@ def main(folder):
     check_finished(tone, at_tone, vdd, "fuse load")
     check_finished(tone, -1, vdd, "fuse load")
     for index in (at_tone, -1):
-        if code_at(tone, index, vdd) != code:
-            raise ValueError(f"fuse load gives code {code_at(tone, index, vdd)}, not {code}")
+        if rf.pin_code(tone, index, vdd) != code:
+            raise ValueError(f"fuse load gives code {rf.pin_code(tone, index, vdd)}, not {code}")
 
-    i_stage = tone["v(rf_in)"] / R_L1
-    before = float(np.mean(i_stage[(time >= TONE_START - SETTLE_WINDOW) & (time < TONE_START)]))
-    earlier = float(np.mean(i_stage[(time >= TONE_START - SETTLE_SPAN - SETTLE_WINDOW)
-                                    & (time < TONE_START - SETTLE_SPAN)]))
-    if abs(before - earlier) > SETTLE_PCT / 100 * abs(before):
-        raise ValueError(f"I_S still moves before the tone ({earlier:.6g} A to {before:.6g} A)")
+    before = rf.settled_mean(time[:at_tone], tone["v(rf_in)"][:at_tone] / R_L1,
+                             TONE_START, SETTLE_WINDOW, SETTLE_SPAN, SETTLE_PCT)
 
     window_start = time[-1] - TONE_PERIODS / F0
     v_source = rf.tone_amplitude(time, tone["v(src)"], F0, window_start, TONE_PERIODS)

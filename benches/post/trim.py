@@ -39,20 +39,10 @@ def main(folder):
     done_time = rf.edge_time(time, data["v(done)"], half)
     if abs(np.interp(done_time, time, data["v(vdd)"]) - SEARCH_VDD) > 1e-3:
         raise ValueError(f"done rose at {1e9 * done_time:.1f} ns, off the 1.2 V search supply")
-    code = 0
-    for bit in range(4):
-        level = data[f"v(code{bit})"][-1]
-        if abs(level - half) < 0.3 * vdd:
-            raise ValueError(f"code{bit} is at {level:.3f} V, neither low nor high")
-        code += (level > half) << bit
+    code = rf.pin_code(data, -1, vdd)
 
     # Stack current, settled
-    i_stage = data["v(rf_in)"] / R_L1
-    settled = float(np.mean(i_stage[last]))
-    earlier = float(np.mean(i_stage[(time >= end - DRIFT_SPAN - WINDOW)
-                                    & (time <= end - DRIFT_SPAN)]))
-    if abs(settled - earlier) > DRIFT_PCT / 100 * abs(settled):
-        raise ValueError(f"I_S still moves at the end ({earlier:.6g} A to {settled:.6g} A)")
+    settled = rf.settled_mean(time, data["v(rf_in)"] / R_L1, end, WINDOW, DRIFT_SPAN, DRIFT_PCT)
 
     print(f"trim_code = {code}")
     print(f"i_stage_ma = {1e3 * settled:.5f}")

@@ -57,10 +57,12 @@ samples where the row has them).
 | Noise figure, stretch | at most 4.5 dB | 3.91 dB | | tt only |
 | S11, stretch | at most -12 dB | -11.22 dB, missed | | tt only |
 
-The project adds one row of its own. Mean plus and minus three sigma of the
+The project adds two rows of its own. Mean plus and minus three sigma of the
 signed trim error over the ten samples stays within 10% (worst 9.1% at
 ss_cold, 27 C, 1.32 V), so the trim limit also holds for a part at three
-sigma and not only for the worst of ten samples.
+sigma and not only for the worst of ten samples. The start-up from the
+zero-current state with the supply already up gives 0.688 at worst
+(ss_cold), the same as the supply ramp.
 
 Rows that are not met or not built yet are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -88,7 +90,9 @@ whole sign-off (`signoff run signoff/uwb_lna.toml`).
     make test
 
 `make review` runs the design-review benches at every corner, and
-`make plots` remakes the datasheet curves.
+`make plots` remakes the datasheet curves. CI (`.ci/run`) installs what it
+uses, runs `make test` and prints `signoff/pending`. Its run in a fresh clone
+took 7 min 23 s on 8 cores.
 
 ## Layout of the repository
 
