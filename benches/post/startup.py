@@ -7,11 +7,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from benches.post.stack import I_NOM, R_L1
 from tools import rfmeasure as rf
 
-# The stack current is read from the L1 drop. I_NOM is the trim target.
-R_L1 = 2 * 3.14159265 * 4e9 * 3.4e-9 / 10
-I_NOM = 3.0e-3
 RAMP_READ = 5e-6
 FORCED_READ = 9e-6
 

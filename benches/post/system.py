@@ -12,13 +12,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from benches.post.stack import R_L1
 from tools import rfmeasure as rf
 
 F0 = 4e9
 TONE_START = 4.0e-6
 TONE_PERIODS = 12
 SOURCE_AMPLITUDE = math.sqrt(8 * 50 * 1e-7)
-R_L1 = 2 * math.pi * 4e9 * 3.4e-9 / 10
 
 # Settling of I_S before the tone, compared over the 200 ns ahead of it
 SETTLE_WINDOW = 20e-9

@@ -2,7 +2,6 @@
 # trim.py    Trim error from the trim bench
 # ----------------------------------------------------------------------------
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -10,11 +9,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from benches.post.stack import I_REF, R_L1
 from tools import rfmeasure as rf
 
-I_REF = 1.5e-3
 SEARCH_VDD = 1.2
-R_L1 = 2 * math.pi * 4e9 * 3.4e-9 / 10
 SIGNALS = ["v(vdd)", "v(rf_in)", "v(done)", "v(code0)", "v(code1)", "v(code2)",
            "v(code3)", "v(trim_en)"]
 
