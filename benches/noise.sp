@@ -7,12 +7,12 @@ UWB LNA noise figure after trim
 
 .include ../cells/uwb_lna_analog.spice
 .include include/bench_pins.inc
+.include include/supply_leads.inc
 
 .param vdd=1.2
 .csparam vddc={vdd}
 
-vsup vdd 0 {vdd}
-xdut vdd 0 rf_in rf_out iref clk code0 code1 code2 code3 trim_en cmp uwb_lna_analog
+xdut vdd vss vss_in vss_out rf_in rf_out iref clk code0 code1 code2 code3 trim_en cmp uwb_lna_analog
 
 * Ports
 vs1 s1 0 dc 0 ac 1

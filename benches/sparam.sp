@@ -7,12 +7,13 @@ UWB LNA S-parameters and stability after trim
 
 .include ../cells/uwb_lna_analog.spice
 .include include/bench_pins.inc
+.include include/supply_leads.inc
 
 .param vdd=1.2
+.param c_pad=0
 .csparam vddc={vdd}
 
-vsup vdd 0 {vdd}
-xdut vdd 0 rf_in rf_out iref clk code0 code1 code2 code3 trim_en cmp uwb_lna_analog
+xdut vdd vss vss_in vss_out rf_in rf_out iref clk code0 code1 code2 code3 trim_en cmp uwb_lna_analog
 
 * Ports
 * The input port is DC-blocked in the bench. The output already has the
@@ -21,6 +22,9 @@ vs1 s1 0 dc 0 ac 1
 rs1 s1 p1 50
 cb1 p1 rf_in 100p
 vs2 s2 0 dc 0 ac 0
+
+* Pad and route beyond the core, zero unless a run sets c_pad
+cpad rf_in 0 {c_pad}
 rs2 s2 rf_out 50
 
 .control
@@ -28,18 +32,27 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* In-band figures come from a 10 MHz linear sweep holding both band edges,
+* and K and mu from the wide log sweep.
+
 * Untrimmed, reset code 1000
-ac dec 40 1e8 20e9
+ac lin 176 3.1e9 4.85e9
 wrdata untrimmed.dat v(p1) v(rf_out)
 
 set iref_search = 1.5e-3
 .include include/trim_search.ctl
 
-* Trimmed, port 1 then port 2 driven
+* Trimmed, port 1 driven
+ac lin 176 3.1e9 4.85e9
+wrdata band_forward.dat v(p1) v(rf_out) v(rf_in) v(xdut.d1)
 ac dec 40 1e8 20e9
 wrdata forward.dat v(p1) v(rf_out) v(rf_in) v(xdut.d1)
+
+* Trimmed, port 2 driven
 alter vs1 ac=0
 alter vs2 ac=1
+ac lin 176 3.1e9 4.85e9
+wrdata band_reverse.dat v(p1) v(rf_out)
 ac dec 40 1e8 20e9
 wrdata reverse.dat v(p1) v(rf_out)
 .endc

@@ -15,7 +15,7 @@ UWB LNA bias start-up
 
 * Ramp case
 vramp vdd_r 0 pwl(0 0 1u {vdd})
-xramp vdd_r 0 rf_r out_r iref_r clk_r code0_r code1_r code2_r code3_r ten_r cmp_r uwb_lna_analog
+xramp vdd_r 0 0 0 rf_r out_r iref_r clk_r code0_r code1_r code2_r code3_r ten_r cmp_r uwb_lna_analog
 rsr p_r 0 50
 cbr p_r rf_r 100p
 rlr out_r 0 50
@@ -29,7 +29,7 @@ xloadr cmpl_r cmp_r vdd_r 0 sg13g2_buf_1
 
 * Forced case
 vup vdd_f 0 {vdd}
-xforced vdd_f 0 rf_f out_f iref_f clk_f code0_f code1_f code2_f code3_f ten_f cmp_f uwb_lna_analog
+xforced vdd_f 0 0 0 rf_f out_f iref_f clk_f code0_f code1_f code2_f code3_f ten_f cmp_f uwb_lna_analog
 rsf p_f 0 50
 cbf p_f rf_f 100p
 rlf out_f 0 50

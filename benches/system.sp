@@ -23,7 +23,7 @@ UWB LNA whole circuit from power-up through trim to a 4 GHz tone
 * ----------------------------------------------------------------------------
 
 vsup vdd 0 pwl(0 0 1u {vdd})
-xdut vdd 0 rf_in rf_out iref clk code0 code1 code2 code3 trim_en cmp
+xdut vdd 0 0 0 rf_in rf_out iref clk code0 code1 code2 code3 trim_en cmp
 +    uwb_lna_analog
 
 * Tone, -40 dBm available from 50 ohm, then the output load

@@ -20,12 +20,15 @@ UWB LNA trim accuracy with the co-simulated search
 .include ../cells/uwb_lna_analog.spice
 .include include/trim_sar_cosim.inc
 
+* Coil DC resistance over its 4 GHz loss, which a run can set
+.csparam coil_ratio={coil_dc_ratio}
+
 * ----------------------------------------------------------------------------
 * Supply and device
 * ----------------------------------------------------------------------------
 
 vsup vdd 0 pwl(0 1.2 3140n 1.2 3150n {vdd})
-xdut vdd 0 rf_in rf_out iref clk code0 code1 code2 code3 trim_en cmp
+xdut vdd 0 0 0 rf_in rf_out iref clk code0 code1 code2 code3 trim_en cmp
 +    uwb_lna_analog
 
 * RF ports

@@ -12,7 +12,7 @@ UWB LNA bench twins against the device probes
 .csparam vddc={vdd}
 
 vsup vdd 0 {vdd}
-xdut vdd 0 rf_in rf_out iref clk code0 code1 code2 code3 trim_en cmp uwb_lna_analog
+xdut vdd 0 0 0 rf_in rf_out iref clk code0 code1 code2 code3 trim_en cmp uwb_lna_analog
 rs1 p1 0 50
 cb1 p1 rf_in 100p
 rs2 rf_out 0 50

@@ -5,10 +5,10 @@
 .subckt bias_mirrors vdd vss itrim ig2 ibuf irep trim_en
 
 * M1 gate reference
-* An M1 unit narrowed to 1/21 of M1, because its larger VDS raises its
-* current against the 1/20 share. Its source resistor is
-* 21 x R_L1, so its VGS follows M1 with the L1 drop included.
-xm1d itrim itrim s1d vss sg13_lv_nmos w=11.4u l=0.2u ng=4
+* An M1 unit narrowed to 10.8u, because its VDS (its VGS) sits well above
+* M1's 0.3 V and raises its current against the 1/20 share. Its source
+* resistor is 21 x R_L1, so its VGS follows M1 with the L1 drop included.
+xm1d itrim itrim s1d vss sg13_lv_nmos w=10.8u l=0.2u ng=4
 xr1d s1d vss vss rppd w=2u l=1.24u    $ about 179 ohm, 21 x R_L1
 
 * Replica stack, half of M1 and M2
@@ -48,20 +48,14 @@ xmsw g1r trim_en itrim vss sg13_lv_nmos w=4u l=0.13u ng=2    $ a few kohm, settl
 xmpd g1r trim_en_b vss vss sg13_lv_nmos w=1u l=0.13u         $ holds M1R off in use
 
 * M2 gate reference
-* X is set by ig2 through RX, and M2D (1/30 of M2) adds VGS2 on top.
-xm2d ig2 ig2 xd vss sg13_lv_nmos w=6.6u l=0.2u ng=2
-xrx xd vss vss rppd w=1u l=15u        $ about 4 kohm, 0.4 V at 100 uA
+* X is set by ig2 through RX, and M2D (a unit of M2 at 1/30 of its width)
+* adds VGS2 on top.
+xm2d ig2 ig2 xd vss sg13_lv_nmos w=10u l=0.2u ng=2
+xrx xd vss vss rppd w=1u l=12.5u      $ about 3.4 kohm, sets X near 0.34 V at tt
 xcg2 ig2 vss cap_cmim w=82u l=82u     $ 10 pF, holds vg2 when the replica turns on
 
 * Buffer sink reference
 xm5d ibuf ibuf vss vss sg13_lv_nmos w=4u l=0.3u ng=1    $ 1/35 of M5
 xcb5 ibuf vss cap_cmim w=26u l=26u     $ 1 pF
-
-* Wire loads
-xw1 itrim vss cparasitic c=10f
-xw2 ig2 vss cparasitic c=10f
-xw3 ibuf vss cparasitic c=10f
-xw4 irep vss cparasitic c=10f
-xw5 g1r vss cparasitic c=5f
 
 .ends bias_mirrors

@@ -2,7 +2,7 @@
 * input_stage.spice    Common-gate input device M1
 * ----------------------------------------------------------------------------
 
-.subckt input_stage vss rf_in d1 x vb1
+.subckt input_stage vss vss_in rf_in d1 x vb1
 
 * M1, twenty equal units
 * 240u/0.2u in all gives gm + gmb near 40 mS at 3 mA, so Rin is near 35 ohm
@@ -31,18 +31,14 @@ xm1_20 d1 g1 rf_in vss sg13_lv_nmos w=12u l=0.2u ng=4
 
 * Gate bias and RF ground
 xrg1 vb1 g1 vss rppd w=0.5u l=77u   $ about 40 kohm, so Cg1 barely loads the replica gate line
-xcg1 g1 vss cap_cmim w=40u l=40u   $ 2.4 pF, 17 ohm at 3.9 GHz
+xcg1 g1 vss_in cap_cmim w=40u l=40u   $ 2.4 pF, 17 ohm at 3.9 GHz
 
 * Source capacitor
 * Adds to Cgs so L1 stays small, because (gm + gmb) R_L1 sets how far M1
 * departs from its replica over the resistor corners.
-xcs rf_in vss cap_cmim w=8u l=8u      $ 0.1 pF
+xcs rf_in vss_in cap_cmim w=16u l=16u    $ 0.38 pF, holds S11 at the low band edge with the input ground lead
 
 * First-stage load
 xr1 d1 x vss rppd w=2u l=5.07u    $ about 690 ohm across L4, damps the first-stage peak
-
-* Wire loads
-xw1 d1 vss cparasitic c=8f
-xw2 rf_in vss cparasitic c=10f
 
 .ends input_stage

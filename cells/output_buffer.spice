@@ -2,7 +2,7 @@
 * output_buffer.spice    Source follower into 50 ohm
 * ----------------------------------------------------------------------------
 
-.subckt output_buffer vdd vss cc2_in vb5 rf_out
+.subckt output_buffer vdd vss vss_out cc2_in vb5 rf_out
 
 * Follower
 * 264u/0.13u gives gm near 60 mS at 7 mA, so the gain into 50 ohm is near 0.7.
@@ -12,7 +12,7 @@ xm4 vdd g4 s4 vss sg13_lv_nmos w=264u l=0.13u ng=48
 * Current sink
 * Mirrors M5D 35 to 1. The 0.3u length keeps VDSAT near 0.2 V, because s4
 * sits only about 0.3 V above vss at 1.08 V, slow and cold.
-xm5 s4 vb5 vss vss sg13_lv_nmos w=140u l=0.3u ng=28
+xm5 s4 vb5 vss_out vss sg13_lv_nmos w=140u l=0.3u ng=28
 
 * AC-coupled gate, biased to vdd
 * A DC-coupled follower would leave the sink without headroom.
@@ -21,9 +21,5 @@ xrg4 vdd g4 vss rppd w=1u l=40u        $ about 10 kohm
 
 * Output coupling
 xcout s4 rf_out cap_cmim w=58u l=58u   $ 5 pF, 10 ohm at 3.1 GHz
-
-* Wire loads
-xw1 g4 vss cparasitic c=5f
-xw2 s4 vss cparasitic c=10f
 
 .ends output_buffer

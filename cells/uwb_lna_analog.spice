@@ -4,7 +4,7 @@
 * Coil values are set with the core sizes. Each coil carries its own series
 * loss (Q of 10 at 4 GHz), and L1 to L7 also carry the stack current.
 
-.subckt uwb_lna_analog vdd vss rf_in rf_out iref clk code0 code1 code2 code3
+.subckt uwb_lna_analog vdd vss vss_in vss_out rf_in rf_out iref clk code0 code1 code2 code3
 + trim_en cmp
 
 * Logic pin buffers
@@ -22,11 +22,11 @@ xdac  vdd vss vbp vbpc code0_i code1_i code2_i code3_i itrim trim_dac
 xcmp  vdd vss clk_i irep iref cmp_i trim_comparator
 
 * Core
-xcore vdd vss rf_in rf_out d1 x cc1_out g2 r2_top d2 cc2_in itrim ig2 ibuf
+xcore vdd vss vss_in vss_out rf_in rf_out d1 x cc1_out g2 r2_top d2 cc2_in itrim ig2 ibuf
 + irep trim_en_i lna_core
 
 * Off-core coils
-xl1 rf_in vss  coil l=3.4n    $ resonates the input capacitance near 3.9 GHz
+xl1 rf_in vss_in coil l=3.4n    $ resonates the input capacitance near 3.9 GHz
 xl4 d1 x       coil l=3.7n    $ first-stage load
 xl5 cc1_out g2 coil l=0.25n   $ series peaking into M2
 xl6 vdd r2_top coil l=2.9n    $ shunt peaking with R2

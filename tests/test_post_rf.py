@@ -42,29 +42,39 @@ def write_complex(path, scale_name, scale, vectors):
 # With 1 V behind 50 ohm and 50 ohm at the far port, V1 = (R + 50)/(R + 100)
 # and V2 = 50/(R + 100), so S11 = R/(R + 100), S21 = 100/(R + 100) and K = 1.
 
-FREQ = np.concatenate([np.geomspace(1e8, 3e9, 20), np.linspace(3.1e9, 4.85e9, 8), np.geomspace(5e9, 2e10, 10)])
+FREQ = np.geomspace(1e8, 2e10, 93)
+
+# The linear band sweep as ngspice sums it, so the last point can land a
+# fraction of a hertz off 4.85 GHz
+BAND_FREQ = 3.1e9 + np.cumsum(np.r_[0.0, np.full(175, 1e7)])
 
 
-def write_ports(folder, s11, s21, s12, s22):
-    """Port voltages that give these S-parameters, each port driven in turn."""
-    write_complex(folder / "forward.dat", "frequency", FREQ,
-                  {"v(p1)": (1 + s11) / 2 + 0j, "v(rf_out)": s21 / 2 + 0j,
-                   "v(rf_in)": (1 + s11) / 2 + 0j, "v(xdut.d1)": (1 + s11) / 2 + 0j})
-    write_complex(folder / "reverse.dat", "frequency", FREQ,
-                  {"v(p1)": s12 / 2 + 0j, "v(rf_out)": (1 + s22) / 2 + 0j})
-    write_complex(folder / "untrimmed.dat", "frequency", FREQ,
-                  {"v(p1)": (1 + s11) / 2 + 0j, "v(rf_out)": s21 / 2 + 0j})
+def write_ports(folder, s11, s21, s12, s22, band_freq=BAND_FREQ):
+    """Port voltages that give these S-parameters, each port driven in turn.
+
+    Each argument is a function of frequency, evaluated on both sweeps.
+    """
+    for prefix, freq in (("", FREQ), ("band_", band_freq)):
+        a, b, c, d = (np.broadcast_to(s(freq), freq.shape) for s in (s11, s21, s12, s22))
+        write_complex(folder / f"{prefix}forward.dat", "frequency", freq,
+                      {"v(p1)": (1 + a) / 2 + 0j, "v(rf_out)": b / 2 + 0j,
+                       "v(rf_in)": (1 + a) / 2 + 0j, "v(xdut.d1)": (1 + a) / 2 + 0j})
+        write_complex(folder / f"{prefix}reverse.dat", "frequency", freq,
+                      {"v(p1)": c / 2 + 0j, "v(rf_out)": (1 + d) / 2 + 0j})
+    a, b = s11(band_freq), s21(band_freq)
+    write_complex(folder / "untrimmed.dat", "frequency", band_freq,
+                  {"v(p1)": np.broadcast_to((1 + a) / 2 + 0j, band_freq.shape),
+                   "v(rf_out)": np.broadcast_to(b / 2 + 0j, band_freq.shape)})
 
 
-def series_resistor(folder, resistance):
-    s11 = resistance / (resistance + 100)
-    s21 = 100 / (resistance + 100)
-    write_ports(folder, s11, s21, s21, s11)
+def series_resistor(folder, resistance, band_freq=BAND_FREQ):
+    s11 = lambda freq: resistance(freq) / (resistance(freq) + 100)
+    s21 = lambda freq: 100 / (resistance(freq) + 100)
+    write_ports(folder, s11, s21, s21, s11, band_freq)
 
 
 def test_sparam_series_resistor(tmp_path, capsys):
-    resistance = 50 + 50 * FREQ / 1e9
-    series_resistor(tmp_path, resistance)
+    series_resistor(tmp_path, lambda freq: 50 + 50 * freq / 1e9)
     sparam.main(tmp_path)
     values = printed(capsys)
     s21_low = 20 * math.log10(100 / (50 + 50 * 3.1 + 100))
@@ -73,30 +83,48 @@ def test_sparam_series_resistor(tmp_path, capsys):
     assert values["s21_ripple_db"] == pytest.approx(s21_low - s21_high, abs=1e-3)
     assert values["s11_max_db"] == pytest.approx(20 * math.log10((50 + 50 * 4.85) / (50 + 50 * 4.85 + 100)), abs=1e-3)
     assert values["k_min"] == pytest.approx(1.0, abs=1e-6)
+    assert values["mu_min"] == pytest.approx(1.0, abs=1e-6)
     assert values["rin_4g_ohm"] == pytest.approx(50 + 50 * 4 + 50, rel=1e-3)
 
 
 def test_sparam_forward_and_reverse_not_swapped(tmp_path, capsys):
     # An amplifier with 20 dB forward and -20 dB reverse, near matched.
-    match = np.full_like(FREQ, 0.01)
-    write_ports(tmp_path, match, np.full_like(FREQ, 10.0), np.full_like(FREQ, 0.1), match)
+    constant = lambda value: (lambda freq: np.full_like(freq, value))
+    write_ports(tmp_path, constant(0.01), constant(10.0), constant(0.1), constant(0.01))
     sparam.main(tmp_path)
     values = printed(capsys)
     delta = 0.01 * 0.01 - 10 * 0.1
     assert values["s21_min_db"] == pytest.approx(20.0, abs=1e-6)
     assert values["s11_max_db"] == pytest.approx(-40.0, abs=1e-6)
     assert values["k_min"] == pytest.approx((1 - 2 * 0.01 ** 2 + delta ** 2) / (2 * 10 * 0.1), abs=1e-6)
+    assert values["mu_min"] == pytest.approx((1 - 0.01 ** 2) / (abs(0.01 - delta * 0.01) + 10 * 0.1), abs=1e-4)
+
+
+def test_sparam_band_edges_judged(tmp_path, capsys):
+    # S11 peaks at the upper band edge, between the points of a log sweep.
+    s11 = lambda freq: np.where(np.abs(freq - 4.85e9) < 2e6, 0.5, 0.01)
+    constant = lambda value: (lambda freq: np.full_like(freq, value))
+    write_ports(tmp_path, s11, constant(10.0), constant(0.01), constant(0.01))
+    sparam.main(tmp_path)
+    assert printed(capsys)["s11_max_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-6)
+
+
+@pytest.mark.parametrize("band_freq", [BAND_FREQ[1:], BAND_FREQ[:-1]])
+def test_sparam_refuses_band_without_an_edge(tmp_path, band_freq):
+    series_resistor(tmp_path, lambda freq: np.full_like(freq, 50.0), band_freq)
+    with pytest.raises(ValueError, match="band edge"):
+        sparam.main(tmp_path)
 
 
 def test_sparam_rejects_missing_and_garbled(tmp_path):
-    series_resistor(tmp_path, np.full_like(FREQ, 50.0))
+    series_resistor(tmp_path, lambda freq: np.full_like(freq, 50.0))
     (tmp_path / "reverse.dat").unlink()
     with pytest.raises(ValueError):
         sparam.main(tmp_path)
-    series_resistor(tmp_path, np.full_like(FREQ, 50.0))
-    text = (tmp_path / "forward.dat").read_text().splitlines()
+    series_resistor(tmp_path, lambda freq: np.full_like(freq, 50.0))
+    text = (tmp_path / "band_forward.dat").read_text().splitlines()
     text[3] = text[3].replace("e", "x", 1)
-    (tmp_path / "forward.dat").write_text("\n".join(text))
+    (tmp_path / "band_forward.dat").write_text("\n".join(text))
     with pytest.raises(ValueError):
         sparam.main(tmp_path)
 
@@ -125,12 +153,14 @@ def test_noise_rejects_missing(tmp_path):
 # headroom: the least margin of M1 and M2, in both orders
 # ----------------------------------------------------------------------------
 
-def write_headroom(folder, m1, m2):
+def write_headroom(folder, m1, m2, feed_code15=0.25):
     stack = {"vds_m1": m1[0], "vdsat_m1": m1[1], "vds_m2": m2[0], "vdsat_m2": m2[1],
              "vds_feed": 0.25, "vdsat_feed": 0.1, "x_volts": 0.4}
     (folder / "headroom.txt").write_text("".join(f"{name} = {value:e}\n" for name, value in stack.items()))
     for code in (0, 15):
         ends = {name: stack[name] for name in headroom.ENDS}
+        if code == 15:
+            ends["vds_feed"] = feed_code15
         (folder / f"headroom_code{code}.txt").write_text("".join(f"{name} = {value:e}\n" for name, value in ends.items()))
 
 
@@ -141,6 +171,12 @@ def test_headroom_least_margin(tmp_path, capsys, m1, m2):
     values = printed(capsys)
     assert values["margin_mv"] == pytest.approx(100.0)
     assert values["feed_margin_mv"] == pytest.approx(150.0)
+
+
+def test_headroom_feed_judged_at_range_end(tmp_path, capsys):
+    write_headroom(tmp_path, (0.3, 0.2), (0.5, 0.2), feed_code15=0.08)
+    headroom.main(tmp_path)
+    assert printed(capsys)["feed_margin_mv"] == pytest.approx(-20.0)
 
 
 def test_headroom_rejects_missing_file(tmp_path):

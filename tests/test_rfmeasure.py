@@ -116,6 +116,15 @@ def test_in_band_includes_both_ends():
     assert list(rf.in_band(freq, values, 2e9, 4e9)) == [20.0, 30.0, 40.0]
 
 
+def test_in_band_edges_within_a_hertz():
+    freq = np.array([3.1e9 - 0.4, 4e9, 4.85e9 - 0.4])
+    assert len(rf.in_band(freq, freq, 3.1e9, 4.85e9, edges=True)) == 3
+    with pytest.raises(ValueError, match="band edge"):
+        rf.in_band(freq[1:], freq[1:], 3.1e9, 4.85e9, edges=True)
+    with pytest.raises(ValueError, match="band edge"):
+        rf.in_band(freq[:-1], freq[:-1], 3.1e9, 4.85e9, edges=True)
+
+
 def test_in_band_rejects_empty_band():
     with pytest.raises(ValueError):
         rf.in_band([1e9, 5e9], [1.0, 2.0], 2e9, 4e9)
@@ -144,6 +153,17 @@ def test_rollett_k_complex_vector():
     s12 = np.array([0.1j, 0.5])
     # D = -0.2 - 0.05j, K = (1 - 0.25 - 0.25 + 0.0425) / (2 x 0.2)
     assert rf.rollett_k(s11, s21, s12, s22) == pytest.approx([1.35625, 2.125])
+
+
+def test_mu_by_hand():
+    # Matched attenuator: mu = 1 / |S12 S21|
+    assert rf.edwards_sinsky_mu(0.0, 0.5, 0.5, 0.0) == pytest.approx(4.0)
+    # Series 50 ohm between 50 ohm ports is lossy but on the edge, mu = 1
+    assert rf.edwards_sinsky_mu(1 / 3, 2 / 3, 2 / 3, 1 / 3) == pytest.approx(1.0)
+
+
+def test_mu_below_one_for_gain_with_feedback():
+    assert rf.edwards_sinsky_mu(0.5, 5.0, 0.2, 0.5) < 1.0
 
 
 def test_noise_figure_equal_source_noise():

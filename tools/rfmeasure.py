@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
+EDGE_HZ = 1.0
 
 
 # ----------------------------------------------------------------------------
@@ -137,15 +138,24 @@ def farthest_from(values, centre):
     return float(values[np.argmax(np.abs(values - centre))])
 
 
-def in_band(freq, values, f_low, f_high):
-    """Values whose frequency lies in [f_low, f_high], both ends included."""
+def in_band(freq, values, f_low, f_high, edges=False):
+    """Values whose frequency lies in [f_low, f_high], both ends included.
+
+    A point within 1 Hz of an end counts as on it, because a linear sweep
+    sums its step and can land a fraction of a hertz short. With edges set,
+    a sweep that has no point on either end is refused.
+    """
     freq = np.asarray(freq, dtype=float)
     values = np.asarray(values)
     if freq.shape != values.shape:
         raise ValueError("freq and values differ in length")
-    inside = (freq >= f_low) & (freq <= f_high)
+    inside = (freq >= f_low - EDGE_HZ) & (freq <= f_high + EDGE_HZ)
     if not np.any(inside):
         raise ValueError(f"no point between {f_low:g} and {f_high:g} Hz")
+    if edges:
+        for edge in (f_low, f_high):
+            if not np.any(np.abs(freq - edge) <= EDGE_HZ):
+                raise ValueError(f"the sweep has no point at the band edge {edge:g} Hz")
     return values[inside]
 
 
@@ -172,6 +182,16 @@ def rollett_k(s11, s21, s12, s22):
     delta = s11 * s22 - s12 * s21
     numerator = 1.0 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2
     return numerator / (2.0 * np.abs(s12 * s21))
+
+
+def edwards_sinsky_mu(s11, s21, s12, s22):
+    """mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|), D = S11 S22 - S12 S21.
+
+    The two-port is unconditionally stable where mu exceeds 1.
+    """
+    s11, s21, s12, s22 = (np.asarray(s, dtype=complex) for s in (s11, s21, s12, s22))
+    delta = s11 * s22 - s12 * s21
+    return (1.0 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
 def noise_figure_db(inoise_density, rs=50.0, t0=290.0):

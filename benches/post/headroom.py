@@ -19,13 +19,17 @@ def main(folder):
     print(f"margin_mv = {rf.vds_margin_mv(stack):.2f}")
     print(f"m1_margin_mv = {rf.vds_margin_mv(stack[:1]):.2f}")
     print(f"m2_margin_mv = {rf.vds_margin_mv(stack[1:]):.2f}")
-    print(f"feed_margin_mv = {rf.vds_margin_mv([(trimmed['vds_feed'], trimmed['vdsat_feed'])]):.2f}")
     print(f"x_mv = {1000 * trimmed['x_volts']:.1f}")
+
+    # The feed is judged at the trimmed code and both ends of the range
+    feed = [(trimmed["vds_feed"], trimmed["vdsat_feed"])]
     for code in (0, 15):
         end = rf.read_values(folder / f"headroom_code{code}.txt", ENDS)
+        feed.append((end["vds_feed"], end["vdsat_feed"]))
         print(f"feed_margin_code{code}_mv = {rf.vds_margin_mv([(end['vds_feed'], end['vdsat_feed'])]):.2f}")
         print(f"m1_margin_code{code}_mv = {rf.vds_margin_mv([(end['vds_m1'], end['vdsat_m1'])]):.2f}")
         print(f"x_code{code}_mv = {1000 * end['x_volts']:.1f}")
+    print(f"feed_margin_mv = {rf.vds_margin_mv(feed):.2f}")
 
 
 if __name__ == "__main__":

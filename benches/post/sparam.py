@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from tools import rfmeasure as rf
 
@@ -27,19 +29,31 @@ def s_parameters(forward, reverse):
 
 
 def main(folder):
-    freq, s11, s21, s12, s22, driven = s_parameters(folder / "forward.dat", folder / "reverse.dat")
-    s21_band = rf.db20(rf.in_band(freq, s21, *BAND))
-    s11_band = rf.db20(rf.in_band(freq, s11, *BAND))
-    k_factor = rf.in_band(freq, rf.rollett_k(s11, s21, s12, s22), *STABILITY)
+    band = s_parameters(folder / "band_forward.dat", folder / "band_reverse.dat")
+    freq, s11, s21, s12, s22, driven = band
+    s21_band = rf.db20(rf.in_band(freq, s21, *BAND, edges=True))
+    s11_band = rf.db20(rf.in_band(freq, s11, *BAND, edges=True))
+    s22_band = rf.db20(rf.in_band(freq, s22, *BAND, edges=True))
+
+    # Stability over the wide log sweep and the band points together
+    wide = s_parameters(folder / "forward.dat", folder / "reverse.dat")
+    k_factor, mu_factor = [], []
+    for sweep in (band, wide):
+        sweep_freq, *parameters = sweep[:5]
+        k_factor.append(rf.in_band(sweep_freq, rf.rollett_k(*parameters), *STABILITY))
+        mu_factor.append(rf.in_band(sweep_freq, rf.edwards_sinsky_mu(*parameters), *STABILITY))
+    rf.in_band(wide[0], wide[0], *STABILITY, edges=True)    # the wide sweep reaches both ends
 
     freq_untrimmed, untrimmed = rf.read_wrdata(folder / "untrimmed.dat", ["v(p1)", "v(rf_out)"])
-    s11_untrimmed = rf.db20(rf.in_band(freq_untrimmed, 2 * untrimmed["v(p1)"] - 1, *BAND))
+    s11_untrimmed = rf.db20(rf.in_band(freq_untrimmed, 2 * untrimmed["v(p1)"] - 1, *BAND, edges=True))
 
     print(f"s21_min_db = {rf.worst(s21_band, 'min'):.4f}")
     print(f"s21_ripple_db = {rf.ripple_db(s21_band):.4f}")
     print(f"s11_max_db = {rf.worst(s11_band, 'max'):.4f}")
+    print(f"s22_max_db = {rf.worst(s22_band, 'max'):.4f}")
     print(f"s11_untrimmed_db = {rf.worst(s11_untrimmed, 'max'):.4f}")
-    print(f"k_min = {rf.worst(k_factor, 'min'):.4f}")
+    print(f"k_min = {rf.worst(np.concatenate(k_factor), 'min'):.4f}")
+    print(f"mu_min = {rf.worst(np.concatenate(mu_factor), 'min'):.4f}")
     print(f"s21_4g_db = {rf.value_at(freq, rf.db20(s21), 4e9):.4f}")
 
     # First stage at 4 GHz, ro and the real next stage included

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from benches.post.stack import R_L1
+from benches.post.stack import l1_dc_resistance
 from tools import rfmeasure as rf
 
 F0 = 4e9
@@ -119,7 +119,7 @@ def main(folder):
         if rf.pin_code(tone, index, vdd) != code:
             raise ValueError(f"fuse load gives code {rf.pin_code(tone, index, vdd)}, not {code}")
 
-    before = rf.settled_mean(time[:at_tone], tone["v(rf_in)"][:at_tone] / R_L1,
+    before = rf.settled_mean(time[:at_tone], tone["v(rf_in)"][:at_tone] / l1_dc_resistance(),
                              TONE_START, SETTLE_WINDOW, SETTLE_SPAN, SETTLE_PCT)
 
     window_start = time[-1] - TONE_PERIODS / F0

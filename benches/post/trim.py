@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from benches.post.stack import I_REF, R_L1
+from benches.post.stack import I_REF, l1_dc_resistance
 from tools import rfmeasure as rf
 
 SEARCH_VDD = 1.2
@@ -40,7 +40,7 @@ def main(folder):
     code = rf.pin_code(data, -1, vdd)
 
     # Stack current, settled
-    settled = rf.settled_mean(time, data["v(rf_in)"] / R_L1, end, WINDOW, DRIFT_SPAN, DRIFT_PCT)
+    settled = rf.settled_mean(time, data["v(rf_in)"] / l1_dc_resistance(), end, WINDOW, DRIFT_SPAN, DRIFT_PCT)
 
     print(f"trim_code = {code}")
     print(f"i_stage_ma = {1e3 * settled:.5f}")
