@@ -9,10 +9,11 @@ CONFIG   := signoff/uwb_lna.toml
 IVERILOG ?= iverilog
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 CORNERS  := tt ss_cold ss_hot ff_cold
 
-.PHONY: all rtl test unit signoff sim review plots clean
+.PHONY: all rtl layout test unit signoff sim review pad coil-dc code-tie trim-100 crossings plots clean
 
 all: rtl
 
@@ -30,6 +31,14 @@ $(BUILD)/rtl/trim_sar.vvp: $(RTL_SOURCES)
 	$(IVERILOG) -g2012 -Wall -s $(RTL_TOP) -o $@ $(RTL_SOURCES)
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+layout:
+	mkdir -p $(BUILD)/gds $(BUILD)/pycache
+	cd $(ROOT) && PYTHONPYCACHEPREFIX=$(BUILD)/pycache $(PYTHON_EXE) layout/lna_core.py build/gds/lna_core.gds
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -38,17 +47,18 @@ test: unit signoff
 unit: rtl
 	$(PYTHON) -m pytest -q $(ROOT)/tests
 
-signoff: rtl
+signoff: rtl layout
+	cd $(ROOT) && $(SIGNOFF) run signoff/lna_core.toml
 	cd $(ROOT) && $(SIGNOFF) run $(CONFIG)
 
 # ----------------------------------------------------------------------------
 # Main job and design-review runs
 # ----------------------------------------------------------------------------
 
-sim: rtl
+sim: rtl layout
 	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) system --corner tt
 
-review: rtl
+review: rtl layout
 	cd $(ROOT) && for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) replica_ratio --corner $$corner | head -1; \
 	    $(SIGNOFF) sim $(CONFIG) headroom --corner $$corner | head -1; \
@@ -58,11 +68,40 @@ review: rtl
 	done
 	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) trim_step --corner tt | head -1
 
+# Runs of the design review, each into its own folder under build/review
+REVIEW   := signoff/review.toml
+CROSSING := ss_cold_high,ff_hot_low,ss_fast_passives_hot,ss_fast_passives_cold,ff_slow_passives_cold,ff_slow_passives_hot
+ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold
+
+# 100 fF of pad and route beyond the core at rf_in
+pad: rtl layout
+	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) sparam --corner $(ALL_CORNERS) --at c_pad=100f \
+	    --out $(BUILD)/review/pad
+
+# Coil DC resistance at 0.5, 0.7 and 1.0 of its 4 GHz loss
+coil-dc: rtl layout
+	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) trim --samples 0 --corner tt,ss_cold,ff_cold \
+	    --at coil_dc_ratio=0.5,0.7,1 --out $(BUILD)/review/coil_dc
+
+# Sense difference and trim error at every code
+code-tie: rtl layout
+	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) code_tie --corner $(ALL_CORNERS) --out $(BUILD)/review/code_tie
+
+# Trim error over 100 samples, every process at 27 C and three supplies
+trim-100: rtl layout
+	cd $(ROOT) && $(SIGNOFF) sim $(REVIEW) trim_op --corner tt,ss_cold,ff_cold --samples 100 \
+	    --out $(BUILD)/review/trim_100
+
+# Each block's shortest bench at the crossings of the ranges
+crossings: rtl layout
+	cd $(ROOT) && $(SIGNOFF) sim $(REVIEW) sparam headroom noise startup trim_op --samples 0 \
+	    --corner $(CROSSING) --out $(BUILD)/review/crossings
+
 # ----------------------------------------------------------------------------
 # Datasheet plots
 # ----------------------------------------------------------------------------
 
-plots:
+plots: rtl layout
 	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) sparam --corner tt > /dev/null
 	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) noise --corner tt > /dev/null
 	cd $(ROOT) && $(PYTHON) tools/plot_datasheet.py

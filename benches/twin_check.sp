@@ -18,8 +18,10 @@ cb1 p1 rf_in 100p
 rs2 rf_out 0 50
 
 * Twins
+* M1's gate is taken at itrim, which equals g1 at DC through Rg1, because
+* the inner net takes another name in the extracted core.
 ed1 td1 0 xdut.d1 0 1
-eg1 tg1 0 xdut.xcore.xinput.g1 0 1
+eg1 tg1 0 xdut.itrim 0 1
 es1 ts1 0 rf_in 0 1
 xtw1 td1 tg1 ts1 0 sg13_lv_nmos w=12u l=0.2u ng=4
 ed2 td2 0 xdut.d2 0 1

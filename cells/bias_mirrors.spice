@@ -11,7 +11,7 @@
 xm1d itrim itrim s1d vss sg13_lv_nmos w=10.8u l=0.2u ng=4
 xr1d s1d vss vss rppd w=2u l=1.24u    $ about 179 ohm, 21 x R_L1
 
-* Replica stack, half of M1 and M2
+* Replica stack, half of M1 and M2 (ten and fifteen units)
 * Its gates are taken at itrim ahead of Rg1, so it settles within a clock.
 * The degeneration (2 x R_L1) and the drain resistor (2 x R_L4) make its VGS
 * and VDS follow M1 with the coil drops included.
@@ -26,7 +26,7 @@ xm1r_08 d1r g1r s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
 xm1r_09 d1r g1r s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
 xm1r_10 d1r g1r s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
 xr1s s1r vss vss rppd w=20u l=1.05u   $ about 17.1 ohm, 2 x R_L1
-xr4r d1r xr vss rppd w=10u l=0.45u    $ about 18.6 ohm, 2 x R_L4
+xr4r d1r xr vss rppd w=18.7u l=0.5u   $ about 11 ohm, 2 x R_L4
 xm2r_01 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
 xm2r_02 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
 xm2r_03 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
@@ -37,6 +37,11 @@ xm2r_07 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
 xm2r_08 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
 xm2r_09 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
 xm2r_10 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_11 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_12 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_13 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_14 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2r_15 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
 
 * Replica enable
 * The switch sits in the M1R gate line, so no drop is put in series with the

@@ -105,7 +105,7 @@ xrsms   rsm iref vss rppd w=40u l=0.33u   $ about 3.9 ohm, the half step
 * Sense node capacitors
 * ----------------------------------------------------------------------------
 * The input pair pulls charge from both sense nodes as the tail switches, a
-* dip of up to 150 mV on the bare 250 ohm nodes. RSM is 2.5 % larger than
+* dip of up to 150 mV on the bare 250 ohm nodes. RSM is 1.6% larger than
 * RSP, so the two dips differ, and without these caps the threshold moved by
 * 0.5 to 3 mV. Equal 2 pF caps to vdd take the kick as charge on matched caps
 * and still settle a code step well within 10 ns (about 0.65 ns).

@@ -27,9 +27,9 @@ xcore vdd vss vss_in vss_out rf_in rf_out d1 x cc1_out g2 r2_top d2 cc2_in itrim
 
 * Off-core coils
 xl1 rf_in vss_in coil l=3.4n    $ resonates the input capacitance near 3.9 GHz
-xl4 d1 x       coil l=3.7n    $ first-stage load
-xl5 cc1_out g2 coil l=0.25n   $ series peaking into M2
-xl6 vdd r2_top coil l=2.9n    $ shunt peaking with R2
+xl4 d1 x       coil l=2.2n    $ first-stage load, resonates d1 with Cgs2 and the drawn d1 wiring
+xl5 cc1_out g2 coil l=0.05n   $ a short route, the drawn g2 wiring took over its peaking
+xl6 vdd r2_top coil l=7.7n    $ with R2, a damped resonant load that lifts the band edges
 xl7 d2 cc2_in  coil l=5.6n    $ series peaking into the follower gate
 
 .ends uwb_lna_analog

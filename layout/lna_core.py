@@ -19,9 +19,9 @@ import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 # name      w (um)  l (um)  fingers
 MOS = {
     "m1":   (12.0,   0.20,   4),
-    "m1d":  (11.4,   0.20,   4),
+    "m1d":  (10.8,   0.20,   4),
     "m2":   (10.0,   0.20,   4),
-    "m2d":  (6.6,    0.20,   2),
+    "m2d":  (10.0,   0.20,   2),
     "m4":   (264.0,  0.13,   48),
     "m5":   (35.0,   0.30,   7),
     "m5d":  (4.0,    0.30,   1),
@@ -38,8 +38,8 @@ RES = {
     "rg4":  (1.0,    40.0),
     "r1d":  (2.0,    1.24),
     "r1s":  (20.0,   1.05),
-    "r4r":  (10.0,   0.45),
-    "rx":   (1.0,    15.0),
+    "r4r":  (18.7,   0.5),
+    "rx":   (1.0,    12.5),
     "rd":   (40.0,   0.5),
 }
 
@@ -48,7 +48,7 @@ RES = {
 # name      side (um)  units
 CAP = {
     "cg1":  (40.0,     1),
-    "cs":   (16.0,     1),
+    "cs":   (12.0,     1),
     "c1":   (60.0,     1),
     "cc1":  (38.9,     1),
     "cout": (58.0,     1),
@@ -79,6 +79,7 @@ CUT = [None, None,
 
 GAP = 0.4           # between wires of one layer
 SLOT_GAP = 0.8      # between units of an array
+MIM_GAP = 2.0       # between capacitor plates, for TM1.b
 TAP = 0.6           # substrate tie strip
 
 layout = db.Layout()
@@ -117,6 +118,7 @@ def pcell(name, **params):
 
 
 def shapes(cell, layer):
+    """A PCell's polygons on one layer, left to right."""
     return sorted((box for box in (db.Region(cell.begin_shapes_rec(layout.layer(*layer)))).each()), key=lambda p: p.bbox().left)
 
 
@@ -147,18 +149,14 @@ def stack(low, high, x1, y1, x2, y2):
             cuts(k, x1, y1, x2, y2)
 
 
-def wire(k, points, width):
-    """A Manhattan path on metal k, with square ends."""
-    half = width / 2
-    for (xa, ya), (xb, yb) in zip(points, points[1:]):
-        rect(METAL[k], min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
-
-
 def tap_strip(x1, y1, x2, y2):
     """A substrate tie (vss) over a box, one PCell."""
     width, height = grid(x2 - x1), grid(y2 - y1)
     place(pcell("ptap1", w=f"{width}u", l=f"{height}u"), x1, y1)
-    rect(METAL[1], x1, y1 + 0.05, x2, y2 - 0.05) if height < width else rect(METAL[1], x1 + 0.05, y1, x2 - 0.05, y2)
+    if height < width:
+        rect(METAL[1], x1, y1 + 0.05, x2, y2 - 0.05)
+    else:
+        rect(METAL[1], x1 + 0.05, y1, x2 - 0.05, y2)
 
 
 # ----------------------------------------------------------------------------
@@ -175,9 +173,14 @@ def mos(name):
     return cell, active.width() / 1000, active.height() / 1000, strips, fingers
 
 
-def tap_pad(net, k, x, y1, y2):
-    """Pad and cuts from a Metal1 stub up to a metal-k line."""
-    stack(1, k, x - 0.145, y1, x + 0.145, y2)
+def via_pad(x, y1, y2):
+    """Pad and cut from a Metal1 stub up to a Metal2 line."""
+    stack(1, 2, x - 0.145, y1, x + 0.145, y2)
+
+
+# Units whose drains run down to lines below the row, with the gate contacts
+# over the drain strips, so no drain stub crosses the gate lines above.
+DRAIN_DOWN = {"m2", "m2d"}
 
 
 def draw_unit(name, nets, x, lines, tap_top):
@@ -186,7 +189,7 @@ def draw_unit(name, nets, x, lines, tap_top):
     base = lines["y"]
     place(cell, x, base)
     gate_top = base + height + 0.18
-    pads = [x + strips[k] for k in range(0, len(strips), 2)]
+    pads = [x + strips[k] for k in range(1 if name in DRAIN_DOWN else 0, len(strips), 2)]
     rect(GATPOLY, min(x + fingers[0][0], pads[0] - 0.15), gate_top, max(x + fingers[-1][1], pads[-1] + 0.15), gate_top + 0.32)
     for cx in pads:
         rect(CONT, cx - 0.08, gate_top + 0.08, cx + 0.08, gate_top + 0.24)
@@ -208,18 +211,25 @@ def draw_unit(name, nets, x, lines, tap_top):
             rect(METAL[1], cx - 0.08, y1, cx + 0.08, base + 0.1)
         else:
             rect(METAL[1], cx - 0.08, base + height - 0.1, cx + 0.08, y2)
-        tap_pad(net, 2, cx, y1, y2)
+        via_pad(cx, y1, y2)
     y1, y2 = lines[nets["g"]]
     for cx in pads:
         rect(METAL[1], cx - 0.08, gate_top + 0.2, cx + 0.08, y2)
-        tap_pad(nets["g"], 2, cx, y1, y2)
+        via_pad(cx, y1, y2)
+
+
+def reach(rows, straps):
+    """The left and right extents of an array beyond its first column, and its span."""
+    span = max((max(mos(name)[1] for name, _ in units) + SLOT_GAP) * len(units) for units, _, _ in rows)
+    out = {side: 2.2 + sum(width + GAP + 0.2 for where, width in straps.values() if where == side) for side in ("left", "right")}
+    return out["left"], span, out["right"]
 
 
 def array(x0, y0, rows, straps):
     """Rows of units between substrate tie strips, with Metal2 lines and Metal3 straps.
 
     rows: [(units, lines below, lines above)], units as (device, nets or None),
-    lines as (net, width). straps: {net: (side, width)}. Returns the strap boxes
+    lines as (net, width) or (net, width, space to the next line). straps: {net: (side, width)}. Returns the strap boxes
     and the outline.
     """
     pitches = [max(mos(name)[1] for name, _ in units) + SLOT_GAP for units, _, _ in rows]
@@ -231,15 +241,15 @@ def array(x0, y0, rows, straps):
         taps.append(y)
         y += TAP + GAP + 0.1
         frame = {}
-        for net, width in reversed(below):
+        for net, width, *space in reversed(below):
             frame[net] = (y, y + width)
-            y += width + GAP
+            y += width + (space[0] if space else GAP)
         frame["y"] = y = y + 0.5
         height = max(mos(name)[2] for name, _ in units)
         y += height + 0.18 + 0.32 + GAP + 0.1
-        for net, width in above:
+        for net, width, *space in above:
             frame[net] = (y, y + width)
-            y += width + GAP
+            y += width + (space[0] if space else GAP)
         y += 0.1
         placed.append((units, frame, below + above))
     taps.append(y)
@@ -273,7 +283,7 @@ def array(x0, y0, rows, straps):
             width = mos(name)[1]
             x = grid(start + col * pitch + (pitch - width) / 2)
             draw_unit(name, nets, x, frame, tap_top + TAP - 0.05)
-        for net, width in lines:
+        for net, width, *_ in lines:
             y1, y2 = frame[net]
             x1, x2 = left - 0.5, right + 0.5
             if net in boxes:
@@ -289,23 +299,377 @@ def array(x0, y0, rows, straps):
 # ----------------------------------------------------------------------------
 
 def resistor(name, x, y, turned=False):
-    """rppd body from (x, y); l runs up, or right when turned. Returns the two end contacts."""
+    """rppd body from (x, y); l runs up, or right when turned. Returns the low and high end contacts."""
     width, length = RES[name]
     cell = pcell("rppd", w=f"{width:g}u", l=f"{length:g}u", b="0")
     if turned:
         place(cell, x + length, y, 1)
-        return (x + length + 0.13, y, x + length + 0.43, y + width), (x - 0.43, y, x - 0.13, y + width)
+        return (x - 0.43, y, x - 0.13, y + width), (x + length + 0.13, y, x + length + 0.43, y + width)
     place(cell, x, y)
     return (x, y - 0.43, x + width, y - 0.13), (x, y + length + 0.13, x + width, y + length + 0.43)
 
 
-def capacitor(name, x, y, unit=0):
+def capacitor(name, x, y):
     """One MIM unit with its plate's lower left at (x, y). Returns the MIM box."""
-    side, units = CAP[name]
-    side = grid(side / math.sqrt(units))
-    place(pcell("cmim", w=f"{side:g}u", l=f"{side:g}u"), x, y)
-    return x, y, x + side, y + side
+    edge = side(name)
+    place(pcell("cmim", w=f"{edge:g}u", l=f"{edge:g}u"), x, y)
+    return x, y, x + edge, y + edge
+
+
+def library_cell(name):
+    """A standard cell read from the kit's GDS."""
+    if layout.cell(name) is None:
+        cells = db.Layout()
+        cells.read(KIT + "/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+        source = cells.cell(name)
+        target = layout.create_cell(name)
+        target.copy_tree(source)
+    return layout.cell(name)
 
 
 def side(name):
+    """The edge of one unit: the plate's area split over the units."""
     return grid(CAP[name][0] / math.sqrt(CAP[name][1]))
+
+
+def plate_stack(x, y, size=3.0):
+    """Metal3 to TopMetal1 landing centred at (x, y)."""
+    stack(3, 6, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+# ----------------------------------------------------------------------------
+# Arrays
+# ----------------------------------------------------------------------------
+
+def unit(device, gate, drain, source):
+    return device, {"g": gate, "d": drain, "s": source}
+
+
+M1, M1R, M1D, M1X = unit("m1", "g1", "d1", "rf_in"), unit("m1", "g1r", "d1r", "s1r"), unit("m1d", "itrim", "itrim", "s1d"), ("m1", None)
+MSW, MPD = unit("msw", "trim_en", "g1r", "itrim"), unit("mpd", "trim_en_b", "g1r", "vss")
+M2, M2R, M2D, M2X = unit("m2", "g2", "d2", "x"), unit("m2", "ig2", "irep", "xr"), unit("m2d", "ig2", "ig2", "xd"), ("m2", None)
+M4 = unit("m4", "g4", "vdd", "s4")
+M5, M5D, M5X = unit("m5", "ibuf", "s4", "vss_out"), unit("m5d", "ibuf", "ibuf", "vss"), ("m5", None)
+
+
+# Common-centroid patterns: A main device, B replica, D reference at the
+# centre, X dummy. The gain array's odd replica count is balanced by a trio of
+# B units (and one of X) in the middle row whose offsets sum to zero.
+INPUT_PATTERN = ["XAABAABAABAAX",
+                 "XXABABDBABAXX",
+                 "XAABAABAABAAX"]
+GAIN_PATTERN = ["XAABAABABXBABAABAAX",
+                "XXABAAAAADABXBXAAAX",
+                "XAABAABABXBABAABAAX"]
+INPUT_UNITS = {"A": 20, "B": 10, "D": 1}
+GAIN_UNITS = {"A": 30, "B": 15, "D": 1}
+
+
+def centroid(pattern, units, counts):
+    """Rows of units from a pattern, checked against the unit counts."""
+    for key, count in counts.items():
+        if sum(row.count(key) for row in pattern) != count:
+            raise ValueError(f"pattern holds {sum(row.count(key) for row in pattern)} of {key}, not {count}")
+    return [[units[key] for key in row] for row in pattern]
+
+
+INPUT_BELOW = [("rf_in", 1.0, 1.2), ("s1r", 0.5), ("s1d", 0.5)]
+INPUT_ABOVE = [("d1", 1.0, 1.2), ("g1", 0.5), ("g1r", 0.5), ("itrim", 0.5), ("d1r", 0.5)]
+INPUT_ROWS = [(units, INPUT_BELOW, INPUT_ABOVE)
+              for units in centroid(INPUT_PATTERN, {"A": M1, "B": M1R, "D": M1D, "X": M1X}, INPUT_UNITS)]
+INPUT_ROWS.append(([MSW, MPD], [("itrim", 0.5)], [("trim_en", 0.5), ("trim_en_b", 0.5), ("g1r", 0.5)]))
+INPUT_STRAPS = {"rf_in": ("left", 2.0), "g1": ("right", 0.6), "g1r": ("right", 0.6), "trim_en": ("right", 0.6),
+                "trim_en_b": ("right", 0.6), "itrim": ("right", 0.6), "s1d": ("right", 0.6), "s1r": ("right", 0.6),
+                "d1r": ("right", 0.6), "d1": ("right", 2.0)}
+
+GAIN_BELOW = [("d2", 1.0, 1.2), ("irep", 0.5)]
+GAIN_ABOVE = [("g2", 0.8, 1.2), ("ig2", 0.5, 1.2), ("x", 1.0), ("xr", 0.5), ("xd", 0.5)]
+GAIN_ROWS = [(units, GAIN_BELOW, GAIN_ABOVE)
+             for units in centroid(GAIN_PATTERN, {"A": M2, "B": M2R, "D": M2D, "X": M2X}, GAIN_UNITS)]
+GAIN_STRAPS = {"xd": ("left", 0.6), "xr": ("left", 0.6), "x": ("left", 2.0),
+               "g2": ("right", 1.0), "irep": ("right", 0.6), "ig2": ("right", 0.6), "d2": ("right", 2.0)}
+
+OUTPUT_ROWS = [([M5X, M5, M5, M5D, M5, M5, M5X], [("vss_out", 1.5)], [("ibuf", 0.5), ("s4", 1.5)]),
+               ([M4], [("s4", 1.5)], [("g4", 0.8), ("vdd", 1.5)])]
+OUTPUT_STRAPS = {"ibuf": ("left", 0.6), "vss_out": ("left", 2.0), "s4": ("right", 2.0), "g4": ("right", 1.0), "vdd": ("right", 2.0)}
+
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
+def column(start, rows, straps):
+    """Place an array whose left extent starts at x = start; returns straps, outline."""
+    left, span, right = reach(rows, straps)
+    return array(grid(start + left), 1.0, rows, straps)
+
+
+def strap_x(box):
+    return (box[0] + box[2]) / 2
+
+
+def down_to_edge(box, name):
+    """Run a Metal3 strap to the bottom edge and label it there."""
+    rect(METAL[3], box[0], 0, box[2], box[1] + 1)
+    label(3, name, strap_x(box), 0.3)
+
+
+def to_strap(end, box, y, width=0.6):
+    """From a resistor contact to a strap, on Metal4 at height y."""
+    x1, _, x2, _ = end
+    stack(1, 4, x1, y - width / 2, x2, y + width / 2)
+    rect(METAL[4], min(x1, box[0]), y - width / 2, max(x2, box[2]), y + width / 2)
+    cuts(4, box[0], y - width / 2, box[2], y + width / 2)
+
+
+def to_tie(end, x):
+    """From a resistor contact to a vertical tie strip at x, on Metal1."""
+    rect(METAL[1], min(end[0], x), end[1], max(end[2], x + TAP), end[3])
+
+
+def extend(box, y):
+    """Run a strap up to y."""
+    rect(METAL[3], box[0], box[3] - 1, box[2], y)
+
+
+def main(path):
+    # device band
+    inp, inp_box = column(1.0, INPUT_ROWS, INPUT_STRAPS)
+    col1 = inp_box[2] + 1.5
+    gain, gain_box = column(col1 + 22.0, GAIN_ROWS, GAIN_STRAPS)
+    col2 = gain_box[2] + 1.5
+    out, out_box = column(col2 + 16.0, OUTPUT_ROWS, OUTPUT_STRAPS)
+    col3 = out_box[2] + 1.5
+    band_top = max(inp_box[3], gain_box[3], out_box[3])
+
+    # capacitor bands
+    low = grid(band_top + 14.4)
+    x = 1.6
+    mims = {}
+    for name in ("cs", "cg1", "c1"):
+        mims[name] = capacitor(name, x, low)
+        x = grid(x + side(name) + MIM_GAP)
+    rect(METAL[5], 0, low - 0.6, x - MIM_GAP + 0.6, low + max(side(n) for n in ("cs", "cg1", "c1")) + 0.6)
+    for name in ("cc1", "cc2", "cout"):
+        x = grid(x + 5.0)
+        mims[name] = capacitor(name, x, low)
+        x = grid(x + side(name) + MIM_GAP)
+    right = x - MIM_GAP + 0.6
+    width = right + 5.0
+    high = grid(low + max(side(n) for n in mims) + 8.0)
+    s = side("cd1")
+    for row in range(2):
+        for col in range(2):
+            mims["cd", row, col] = capacitor("cd1", right - 0.6 - s - col * (s + MIM_GAP), high + row * (s + MIM_GAP))
+    rect(METAL[5], mims["cd", 0, 1][0] - 0.6, high - 0.6, right, mims["cd", 1, 0][3] + 0.6)
+    s = side("cg2")
+    for row in range(2):
+        mims["cg2", row] = capacitor("cg2", 1.6, high + row * (s + MIM_GAP))
+    mims["cb5"] = capacitor("cb5", 1.6 + s + MIM_GAP, high)
+    rect(METAL[5], 1.0, high - 0.6, 1.6 + s + 0.6, mims["cg2", 1][3] + 0.6)
+    height = mims["cd", 1, 0][3] + 4.0
+
+    # rf_in and vss_in
+    rf_in = inp["rf_in"]
+    rect(METAL[3], 0, 20, rf_in[2], 24)
+    label(3, "rf_in", 0.5, 22)
+    extend(rf_in, low - 4.0)
+    plate_stack(strap_x(rf_in), low - 5.0)
+    rect(METAL[6], rf_in[0] - 0.5, low - 6.5, rf_in[2] + 0.5, low + 4.0)
+    label(5, "vss_in", 0.3, low + 10)
+
+    # g1, Rg1 and itrim
+    g1 = inp["g1"]
+    extend(g1, low - 4.0)
+    plate_stack(strap_x(g1), low - 5.0)
+    rect(METAL[6], g1[0] - 1.0, low - 6.5, g1[2] + 1.0, low + 4.0)
+    g1_end, itrim_end = resistor("rg1", col1, band_top + 2.4, turned=True)
+    yr = band_top + 2.65
+    to_strap(g1_end, g1, yr)
+    extend(inp["itrim"], yr + 2.3)
+    to_strap(itrim_end, inp["itrim"], yr + 2.0)
+    stack(1, 4, *itrim_end)
+    rect(METAL[4], itrim_end[0], itrim_end[1], itrim_end[2], yr + 2.3)
+
+    # column between input and gain arrays
+    body = col1 + 1.5
+    tie_left, tie_right = body + 2.3, gain["x"][0] - 2.5
+    tap_strip(tie_left, 5.0, tie_left + TAP, 31.0)
+    tap_strip(tie_right, 1.5, tie_right + TAP, 9.0)
+    end, far = resistor("rx", body, 2.0, turned=True)
+    to_strap(end, gain["xd"], 2.5)
+    to_tie(far, tie_right)
+    end, far = resistor("r1d", body, 5.5, turned=True)
+    to_strap(end, inp["s1d"], 6.5)
+    to_tie(far, tie_left)
+    y = 10.0
+    end, far = resistor("r1s", body, y, turned=True)
+    to_strap(end, inp["s1r"], y + RES["r1s"][0] / 2)
+    to_tie(far, tie_left)
+    y = grid(y + RES["r1s"][0] + 2.0)
+    end, far = resistor("r4r", body, y, turned=True)
+    to_strap(end, inp["d1r"], y + RES["r4r"][0] / 2)
+    to_strap(far, gain["xr"], y + RES["r4r"][0] / 2)
+    y = grid(y + RES["r4r"][0] + 2.0)
+    end, far = resistor("r1", body, y, turned=True)
+    to_strap(end, inp["d1"], y + 1.0, 1.0)
+    extend(gain["x"], low - 4.0)
+    to_strap(far, gain["x"], y + 1.0, 1.0)
+
+    # trim_en inverter
+    inverter = library_cell("sg13g2_inv_1")
+    ix, iy = grid(body + 8.5), 12.0
+    place(inverter, ix, iy)
+    stack(1, 4, ix + 0.27, iy + 1.485, ix + 0.67, iy + 1.885)
+    stack(1, 4, ix + 0.82, iy + 2.6, ix + 1.12, iy + 3.2)
+    rect(METAL[4], inp["trim_en"][0], iy + 1.385, ix + 0.67, iy + 1.985)
+    cuts(4, inp["trim_en"][0], iy + 1.385, inp["trim_en"][2], iy + 1.985)
+    rect(METAL[4], inp["trim_en_b"][0], iy + 2.6, ix + 1.12, iy + 3.2)
+    cuts(4, inp["trim_en_b"][0], iy + 2.6, inp["trim_en_b"][2], iy + 3.2)
+    rect(METAL[1], tie_left, iy - 0.2, ix + 0.5, iy + 0.2)
+    stack(1, 5, ix + 0.2, iy + 3.56, ix + 1.2, iy + 4.0)
+    vdd = out["vdd"]
+    rect(METAL[5], ix + 0.2, iy + 3.5, vdd[2], iy + 4.06)
+    stack(3, 5, vdd[0], iy + 3.5, vdd[2], iy + 4.06)
+
+    # x to C1, d1 to Cc1
+    plate_stack(strap_x(gain["x"]), low - 5.0)
+    rect(METAL[6], gain["x"][0] - 0.5, low - 6.5, gain["x"][2] + 0.5, low + 4.0)
+    d1 = inp["d1"]
+    extend(d1, low - 7.0)
+    cc1 = mims["cc1"]
+    rect(METAL[4], d1[0], low - 8.0, cc1[0] + 6.5, low - 7.0)
+    cuts(4, d1[0], low - 8.0, d1[2], low - 7.0)
+    stack(4, 6, cc1[0] + 3.5, low - 8.0, cc1[0] + 6.5, low - 3.5)
+    rect(METAL[6], cc1[0] + 3.5, low - 8.0, cc1[0] + 6.5, low + 4.0)
+
+    # ig2 up to Cg2
+    ig2 = gain["ig2"]
+    gap_a = grid(mims["c1"][2] + 3.1)
+    extend(ig2, low - 8.5)
+    rect(METAL[4], gap_a - 0.5, low - 9.1, ig2[2], low - 8.5)
+    cuts(4, ig2[0], low - 9.1, ig2[2], low - 8.5)
+    cuts(4, gap_a - 0.5, low - 9.1, gap_a + 0.5, low - 8.5)
+    rect(METAL[3], gap_a - 0.5, low - 9.1, gap_a + 0.5, high - 4.0)
+    cg2 = mims["cg2", 0]
+    rect(METAL[3], cg2[0] + 20.0, high - 5.0, gap_a + 0.5, high - 4.0)
+    plate_stack(cg2[0] + 21.5, high - 4.5)
+    rect(METAL[6], cg2[0] + 20.0, high - 6.0, cg2[0] + 23.0, high + 4.0)
+    rect(METAL[6], cg2[0] + 10.0, cg2[3] - 4.0, cg2[0] + 20.0, cg2[3] + MIM_GAP + 4.0)
+
+    # column between gain and output arrays
+    g2_end, ig2_end = resistor("rg2", col2 + 1.0, 5.0)
+    to_strap(g2_end, gain["g2"], g2_end[1] + 0.15)
+    to_strap(ig2_end, ig2, ig2_end[1] + 0.15)
+    d2_end, top_end = resistor("r2", col2 + 4.0, 28.0, turned=True)
+    to_strap(d2_end, gain["d2"], 33.0, 1.0)
+    stack(1, 3, *top_end)
+    rect(METAL[3], top_end[0], 0, top_end[2], top_end[3])
+    label(3, "r2_top", (top_end[0] + top_end[2]) / 2, 0.3)
+
+    # Cc1 bottom plate to cc1_out, Cc2 to cc2_in and g4
+    x1 = grid(cc1[2] - 7.0)
+    rect(METAL[5], x1, low - 8.0, x1 + 3.0, low)
+    stack(5, 6, x1, low - 8.0, x1 + 3.0, low - 5.0)
+    rect(METAL[6], x1, 0, x1 + 3.0, low - 5.0)
+    label(6, "cc1_out", x1 + 1.5, 0.5)
+    cc2 = mims["cc2"]
+    rect(METAL[6], cc2[0] + 1.0, 0, cc2[0] + 4.0, low + 4.0)
+    label(6, "cc2_in", cc2[0] + 2.5, 0.5)
+    g4 = out["g4"]
+    x1 = grid(cc2[2] - 7.0)
+    rect(METAL[5], x1, low - 11.0, x1 + 3.0, low)
+    stack(4, 5, x1, low - 11.0, x1 + 3.0, low - 9.5)
+    rect(METAL[4], x1, low - 11.0, g4[2], low - 9.5)
+    extend(g4, low - 9.5)
+    cuts(4, g4[0], low - 11.0, g4[2], low - 9.5)
+    g4_end, vdd_end = resistor("rg4", col3 + 1.0, 3.0)
+    to_strap(g4_end, g4, g4_end[1] + 0.15)
+
+    # s4 to Cout, rf_out
+    s4 = out["s4"]
+    extend(s4, low - 3.5)
+    plate_stack(s4[0] + 0.5, low - 5.0)
+    rect(METAL[6], s4[0] - 1.0, low - 6.5, s4[0] + 2.0, low + 4.0)
+    cout = mims["cout"]
+    rect(METAL[5], cout[2], low + 20.0, width, low + 30.0)
+    label(5, "rf_out", width - 0.5, low + 25.0)
+
+    # vdd
+    extend(vdd, vdd_end[3] + 2.0)
+    stack(1, 4, *vdd_end)
+    rect(METAL[4], vdd_end[0], vdd_end[1], vdd_end[2], vdd_end[3] + 2.0)
+    rect(METAL[4], vdd[0], vdd_end[3] + 1.0, width - 1.0, vdd_end[3] + 2.0)
+    cuts(4, vdd[0], vdd_end[3] + 1.0, vdd[2], vdd_end[3] + 2.0)
+    rect(METAL[4], width - 4.0, vdd_end[3] + 1.0, width - 1.0, high - 2.0)
+    stack(4, 6, width - 4.0, high - 5.0, width - 1.0, high - 2.0)
+    corner = mims["cd", 0, 0]
+    rect(METAL[6], width - 4.0, high - 5.0, width - 1.0, high + 6.0)
+    rect(METAL[6], corner[2] - 6.0, high + 3.0, width - 1.0, high + 6.0)
+    for row in range(2):
+        a, b = mims["cd", row, 0], mims["cd", row, 1]
+        rect(METAL[6], b[2] - 2.0, a[1] + 10.0, a[0] + 2.0, a[1] + 20.0)
+    a, b = mims["cd", 0, 0], mims["cd", 1, 0]
+    rect(METAL[6], a[0] + 10.0, a[3] - 2.0, a[0] + 20.0, b[1] + 2.0)
+    a = mims["cd", 1, 0]
+    rect(METAL[6], a[0] + 10.0, a[3] - 2.0, a[0] + 20.0, height)
+    label(6, "vdd", a[0] + 15.0, height - 0.5)
+
+    # decap damping through gap C
+    vss_out, ibuf = out["vss_out"], out["ibuf"]
+    gap_c = grid(mims["cout"][0] - 3.6)
+    extend(vss_out, band_top + 1.0)
+    rect(METAL[4], vss_out[0], band_top + 0.2, gap_c + 0.5, band_top + 1.0)
+    cuts(4, vss_out[0], band_top + 0.2, vss_out[2], band_top + 1.0)
+    cuts(4, gap_c - 0.5, band_top + 0.2, gap_c + 0.5, band_top + 1.0)
+    rd_low, rd_high = resistor("rd", gap_c + 3.0, high - 5.0)
+    rect(METAL[3], gap_c - 0.5, band_top + 0.2, gap_c + 0.5, rd_low[3])
+    stack(1, 5, *rd_high)
+    rect(METAL[5], rd_high[0], rd_high[1], rd_high[2], high)
+    stack(1, 2, *rd_low)
+    rect(METAL[2], gap_c - 0.5, rd_low[1], rd_low[0] + 1.0, rd_low[3])
+    cuts(3, gap_c - 0.5, rd_low[1], gap_c + 0.5, rd_low[3])
+
+    # ibuf to Cb5 through gap B
+    cb5 = mims["cb5"]
+    gap_b = grid(cc1[2] + 3.6)
+    extend(ibuf, band_top + 2.0)
+    rect(METAL[4], gap_b - 0.5, band_top + 1.4, ibuf[2], band_top + 2.0)
+    cuts(4, ibuf[0], band_top + 1.4, ibuf[2], band_top + 2.0)
+    cuts(4, gap_b - 0.5, band_top + 1.4, gap_b + 0.5, band_top + 2.0)
+    rect(METAL[3], gap_b - 0.5, band_top + 1.4, gap_b + 0.5, high - 2.5)
+    rect(METAL[3], cb5[2] + 2.1, high - 3.1, gap_b + 0.5, high - 2.5)
+    rect(METAL[3], cb5[2] + 2.1, high - 3.1, cb5[2] + 3.1, high + 10.0)
+    plate_stack(cb5[2] + 2.6, high + 11.0)
+    rect(METAL[6], cb5[2] - 4.0, high + 9.5, cb5[2] + 4.1, high + 12.5)
+
+    # vss ties of Cg2 and Cb5
+    rect(METAL[5], cg2[2], high - 0.6, cb5[0], cb5[3] + 0.6)
+    tap_strip(cb5[2] + 1.1, high + 16.0, cb5[2] + 4.1, high + 19.0)
+    stack(1, 5, cb5[2] + 1.1, high + 16.0, cb5[2] + 4.1, high + 19.0)
+    rect(METAL[5], cb5[2], high + 16.0, cb5[2] + 4.1, high + 19.0)
+
+    # vss bus along the bottom tie strips
+    # Every tie ring and local tie reaches the labelled vss in metal, because a
+    # path through the substrate alone is open to LVS and resistive in use.
+    rect(METAL[1], 0.0, 1.0, out_box[2], 1.6)
+    rect(METAL[1], tie_left + 0.05, 1.0, tie_left + TAP - 0.05, 5.0)
+
+    # vss up the left edge to the plates of Cg2 and Cb5
+    stack(1, 4, 0.0, 1.0, 0.8, 1.6)
+    rect(METAL[4], 0.0, 1.0, 0.8, high + 2.0)
+    stack(4, 5, 0.0, high - 0.6, 0.8, high + 2.0)
+    rect(METAL[5], 0.0, high - 0.6, 1.6, high + 2.0)
+
+    # bottom-edge ports
+    for block, names in ((inp, ("itrim", "trim_en", "d1")), (gain, ("x", "g2", "d2", "ig2", "irep")), (out, ("ibuf", "vss_out"))):
+        for name in names:
+            down_to_edge(block[name], name)
+    label(1, "vss", 10.0, 1.3)
+
+    print(f"lna_core: {width:.1f} x {height:.1f} um")
+    layout.write(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds")
