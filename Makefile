@@ -73,29 +73,34 @@ REVIEW   := signoff/review.toml
 CROSSING := ss_cold_high,ff_hot_low,ss_fast_passives_hot,ss_fast_passives_cold,ff_slow_passives_cold,ff_slow_passives_hot
 ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold
 
-# 100 fF of pad and route beyond the core at rf_in
+# Pad and route beyond the core at rf_in, 100 fF and up
 pad: rtl layout
-	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) sparam --corner $(ALL_CORNERS) --at c_pad=100f \
+	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) sparam --corner $(ALL_CORNERS) --at c_pad=100f,200f,300f,400f \
 	    --out $(BUILD)/review/pad
 
-# Coil DC resistance at 0.5, 0.7 and 1.0 of its 4 GHz loss
+# Coil DC resistance at 0.5, 0.7 and 1.0 of its 4 GHz loss, trimmed at 27 C
 coil-dc: rtl layout
-	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) trim --samples 0 --corner tt,ss_cold,ff_cold \
+	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) trim --samples 0 --corner tt,ss_cold,ff_cold --at temp=27 \
 	    --at coil_dc_ratio=0.5,0.7,1 --out $(BUILD)/review/coil_dc
 
-# Sense difference and trim error at every code
+# Sense difference and trim error at every code, at 27 C and 1.2 V
 code-tie: rtl layout
-	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) code_tie --corner $(ALL_CORNERS) --out $(BUILD)/review/code_tie
+	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) code_tie --corner tt,ss_cold,ff_cold --at temp=27 --at vdd=1.2 \
+	    --out $(BUILD)/review/code_tie
 
 # Trim error over 100 samples, every process at 27 C and three supplies
 trim-100: rtl layout
 	cd $(ROOT) && $(SIGNOFF) sim $(REVIEW) trim_op --corner tt,ss_cold,ff_cold --samples 100 \
 	    --out $(BUILD)/review/trim_100
 
-# Each block's shortest bench at the crossings of the ranges
+# Each block's shortest bench at the crossings of the ranges. The code is
+# found and judged at 27 C, so the trim run keeps each crossing's process,
+# passives and supply at that temperature.
 crossings: rtl layout
-	cd $(ROOT) && $(SIGNOFF) sim $(REVIEW) sparam headroom noise startup trim_op --samples 0 \
+	cd $(ROOT) && $(SIGNOFF) sim $(REVIEW) sparam headroom noise startup --samples 0 \
 	    --corner $(CROSSING) --out $(BUILD)/review/crossings
+	cd $(ROOT) && $(SIGNOFF) sim $(REVIEW) trim_op --samples 0 --corner $(CROSSING) --at temp=27 \
+	    --out $(BUILD)/review/crossings_trim
 
 # ----------------------------------------------------------------------------
 # Datasheet plots
@@ -105,6 +110,7 @@ plots: rtl layout
 	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) sparam --corner tt > /dev/null
 	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) noise --corner tt > /dev/null
 	cd $(ROOT) && $(PYTHON) tools/plot_datasheet.py
+	cd $(ROOT) && $(PYTHON) tools/plot_layout.py
 
 # ----------------------------------------------------------------------------
 # Housekeeping

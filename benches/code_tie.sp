@@ -2,10 +2,10 @@ UWB LNA sense difference and stack error at every code
 * ----------------------------------------------------------------------------
 * code_tie.sp    Sense difference and trim error against code
 * ----------------------------------------------------------------------------
-* The search compares the sense nodes at 27 C and 1.2 V with the replica on,
-* so the difference there shows how close each code lies to the decision.
-* The stack error is then read under the same conditions with the replica
-* off, as the trim rows judge it.
+* The search compares the sense nodes with the replica on, so at 27 C and
+* 1.2 V the difference shows how close each code lies to the decision. The
+* stack error is then read under the same conditions with the replica off,
+* as the trim rows judge it.
 
 .include ../cells/uwb_lna_analog.spice
 .include include/bench_pins.inc
@@ -21,8 +21,6 @@ rs2 rf_out 0 50
 
 .control
 set num_threads=1
-option temp=27
-alter vsup dc=1.2
 
 let r_l1 = 2*3.14159265*4e9*3.4e-9/10
 set r_l1 = "$&r_l1"

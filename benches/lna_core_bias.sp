@@ -16,15 +16,15 @@ LNA core bias point, alone
 vsup vdd 0 {vdd}
 vsin vss_in 0 0
 
-xdut vdd 0 vss_in 0 rf_in rf_out d1 x cc1_out g2 r2_top d2 cc2_in
+xdut vdd 0 vss_in 0 rf_in rf_out d1 x cc1_out g2 r2_top vdd_load d2 cc2_in
 + itrim ig2 ibuf irep trim_en lna_core
 
 * Off-core coils
 xl1 rf_in vss_in coil l=3.4n
 xl4 d1 x       coil l=2.2n
 xl5 cc1_out g2 coil l=0.05n
-xl6 vdd r2_top coil l=7.7n
-xl7 d2 cc2_in  coil l=5.6n
+xl6 vdd_load r2_top coil l=5.7n
+xl7 d2 cc2_in  coil l=5.0n
 
 * RF ports
 rin  rf_in  pin 50

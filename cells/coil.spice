@@ -7,15 +7,13 @@
 .param coil_dc_ratio=1
 
 * DC resistance as a fraction of the 4 GHz loss
-* The rest of the loss sits in rac, which lac shunts at DC. lac is ten times
-* rac in reactance at 4 GHz, so rac reads within 1% of its value there and
-* adds about 0.1 rac of reactance. A tiny floor keeps both finite at a ratio
-* of 1.
+* The part of the loss that a coil shows at RF only comes from rp across the
+* inductance, which reads as (2 pi 4 GHz l)^2 / rp in series at 4 GHz and
+* rises with frequency. At the default ratio of 1 rp is open, so the coil is
+* the plain series model.
 .subckt coil a b l=1n dc_ratio={coil_dc_ratio}
 .param rloss={2*3.14159265*4e9*l/10}
-.param racv={max((1-dc_ratio)*rloss, 1e-6)}
-l1  a   mid {l}
-r1  mid ac  {dc_ratio*rloss}
-rac ac  b   {racv}
-lac ac  b   {10*racv/(2*3.14159265*4e9)}
+l1 a   mid {l}
+rp a   mid {(2*3.14159265*4e9*l)**2/max((1-dc_ratio)*rloss, 1e-9)}
+r1 mid b   {dc_ratio*rloss}
 .ends coil

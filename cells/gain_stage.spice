@@ -2,7 +2,7 @@
 * gain_stage.spice    Current-reuse common-source stage M2
 * ----------------------------------------------------------------------------
 
-.subckt gain_stage vss vss_in d1 x cc1_out g2 vg2 r2_top d2
+.subckt gain_stage vdd vss vss_in d1 x cc1_out g2 vg2 r2_top vdd_load d2
 
 * M2, thirty equal units
 * 300u/0.2u keeps VGS2 low enough at ss_hot for the vg2 feed to stay in
@@ -48,5 +48,13 @@ xrg2 vg2 g2 vss rppd w=1u l=20u        $ about 5 kohm
 
 * Shunt-peaking load
 xr2 r2_top d2 vss rppd w=10u l=1.5u    $ about 46 ohm with L6 and L7 peaking, drops 0.14 V
+
+* Load supply filter
+* The follower's load current moves vdd through the supply lead, and L6
+* carried that into d2 and on to the follower again, a loop that left K at
+* 0.53 at ss with fast passives and 85 C. L6 therefore takes its supply
+* through Rf and Cf.
+xrf vdd vdd_load vss rppd w=10u l=0.5u     $ about 20 ohm, drops 60 mV
+xcf vdd_load vss cap_cmim w=52u l=52u      $ 4 pF
 
 .ends gain_stage

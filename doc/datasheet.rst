@@ -21,22 +21,26 @@ The main devices are listed in the table below.
 Device     Size                          Current    Reason
 =========  ============================  =========  ====================================
 M1         20 units of 12u/0.2u          3.0 mA     gm + gmb near 40 mS with ro included
-M2         20 units of 10u/0.2u          3.0 mA     VGS of 0.52 V with its source on x
+M2         30 units of 10u/0.2u          3.0 mA     VGS2 low enough for the vg2 feed at ss_hot
 M4         264u/0.13u                    7 mA       gain near 0.7 into 50 ohm
 M5         140u/0.3u                     7 mA       VDSAT near 0.2 V at 1.08 V
-M1R, M2R   10 units each                 1.5 mA     replica of half the stack width
+M1R, M2R   10 and 15 units               1.5 mA     replica of half the stack width
+Cs         0.22 pF                                  centres the match with the input wiring
+Rs4        40 ohm                                   gate stopper of the follower
+Cd         2 x 15 pF with 5 ohm                     damped supply decoupling
 =========  ============================  =========  ====================================
 
 The off-core coils are listed in the table below. Each has the series loss
-of a Q of 10 at 4 GHz, which also carries the DC current.
+of a Q of 10 at 4 GHz, which also carries the DC current. The values were
+tuned on the extracted core.
 
 =====  =======  =========  ===================================
 Coil   Value    Loss       Role
 =====  =======  =========  ===================================
 L1     3.4 nH   8.5 ohm    input resonance, DC path of M1
-L4     3.7 nH   9.3 ohm    first-stage load
-L5     0.25 nH  0.6 ohm    series peaking into M2
-L6     2.9 nH   7.3 ohm    shunt peaking with R2
+L4     2.2 nH   5.5 ohm    first-stage load
+L5     0.05 nH  0.1 ohm    route from Cc1 to the M2 gate
+L6     7.7 nH   19 ohm     damped resonant load with R2
 L7     5.6 nH   14 ohm     series peaking into the follower
 =====  =======  =========  ===================================
 
@@ -45,6 +49,12 @@ start-up that turns itself off. M1 takes its gate from the diode M1D, fed by
 the trim DAC through its scaled copy of the L1 resistance. M2 takes its gate
 from M2D stacked on RX, fed by one wide uncascoded pMOS, because vg2 sits
 within 0.25 V of vdd. The follower sink mirrors M5D.
+
+The core has three grounds. vss carries the bias, the bulks and every
+substrate tie. The input stage and C1 return on vss_in, and the follower
+sink and the supply decoupling on vss_out. The follower's load current
+therefore stays out of the leads under M1's gate and bulk, where it closed a
+loop from the output back to the input.
 
 2 Ports
 -------
@@ -57,7 +67,10 @@ Port        Direction  Function
 ==========  =========  ===========================================================
 rf_in       in         50 ohm RF input, DC-blocked outside, at I_S x R_L1
 rf_out      out        RF output through Cout into 50 ohm
-vdd, vss    supply     1.08 to 1.32 V
+vdd         supply     1.08 to 1.32 V
+vss         ground     bias, bulks and substrate
+vss_in      ground     return of L1, Cg1, Cs and C1
+vss_out     ground     return of the follower sink and the decoupling
 iref        in         tester reference current, sunk through RSM during trim
 clk         in         50 MHz trim clock, held low in use
 code[3:0]   in         trim code from trim_sar

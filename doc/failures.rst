@@ -56,11 +56,58 @@ the fix. Open items are also listed in ``signoff/pending``.
    coupling capacitor. Fix: the output port connects directly, because Cout
    already blocks DC.
 
-1.9 vg2 feed in triode at ss_hot (open)
+1.9 vg2 feed in triode at ss_hot
    Cause: the constant-gm current rises about 50% from -20 C to 85 C, and X
-   follows it through RX, so vg2 rises to within 0.1 V of vdd at 1.08 V and
-   the feed pMOS has -55 mV of margin. The stack itself keeps 117 mV
-   (headroom bench). It stays open in ``signoff/pending``.
+   follows it through RX, so vg2 rose to within 0.1 V of vdd at 1.08 V and
+   the feed pMOS had -55 mV of margin. M2D alone (wider, or with RX
+   retuned) only traded the feed margin against M1's, because vg2 is X plus
+   VGS2 at the stack current. Fix: M2 grew from 20 to 30 units, which cuts
+   VGS2, and RX went from 15 to 12.5 um, so X sits near 0.35 V at ss_hot
+   (feed margin 15 mV, M1 margin 75 mV at ss_cold). M2 at 40 units gave
+   another 20 mV but left S21 at 12.4 dB. Crossing the slow process with
+   fast passives at 85 C still leaves the feed 25 mV short, which is
+   listed in ``signoff/pending``.
+
+1.10 K fell below 1 with package leads
+   Cause: with 1 nH and 0.3 ohm in the supply and 0.2 nH and 0.1 ohm in one
+   shared ground, the follower's load current flowed in the ground lead
+   under M1's gate capacitor and bulk, which closed a loop from the output
+   back to the common-gate input (K = 0.42 near 5 GHz at tt). Every split
+   into two grounds left K between 0.09 and 0.73. Fix: three grounds (vss
+   for bias, bulks and substrate ties, vss_in for L1, Cg1, Cs and C1,
+   vss_out for the follower sink and the decoupling) and 30 pF of MIM
+   decoupling damped by about 5 ohm.
+
+1.11 S11 at the lower band edge with the input ground lead
+   Cause: the vss_in lead carries the L1 and C1 currents, which raised Rin
+   to 43 ohm and left +35j ohm at 3.1 GHz (S11 -8.3 dB at tt). The old
+   log sweep had no point below 3.17 GHz and never showed it. Fix: Cs raised
+   from 0.1 pF to 0.38 pF on the schematic, then lowered to 0.22 pF once the
+   drawn input wiring added 77 fF at rf_in.
+
+1.12 Replica left at a third of M2
+   Cause: M2 grew to 30 units while M2R stayed at ten, so the replica copied
+   a third of the gain stage instead of half, and the search ended two codes
+   high at ss (6.2% above target at the found code, code_tie bench). Fix:
+   M2R holds fifteen units.
+
+1.13 Gain lost on the extracted core
+   Cause: extraction put 90 to 120 fF on d1, g2 and d2, with 32 fF from d2
+   to g2 where M2's drain stubs crossed its gate lines, so S21 fell from
+   16.3 dB to 10.8 dB at its least at tt and the ripple rose to 3.6 dB.
+   Fix: M2's drains run down to lines below the row with the gate contacts
+   over the drain strips (d2 to g2 8 fF), RF lines got 1.2 um of space, and
+   the coils were retuned on the extracted core (L4 from 3.0 to 2.2 nH, L5
+   from 0.25 to 0.05 nH, L6 from 2.9 to 7.7 nH), with the replica's 2 R_L4
+   following L4. S21 is at least 13.3 dB and the ripple at most 2.6 dB at
+   the four corners.
+
+1.14 The coil model stopped the transients
+   Cause: the first model of a coil DC resistance below its loss put a
+   1 uohm resistor across a 0.4 fH inductor at the default ratio, and the
+   start-up and trim transients did not finish in 30 minutes. Fix: the loss
+   that appears at RF only is a resistor across the inductance, which is
+   open at the default ratio.
 
 2 Bias and trim DAC
 -------------------
@@ -148,11 +195,15 @@ the fix. Open items are also listed in ``signoff/pending``.
    waits 3 us and the system bench starts its search 6 us after the supply
    ramp begins.
 
-4.8 Clocked and operating-point searches differ at ss (open)
-   Cause: at ss the threshold lies within 0.3% of the current at code 13,
-   and the clocked search sees the replica slightly lower than the operating
-   points do, so the system and trim benches end on 13 and the sparam bench
-   on 12. It stays open in ``signoff/pending``.
+4.8 Clocked and operating-point searches differed at ss
+   Cause: with M2R at a third of M2 (1.12) the ss threshold lay within
+   0.3% of the current at code 13, and the clocked search saw the replica
+   slightly lower than the operating points, so the system and trim benches
+   ended on 13 and the sparam bench on 12. Fix: with the replica at half
+   the stack the sense difference at code 12 is 3.2 mV at ss, and all three
+   searches end on the same code at every corner. Where a sense difference
+   lies within a millivolt (code 8 at tt, code 4 at ff_cold) either code
+   holds the trim limit, as the code_tie run shows.
 
 4.9 The system search ran thirty times slower
    Cause: the tone source of the second phase also started at 4 us in the
@@ -165,16 +216,37 @@ the fix. Open items are also listed in ``signoff/pending``.
    1.2 V to 1.08 V was 6% low. Fix: the trim bench reads I_S about 1 us
    after the step and checks its drift over the 200 ns before.
 
-5 Tools
+4.11 A probe lost its net after extraction
+   Cause: the headroom bench read M1's gate as xdut.xcore.xinput.g1, which
+   the flat extracted core names xinput_g1, so the probe made a floating
+   node and the operating point failed. Fix: the twin takes its gate from
+   itrim, which equals g1 at DC through Rg1.
+
+5 Layout
+--------
+
+5.1 An rppd below its least length
+   Cause: the replica's 2 R_L4 was drawn 0.45 um long, and the PCell drew
+   the 0.5 um that Rppd.e requires, so LVS found a different resistor.
+   Fix: 0.5 um long with the width raised to keep the value.
+
+5.2 Ties that reached vss through the substrate alone
+   Cause: the tie rings of the gain and output arrays and the local ties of
+   RX, R1D and R1S had no metal path to the labelled vss, which LVS reports
+   as open and which puts tens of ohms in the bias return. Fix: a Metal1
+   bus along the bottom tie strips, and vss up the left edge to the plates
+   of Cg2 and Cb5.
+
+6 Tools
 -------
 
-5.1 ngspice .sp analysis crashes on the whole LNA
+6.1 ngspice .sp analysis crashes on the whole LNA
    Cause: ngspice 45 ends with a segmentation fault in the .sp analysis of
    the complete core, while each block alone runs. Fix: the sparam bench takes
    the four S-parameters from two ac runs, each port driven in turn through
    50 ohm.
 
-5.2 The co-simulated logic runs once in an ngspice process
+6.2 The co-simulated logic runs once in an ngspice process
    Cause: after one analysis the Icarus engine behind d_cosim reports that
    the simulation has already run, and the logic outputs stay at 0. Fix: the
    system bench is a command that runs its two transients as two ngspice

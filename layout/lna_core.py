@@ -41,6 +41,7 @@ RES = {
     "r4r":  (18.7,   0.5),
     "rx":   (1.0,    12.5),
     "rd":   (40.0,   0.5),
+    "rf":   (10.0,   0.5),
 }
 
 # MIM.g caps one plate at 5625 um2, so larger capacitors are drawn as equal
@@ -55,6 +56,7 @@ CAP = {
     "cc2":  (26.0,     1),
     "cg2":  (82.0,     2),
     "cb5":  (26.0,     1),
+    "cf":   (52.0,     1),
     "cd1":  (100.0,    2),
     "cd2":  (100.0,    2),
 }
@@ -648,6 +650,22 @@ def main(path):
     tap_strip(cb5[2] + 1.1, high + 16.0, cb5[2] + 4.1, high + 19.0)
     stack(1, 5, cb5[2] + 1.1, high + 16.0, cb5[2] + 4.1, high + 19.0)
     rect(METAL[5], cb5[2], high + 16.0, cb5[2] + 4.1, high + 19.0)
+
+    # L6 supply filter: Rf from vdd, Cf to the vss plates of Cg2 and Cb5
+    cf = mims["cf"] = capacitor("cf", cb5[0], high + 32.0)
+    rect(METAL[5], cg2[2] - 0.6, cf[1] - 0.6, cf[0] + 2.0, cf[3] + 0.6)
+    rect(METAL[6], cf[0] + 8.0, cf[3] - 4.0, cf[0] + 11.0, height)
+    label(6, "vdd_load", cf[0] + 9.5, height - 0.5)
+    fy = grid(cf[3] + 10.0)
+    load_end, supply_end = resistor("rf", grid(cf[2] - 8.0), fy, turned=True)
+    pad = (load_end[0] - 2.5, fy + 3.0, load_end[0] - 0.5, fy + 5.0)
+    rect(METAL[1], pad[0], pad[1], load_end[2], pad[3])
+    stack(1, 6, *pad)
+    rect(METAL[6], pad[0], cf[3] - 3.0, pad[2], pad[3])
+    pad = (supply_end[2] + 0.5, fy + 3.0, supply_end[2] + 2.5, fy + 5.0)
+    rect(METAL[1], supply_end[0], pad[1], pad[2], pad[3])
+    stack(1, 6, *pad)
+    rect(METAL[6], pad[0], pad[1], mims["cd", 1, 1][0] + 2.0, pad[3])
 
     # vss bus along the bottom tie strips
     # Every tie ring and local tie reaches the labelled vss in metal, because a

@@ -28,13 +28,9 @@ def shade_band(axes):
 
 
 def sparam_plot():
+    from benches.post.sparam import s_parameters
     folder = RUNS / "uwb_lna.sim.sparam" / "spec" / "sparam" / "tt"
-    freq, forward = rf.read_wrdata(folder / "forward.dat", ["v(p1)", "v(rf_out)", "v(rf_in)", "v(xdut.d1)"])
-    _, reverse = rf.read_wrdata(folder / "reverse.dat", ["v(p1)", "v(rf_out)"])
-    s11 = 2 * forward["v(p1)"] - 1
-    s21 = 2 * forward["v(rf_out)"]
-    s12 = 2 * reverse["v(p1)"]
-    s22 = 2 * reverse["v(rf_out)"] - 1
+    freq, s11, s21, s12, s22, _ = s_parameters(folder / "forward.dat", folder / "reverse.dat")
     ghz = freq / 1e9
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
@@ -44,13 +40,16 @@ def sparam_plot():
     top.plot(ghz, rf.db20(s21), label="S21")
     top.plot(ghz, rf.db20(s11), label="S11")
     top.plot(ghz, rf.db20(s22), label="S22")
+    top.plot(ghz, rf.db20(s12), label="S12")
     top.set_ylabel("dB")
-    top.set_ylim(-30, 25)
-    top.legend(loc="lower right")
-    top.set_title("S-parameters after trim, tt, schematic")
-    bottom.semilogy(ghz, rf.rollett_k(s11, s21, s12, s22))
-    bottom.set_ylabel("Stability factor K")
+    top.set_ylim(-60, 25)
+    top.legend(loc="lower right", ncol=2)
+    top.set_title("S-parameters after trim, tt, extracted core")
+    bottom.semilogy(ghz, rf.rollett_k(s11, s21, s12, s22), label="K")
+    bottom.semilogy(ghz, rf.edwards_sinsky_mu(s11, s21, s12, s22), label="mu")
+    bottom.set_ylabel("Stability factor")
     bottom.set_xlabel("Frequency (GHz)")
+    bottom.legend(loc="upper right")
     bottom.set_xlim(0, 12)
     figure.tight_layout()
     figure.savefig(IMAGES / "sparam_tt.png", dpi=90)
@@ -65,7 +64,7 @@ def noise_plot():
     axes.plot(freq / 1e9, rf.noise_figure_db(vectors["inoise_spectrum"]))
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("Noise figure (dB)")
-    axes.set_title("Noise figure after trim, tt, schematic")
+    axes.set_title("Noise figure after trim, tt, extracted core")
     figure.tight_layout()
     figure.savefig(IMAGES / "noise_tt.png", dpi=90)
 

@@ -13,9 +13,9 @@ against a reference current forced by the tester.
             vdd ─── L6 ── R2 ──┐ d2 ── L7 ── Cc2 ──┤M4 (follower)── Cout ── rf_out
                                │                   │
                  d1 ── Cc1 ── L5 ── g2 ──┤M2       M5 sink
-                 │                        │ x (C1 to vss)
+                 │                        │ x (C1 to vss_in)
   rf_in ─┬── M1 (common gate) ── d1 ── L4 ┘
-         L1 (to vss)      gate from M1D
+         L1 (to vss_in)   gate from M1D
                                        ┌── replica M1R/M2R ── RSP ─┐
   bias_gen ─ vbp/vbpc ─ trim_dac ─ itrim ── M1D        iref ── RSM ─┴─ StrongARM ── cmp
   (constant gm, start-up)  ↑ code[3:0]                                          │
@@ -23,8 +23,10 @@ against a reference current forced by the tester.
 ```
 
 The coils L1 and L4 to L7 are lumped models with the series loss of a Q of
-10 at 4 GHz (`cells/coil.spice`) and sit outside the core. The design is
-described in the datasheet, `doc/datasheet.rst`.
+10 at 4 GHz (`cells/coil.spice`) and sit outside the core. The core
+(`lna_core`) is drawn with the kit's PCells by `layout/lna_core.py` and is
+simulated from its extracted netlist. The design is described in the
+datasheet, `doc/datasheet.rst`.
 
 ## Results
 
@@ -73,8 +75,9 @@ The project needs the sign-off command `signoff`, installed on the
 machine (`signoff help`). It is the project's sign-off: only a last line of
 SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a run ends
 SIGNOFF OPEN. The other tools are ngspice 45 with XSPICE d_cosim, Icarus
-Verilog, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under
-`$PDK_ROOT`. The datasheet plots need matplotlib (`make plots`).
+Verilog, Python 3 with NumPy, pytest and the KLayout module, and the IHP
+SG13G2 kit under `$PDK_ROOT`. The datasheet plots need matplotlib
+(`make plots`).
 
 ## Use
 
@@ -84,13 +87,20 @@ It prints the code, the search time and the gain.
 
     make sim
 
-The tests run the unit tests of the measurement code, the block decks and the
-whole sign-off (`signoff run signoff/uwb_lna.toml`).
+The tests draw the core (`make layout`, which writes build/gds/lna_core.gds)
+and run the unit tests of the measurement code and the rule script, the
+block decks, the sign-off of the drawn core (`signoff run
+signoff/lna_core.toml`) and the whole sign-off (`signoff run
+signoff/uwb_lna.toml`).
 
     make test
 
 `make review` runs the design-review benches at every corner, and
-`make plots` remakes the datasheet curves. CI (`.ci/run`) installs what it
+`make plots` remakes the datasheet curves and the layout picture. The runs
+of the design review outside CI are `make pad` (capacitance beyond the core
+at rf_in), `make coil-dc` (coil DC resistance below its loss), `make
+code-tie` (sense difference at every code), `make trim-100` (100 mismatch
+samples of the trim) and `make crossings` (the crossings of the ranges). CI (`.ci/run`) installs what it
 uses, runs `make test` and prints `signoff/pending`. Its run in a fresh clone
 took 7 min 23 s on 8 cores.
 
@@ -99,9 +109,10 @@ took 7 min 23 s on 8 cores.
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a file, the analog top `uwb_lna_analog` |
+| layout | the layout script of `lna_core` |
 | rtl | trim search logic and its co-simulation wrapper |
 | benches | ngspice decks of the sign-off rows and their post steps |
-| tools | measurement library of the benches, datasheet plots |
+| tools | measurement library of the benches, layout rule script, datasheet plots |
 | signoff | configuration, the locked rows, the pending list |
 | tests | unit tests, block decks (`tests/cases`), planted faults |
 | doc | datasheet, design review, design failures |
