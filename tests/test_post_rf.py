@@ -192,7 +192,7 @@ def test_headroom_rejects_missing_file(tmp_path):
 
 def write_startup(folder, ramp, forced):
     time = np.linspace(0, 10e-6, 1001)
-    level = startup.I_NOM * startup.R_L1
+    level = startup.I_NOM * startup.l1_dc_resistance()
     write_complex(folder / "startup.dat", "time", time,
                   {"v(rf_r)": np.where(time > 2e-6, ramp * level, 0.0),
                    "v(rf_f)": np.where(time > 5e-6, forced * level, 0.0)})
@@ -208,7 +208,7 @@ def test_startup_worse_ratio(tmp_path, capsys, ramp, forced, worst):
 def test_startup_reads_late_enough(tmp_path, capsys):
     # A forced copy that only starts at 9.5 us has not started at its read time.
     time = np.linspace(0, 10e-6, 1001)
-    level = startup.I_NOM * startup.R_L1
+    level = startup.I_NOM * startup.l1_dc_resistance()
     write_complex(tmp_path / "startup.dat", "time", time,
                   {"v(rf_r)": np.full_like(time, level), "v(rf_f)": np.where(time > 9.5e-6, level, 0.0)})
     startup.main(tmp_path)
@@ -220,3 +220,16 @@ def test_startup_rejects_missing_vector(tmp_path):
     write_complex(tmp_path / "startup.dat", "time", time, {"v(rf_r)": time})
     with pytest.raises(ValueError):
         startup.main(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# L1 DC resistance against the coil's DC ratio
+# ----------------------------------------------------------------------------
+
+def test_l1_dc_resistance_follows_the_run(monkeypatch):
+    from benches.post import stack
+    for name in ("SIGNOFF_COIL_DC_RATIO", "SIGNOFF_coil_dc_ratio"):
+        monkeypatch.delenv(name, raising=False)
+    assert stack.l1_dc_resistance() == pytest.approx(stack.R_L1)
+    monkeypatch.setenv("SIGNOFF_COIL_DC_RATIO", "0.5")
+    assert stack.l1_dc_resistance() == pytest.approx(0.5 * stack.R_L1)
