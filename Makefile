@@ -75,7 +75,7 @@ ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold
 
 # Pad and route beyond the core at rf_in, 100 fF and up
 pad: rtl layout
-	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) sparam --corner $(ALL_CORNERS) --at c_pad=100f,200f,300f,400f \
+	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) sparam --corner $(ALL_CORNERS) --at c_pad=50f,100f,150f,200f \
 	    --out $(BUILD)/review/pad
 
 # Coil DC resistance at 0.5, 0.7 and 1.0 of its 4 GHz loss, trimmed at 27 C

@@ -49,7 +49,7 @@ RES = {
 # name      side (um)  units
 CAP = {
     "cg1":  (40.0,     1),
-    "cs":   (12.0,     1),
+    "cs":   (10.0,     1),
     "c1":   (60.0,     1),
     "cc1":  (38.9,     1),
     "cout": (58.0,     1),
@@ -80,6 +80,7 @@ CUT = [None, None,
        ((133, 0), 0.90, 1.06, 0.50, 0.50)]
 
 GAP = 0.4           # between wires of one layer
+CS_SLOT = 12.0      # room kept for Cs in the capacitor row
 SLOT_GAP = 0.8      # between units of an array
 MIM_GAP = 2.0       # between capacitor plates, for TM1.b
 TAP = 0.6           # substrate tie strip
@@ -448,9 +449,10 @@ def main(path):
     low = grid(band_top + 14.4)
     x = 1.6
     mims = {}
+    # Cs keeps a 12 um slot, so retuning it moves nothing else
     for name in ("cs", "cg1", "c1"):
         mims[name] = capacitor(name, x, low)
-        x = grid(x + side(name) + MIM_GAP)
+        x = grid(x + max(side(name), CS_SLOT if name == "cs" else 0.0) + MIM_GAP)
     rect(METAL[5], 0, low - 0.6, x - MIM_GAP + 0.6, low + max(side(n) for n in ("cs", "cg1", "c1")) + 0.6)
     for name in ("cc1", "cc2", "cout"):
         x = grid(x + 5.0)
