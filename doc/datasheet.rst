@@ -25,8 +25,8 @@ M2         30 units of 10u/0.2u          3.0 mA     VGS2 low enough for the vg2 
 M4         264u/0.13u                    7 mA       gain near 0.7 into 50 ohm
 M5         140u/0.3u                     7 mA       VDSAT near 0.2 V at 1.08 V
 M1R, M2R   10 and 15 units               1.5 mA     replica of half the stack width
-Cs         0.22 pF                                  centres the match with the input wiring
-Rs4        40 ohm                                   gate stopper of the follower
+Cs         0.15 pF                                  centres the match for a pad beyond the core
+Rf, Cf     20 ohm, 4 pF                             supply filter of L6
 Cd         2 x 15 pF with 5 ohm                     damped supply decoupling
 =========  ============================  =========  ====================================
 
@@ -40,8 +40,8 @@ Coil   Value    Loss       Role
 L1     3.4 nH   8.5 ohm    input resonance, DC path of M1
 L4     2.2 nH   5.5 ohm    first-stage load
 L5     0.05 nH  0.1 ohm    route from Cc1 to the M2 gate
-L6     7.7 nH   19 ohm     damped resonant load with R2
-L7     5.6 nH   14 ohm     series peaking into the follower
+L6     5.7 nH   14 ohm     damped resonant load with R2, from vdd_load
+L7     5.0 nH   13 ohm     series peaking into the follower
 =====  =======  =========  ===================================
 
 The bias comes from a cascoded constant-gm reference (``bias_gen``) with a
@@ -97,12 +97,14 @@ done          out        search finished, or fuses loaded
 3 Curves
 --------
 
-The S-parameters and the stability factor after trim at tt are shown below
-(schematic, ``signoff sim signoff/uwb_lna.toml sparam --corner tt``).
+The S-parameters and the stability factors K and mu after trim at tt are
+shown below (extracted core with the package leads of section 7,
+``make plots``, which runs ``signoff sim signoff/uwb_lna.toml sparam
+--corner tt``).
 
 .. image:: img/sparam_tt.png
 
-The noise figure after trim at tt is shown below (schematic,
+The noise figure after trim at tt is shown below (extracted core,
 ``signoff sim signoff/uwb_lna.toml noise --corner tt``).
 
 .. image:: img/noise_tt.png
@@ -154,8 +156,53 @@ The code is found once at 27 C on the tester and written to the fuses:
    then on every reset loads the fuse code with the clock stopped.
 6. Release iref (open) and hold clk low in use.
 
-6 Area
-------
+6 Area and layout
+-----------------
 
-The core is not drawn yet, so no area is given. It is listed in
-``signoff/pending``.
+The core measures 267.1 um by 286.2 um, AREA_RESULT. The
+MIM capacitors take most of it: the supply decoupling (upper right), Cg2,
+Cb5 and Cf (upper left), and the row of Cs, Cg1, C1, Cc1, Cc2 and Cout.
+The transistor arrays sit along the lower edge, from left to right the input
+array (M1, M1R and M1D), the gain array (M2, M2R and M2D) and the output
+array (M5, M5D and M4). Each matched set is common-centroid with dummies at
+the ends of every row, and substrate ties run between the rows. The coil
+ports sit on the lower edge, rf_in and vss_in on the left, rf_out on the
+right and vdd and vdd_load on the upper edge.
+
+.. image:: img/lna_core_layout.png
+
+7 Conditions of the results
+---------------------------
+
+The results assume the conditions in the table below.
+
+===============================  =================================================
+Condition                        Value
+===============================  =================================================
+Coils L1, L4 to L7               lumped, series loss of a Q of 10 at 4 GHz
+Coil DC resistance               equal to the series loss (see below)
+Supply lead                      1 nH and 0.3 ohm from the source to vdd
+Ground leads                     0.2 nH and 0.1 ohm for each of vss, vss_in, vss_out
+Capacitance beyond rf_in         0 to 140 fF for S11 at -9 dB or below
+===============================  =================================================
+
+The replica copies the L1 loss in rppd, so the trim sets I_S right only for
+a coil whose DC resistance equals its 4 GHz series loss. A coil at 0.7 of
+the loss leaves I_S up to 10.9% high after trim, and one at 0.5 up to 18.0%
+high (``make coil-dc``). With 100 fF beyond the core S11 stays at -9.8 dB or
+below, and with 150 fF it reaches -8.9 dB at ss_hot (``make pad``).
+
+8 Crossings of the ranges
+-------------------------
+
+The six crossings that the four corners leave out were run with
+``make crossings`` on the extracted core. Every row holds there except the
+three in the table below, which stay open in ``signoff/pending``.
+
+=======================================  ==================  ==========  =======
+Crossing                                 Row                 Value       Limit
+=======================================  ==================  ==========  =======
+ss MOS, fast passives, 85 C, 1.08 V      feed margin         -25 mV      0 mV
+ss MOS, fast passives, 85 C, 1.08 V      noise figure        5.54 dB     5.5 dB
+ff MOS and passives, 85 C, 1.08 V        start-up ratio      1.502       1.5
+=======================================  ==================  ==========  =======

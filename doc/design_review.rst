@@ -1,11 +1,13 @@
 Design review
 =============
 
-The architecture was reviewed before design by reviewers who worked concrete
-cases through it by hand. A second reading of the plan added two cases
-(R-11 and R-12). The table below gives each failing case, its severity, the
-fix taken and the test or run that covers it. Figures are from the schematic
-runs named in the last column.
+The architecture was reviewed before design by working concrete cases
+through it by hand. A second reading of the plan added R-11 and R-12, and a
+review of the landed schematic with short runs on a copy added R-13 to R-16.
+The table below gives each failing case, its severity, the fix taken and the
+test or run that covers it. Figures of DR-1 to R-12 are from the schematic
+runs named in the last column, and figures of R-13 on are from the extracted
+core unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -32,11 +34,14 @@ runs named in the last column.
      - A cascoded or switched vg2 feed has no compliance at 1.08 V, so X
        falls and M1 enters triode.
      - Serious
-     - One wide uncascoded pMOS feeds M2D on RX.
-     - ``headroom`` bench at every corner prints the feed margin and X at
-       codes 0 and 15. The feed margin is 132, 80 and 350 mV at tt, ss_cold
-       and ff_cold, but -55 mV at ss_hot, which stays open in
-       ``signoff/pending``.
+     - One wide uncascoded pMOS feeds M2D on RX. M2 at thirty units and RX
+       at 12.5 um keep the feed in saturation at ss_hot, where it had -55 mV
+       with twenty units.
+     - ``headroom`` bench at every corner, the project's own row
+       ``feed_saturation`` (trimmed code and codes 0 and 15). The extracted
+       core gives 235, 163, 15 and 445 mV at tt, ss_cold, ss_hot and
+       ff_cold. The crossing of slow MOS with fast passives at 85 C gives
+       -25 mV (``make crossings``), which stays open in ``signoff/pending``.
    * - DR-3
      - A quarter-size single-instance replica gives about 10% of three-sigma
        error from its own mismatch.
@@ -65,13 +70,14 @@ runs named in the last column.
      - Serious
      - The system bench searches at 27 C and 1.2 V, then starts again from
        0 V at the corner with the code loaded through fuse_code.
-     - ``system`` bench prints its code beside the ``sparam`` code. They
-       agree at tt (8) and ff_cold (4) and differ by one at ss_cold and
-       ss_hot (13 against 12), where the threshold lies within 0.3% of the
-       current at code 13 and the clocked search sees the replica slightly
-       lower than the operating points do. Gain lies within 0.1 dB of S21 at
-       4 GHz at every corner. The ss difference stays open in
-       ``signoff/pending``.
+     - ``system`` bench prints its code beside the ``sparam`` code. On the
+       extracted core the clocked and operating-point searches end on the
+       same code at every corner (8, 12, 12 and 3). ``make code-tie`` prints
+       the sense difference at every code at 27 C and 1.2 V: at ss it is
+       3.2 mV at code 12 against a comparator offset near 1 mV rms, so the
+       code is no tie. At tt (code 8, -0.11 mV) and ff_cold (code 4,
+       -0.73 mV) the difference lies within the offset, and either code holds
+       the trim limit (tt +2.1% or -1.7%, ff_cold +0.1% or -4.1%).
    * - DR-7
      - Device probes vanish after extraction.
      - Moderate
@@ -100,8 +106,12 @@ runs named in the last column.
      - Kind models runs no DRC, LVS or extraction, so the drawn core has no
        check.
      - Moderate
-     - The analog configuration of the drawn core comes with the layout.
-     - Pending with the layout.
+     - The drawn core has its own analog configuration with one row on the
+       core alone, and the project's own rule script covers LU.b and the
+       wide-metal spacing.
+     - ``signoff run signoff/lna_core.toml`` in CI (DRC, LVS, extraction,
+       ``input_current``, ``layout_rules`` and the planted fault
+       ``layout_row_ties``).
    * - R-11
      - At ff with resistors 10% low, only the replica's degeneration follows
        rppd, so with (gm + gmb) R_L1 near 0.35 the stack ends 2.6% off, and
@@ -126,3 +136,87 @@ runs named in the last column.
      - ``startup`` row (both cases at every corner) and the planted fault
        ``startup_kicker_gate``, whose dead kicker leaves the forced copy at
        0 at every corner while the ramp copy still starts at ss_hot.
+   * - R-13
+     - ``ac dec 40`` has no point between 3.10 and 3.17 GHz or between 4.74
+       and 4.85 GHz, so S11 at its worst edge and the ripple were read low.
+     - Serious
+     - Every in-band figure comes from a 10 MHz linear sweep that holds both
+       band edges, and the post refuses a sweep without them. K and mu keep
+       the wide log sweep, with the band points added.
+     - ``sparam`` bench and the unit tests of the band selection (an S11
+       peak on the upper edge, a sweep without either edge). On the extracted
+       core S11 is at most -11.3 dB (ss_hot) and the ripple at most 1.3 dB
+       (ss_cold).
+   * - R-14
+     - With 0.5 nH and 0.2 ohm in the supply K fell to -3.2, and 0.25 nH in
+       vss alone gave 0.87. The macro had no decoupling of its own.
+     - Serious
+     - 30 pF of MIM decoupling damped by 5 ohm, three grounds (vss for bias,
+       bulks and ties, vss_in for L1, Cg1, Cs and C1, vss_out for the
+       follower sink and the decoupling), and L6 fed from vdd_load through
+       20 ohm and 4 pF. The RF benches feed vdd through 1 nH and 0.3 ohm and
+       each ground through 0.2 nH and 0.1 ohm.
+     - ``sparam`` bench with the rows ``k_min`` and the project's own
+       ``mu_min``, 0.1 to 20 GHz at every corner. K is at least 1.52 and mu
+       at least 1.012 at the four corners, and K is 1.15 at the crossing of
+       slow MOS with fast passives at 85 C (``make crossings``).
+   * - R-15
+     - rf_in carried 10 fF, while a pad and its route add about 100 fF, which
+       gave -8.9 dB of S11 at 4.85 GHz at ss_hot.
+     - Serious
+     - Cs retuned on the extracted core to 0.15 pF, which centres the match
+       for a pad beyond the core.
+     - ``make pad`` at every corner: with 100 fF S11 is at most -9.8 dB
+       (ss_hot), with 150 fF -8.9 dB. The datasheet gives 140 fF as the
+       largest capacitance beyond the core.
+   * - R-16
+     - The replica copies R_L1 in rppd, so a coil whose DC resistance is
+       below its 4 GHz loss leaves I_S high after trim.
+     - Serious
+     - cells/coil.spice takes coil_dc_ratio (default 1, the specification's
+       series loss), and the RF part of a lower ratio sits in a resistor
+       across the coil. No mend was found that costs no binding row, because
+       the chip cannot see the coil's DC resistance, so the datasheet states
+       the condition and the finding stays open in ``signoff/pending``.
+     - ``make coil-dc`` at 27 C: I_S is 2.1%, 1.8% and -3.2% off target at
+       tt, ss_cold and ff_cold for a ratio of 1.0, 10.9%, 10.6% and 5.0% for
+       0.7, and 18.0%, 17.5% and 11.6% for 0.5.
+
+The runs below close the corners that the review left open. Each is a make
+target outside CI on the extracted core, and each gives its results in the
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - Run
+     - Conditions
+     - Result
+   * - ``make crossings``
+     - The shortest bench of each block (sparam, noise, headroom, startup
+       and the trim search) at six crossings: ss at -20 C and 1.32 V, ff at
+       85 C and 1.08 V, ss with fast passives at 85 C and at -20 C (1.08 V),
+       ff with slow passives at -20 C (1.32 V) and at 85 C (1.08 V). The trim
+       runs at 27 C, where the code is found.
+     - Every row holds at every crossing except three, which stay open in
+       ``signoff/pending``: the vg2 feed margin (-25 mV) and the noise figure
+       (5.54 dB) with ss MOS, fast passives and 85 C, and the start-up ratio
+       (1.502) with ff at 85 C and 1.08 V. S21 is at least 13.4 dB, the
+       ripple at most 1.4 dB, S11 at most -11.0 dB, K at least 1.15, mu at
+       least 1.010, the stack margin at least 95 mV and the trim error at
+       most 5.1%.
+   * - ``make trim-100``
+     - The operating-point search, which ends on the same code as the
+       clocked one (DR-6), over 100 mismatch samples at tt, ss and ff, 27 C,
+       1.08, 1.2 and 1.32 V.
+     - TRIM100_RESULT
+   * - ``make pad``
+     - 50, 100, 150 and 200 fF beyond the core at rf_in, every corner.
+     - S11 at most -10.7, -9.8, -8.9 and -8.2 dB, each worst at ss_hot.
+   * - ``make coil-dc``
+     - Coil DC resistance at 0.5, 0.7 and 1.0 of its loss, trimmed at 27 C.
+     - See R-16.
+   * - ``make code-tie``
+     - Sense difference and trim error at every code, 27 C and 1.2 V.
+     - See DR-6.

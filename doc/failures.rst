@@ -82,8 +82,9 @@ the fix. Open items are also listed in ``signoff/pending``.
    Cause: the vss_in lead carries the L1 and C1 currents, which raised Rin
    to 43 ohm and left +35j ohm at 3.1 GHz (S11 -8.3 dB at tt). The old
    log sweep had no point below 3.17 GHz and never showed it. Fix: Cs raised
-   from 0.1 pF to 0.38 pF on the schematic, then lowered to 0.22 pF once the
-   drawn input wiring added 77 fF at rf_in.
+   from 0.1 pF to 0.38 pF on the schematic, then lowered to 0.15 pF once the
+   drawn input wiring added 77 fF at rf_in, which also leaves room for a pad
+   beyond the core.
 
 1.12 Replica left at a third of M2
    Cause: M2 grew to 30 units while M2R stayed at ten, so the replica copied
@@ -98,9 +99,8 @@ the fix. Open items are also listed in ``signoff/pending``.
    Fix: M2's drains run down to lines below the row with the gate contacts
    over the drain strips (d2 to g2 8 fF), RF lines got 1.2 um of space, and
    the coils were retuned on the extracted core (L4 from 3.0 to 2.2 nH, L5
-   from 0.25 to 0.05 nH, L6 from 2.9 to 7.7 nH), with the replica's 2 R_L4
-   following L4. S21 is at least 13.3 dB and the ripple at most 2.6 dB at
-   the four corners.
+   from 0.25 to 0.05 nH, L6 from 2.9 to 5.7 nH behind the filter of 1.15,
+   L7 from 5.6 to 5.0 nH), with the replica's 2 R_L4 following L4.
 
 1.14 The coil model stopped the transients
    Cause: the first model of a coil DC resistance below its loss put a
@@ -108,6 +108,17 @@ the fix. Open items are also listed in ``signoff/pending``.
    start-up and trim transients did not finish in 30 minutes. Fix: the loss
    that appears at RF only is a resistor across the inductance, which is
    open at the default ratio.
+
+1.15 K of 0.53 with slow MOS, fast passives and 85 C
+   Cause: the follower's load current moves vdd through the 1 nH supply
+   lead, and L6 carried that into d2 and on to the follower again, so K
+   fell to 0.53 near 5.3 GHz at that crossing and to 1.19 at ss_hot. With
+   the supply lead at 10 pH K rose to 6.8, which named the loop. A gate
+   stopper on the follower (40 ohm) lifted K to 1.8 but left S21 at 9.8 dB,
+   and 20 ohm gave K of 1.24 with S21 at 11.3 dB. Fix: L6 takes its supply
+   from vdd_load, which Rf (20 ohm) and Cf (4 pF to vss) filter, and the
+   coils were retuned. K is at least 1.15 at that crossing and 1.5 at the
+   sign-off corners, with S21 at least 13.5 dB.
 
 2 Bias and trim DAC
 -------------------

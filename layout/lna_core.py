@@ -653,7 +653,7 @@ def main(path):
     stack(1, 5, cb5[2] + 1.1, high + 16.0, cb5[2] + 4.1, high + 19.0)
     rect(METAL[5], cb5[2], high + 16.0, cb5[2] + 4.1, high + 19.0)
 
-    # L6 supply filter: Rf from vdd, Cf to the vss plates of Cg2 and Cb5
+    # L6 supply filter, Rf from vdd and Cf on the vss plates of Cg2 and Cb5
     cf = mims["cf"] = capacitor("cf", cb5[0], high + 32.0)
     rect(METAL[5], cg2[2] - 0.6, cf[1] - 0.6, cf[0] + 2.0, cf[3] + 0.6)
     rect(METAL[6], cf[0] + 8.0, cf[3] - 4.0, cf[0] + 11.0, height)

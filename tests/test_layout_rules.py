@@ -18,7 +18,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import layout_rules  # noqa: E402
 
-# Layer numbers as in the kit layer properties (sg13g2.lyp)
+# Layer numbers as in the kit layer properties (sg13g2.lyp), written out
+# here rather than taken from the script, so a wrong number there fails
 LAYERS = {
     "Activ":      (1, 0),
     "Cont":       (6, 0),
