@@ -204,6 +204,26 @@ def test_script_clean(tmp_path):
     assert parse_figures(result.stdout)["violations"] == 0
 
 
+def test_script_netlist_of_the_same_cell(tmp_path):
+    shapes = NPLUS + tie(15)
+    netlist = tmp_path / "top.spice"
+    netlist.write_text("* extracted\n.subckt TOP a b\nr1 a b 1\n.ends TOP\n")
+    result = run_script(write_gds(tmp_path / "top.gds", shapes), "TOP", "--netlist", netlist)
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout)["violations"] == 0
+
+
+@pytest.mark.parametrize("text", [None, ".subckt OTHER a b\n.ends OTHER\n"], ids=["missing", "other cell"])
+def test_script_refuses_foreign_netlist(tmp_path, text):
+    netlist = tmp_path / "other.spice"
+    if text is not None:
+        netlist.write_text(text)
+    result = run_script(write_gds(tmp_path / "top.gds", NPLUS + tie(15)), "TOP", "--netlist", netlist)
+    assert result.returncode != 0
+    assert "violations" not in result.stdout
+    assert result.stderr.strip()
+
+
 def truncated(path):
     data = write_gds(path, NPLUS + tie(15)).read_bytes()
     path.write_bytes(data[:-4])

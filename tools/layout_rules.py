@@ -296,6 +296,20 @@ def measure(path, cell_name=None):
     return results
 
 
+def check_netlist(path, cell):
+    """Refuse a netlist that was not extracted from this cell."""
+    if not cell:
+        raise LayoutError("--netlist needs the cell name")
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise LayoutError(f"{path}: {error.strerror or error}") from error
+    subcircuits = {line.split()[1].lower() for line in text.splitlines()
+                   if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    if cell.lower() not in subcircuits:
+        raise LayoutError(f"{path} holds no subcircuit {cell}, so it is not this layout's netlist")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Measure LU.b and the wide-metal spacing rules of "
@@ -303,9 +317,13 @@ def main(argv=None):
     parser.add_argument("gds", help="GDSII file")
     parser.add_argument("cell", nargs="?",
                         help="top cell (default: the single top cell)")
+    parser.add_argument("--netlist",
+                        help="extracted netlist that must hold the same cell")
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.netlist:
+            check_netlist(arguments.netlist, arguments.cell)
         results = measure(arguments.gds, arguments.cell)
     except LayoutError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
