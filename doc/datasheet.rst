@@ -123,22 +123,23 @@ RSM. RSM is RSP plus a bar of about 1.6%, half a step at 27 C, so the search
 ends on the nearest code. The search takes one settle cycle and four bit
 cycles, so done rises 115 ns after the start edge at 50 MHz.
 
-The measured error terms are given in the table below, from schematic runs
-without mismatch unless stated.
+The measured error terms are given in the table below, from runs on the
+extracted core.
 
 =====================================  ============  =====================================
 Term                                   Size          Run
 =====================================  ============  =====================================
-Quantisation, nearest code             -1.3 to 2.2%  ``trim_step`` at tt
-rppd corner against the coil loss      -1.6 to 4.0%  ``replica_ratio``, every corner
-Supply 1.08 to 1.32 V after trim       2.3 to 3.2%   ``trim`` row, difference of the means
-Random, one sigma                      1.2 to 1.8%   ``trim`` row, ten samples a point
+Quantisation, nearest code             -1.7 to 1.6%  ``trim_step`` at tt (``make review``)
+rppd corner against the coil loss      -1.8 to 3.4%  ``replica_ratio``, every corner
+Supply 1.08 to 1.32 V after trim       2.0 to 2.5%   ``make trim-100``, difference of means
+Random, one sigma                      1.2 to 1.4%   ``make trim-100``, 100 samples a point
 =====================================  ============  =====================================
 
 The rppd term moves the comparator threshold with the resistor corner, so the
-trimmed current sits high at ss (mean error up to 5.4%) and low at ff. The
-worst sample of the sign-off run is 6.8% and the three-sigma bound 9.1%, both
-at ss_cold, 27 C and 1.32 V.
+trimmed current sits high at ss (mean error up to 3.5% at 1.32 V) and low at
+ff (down to -3.3% at 1.08 V). The worst of the 900 samples of ``make
+trim-100`` is 7.05% (ss, 27 C, 1.32 V), and mean plus and minus three sigma
+stays within -7.3% and +7.1%.
 
 5 Production trim
 -----------------
@@ -159,7 +160,8 @@ The code is found once at 27 C on the tester and written to the fuses:
 6 Area and layout
 -----------------
 
-The core measures 267.1 um by 286.2 um, AREA_RESULT. The
+The core measures 267.1 um by 286.2 um, and the CI run of ``signoff run
+signoff/lna_core.toml`` gives lna_core.area_um2 = 76,449 um2. The
 MIM capacitors take most of it: the supply decoupling (upper right), Cg2,
 Cb5 and Cf (upper left), and the row of Cs, Cg1, C1, Cc1, Cc2 and Cout.
 The transistor arrays sit along the lower edge, from left to right the input

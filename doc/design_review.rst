@@ -25,11 +25,12 @@ core unless a row says otherwise.
      - Serious
      - The replica carries rppd degeneration of 2 R_L1 and 2 R_L4 in its
        drain, and M1D carries 21 R_L1. The coil drops are in the stack sum.
-     - ``replica_ratio`` bench at every corner, codes 0, 8 and 15:
-       I_S / (2 I_rep) is 1.006 to 1.009 at tt, 1.020 to 1.028 at ss_cold,
-       1.024 to 1.040 at ss_hot and 0.984 to 0.987 at ff_cold. The spread is
-       the rppd corner against the fixed coil resistance (see R-11), so the
-       2% of the plan holds at tt and ff only.
+     - ``replica_ratio`` bench at every corner, codes 0, 8 and 15 (``make
+       review``, extracted core): I_S / (2 I_rep) is 1.004 to 1.006 at tt,
+       1.018 to 1.026 at ss_cold, 1.022 to 1.034 at ss_hot and 0.982 to
+       0.986 at ff_cold. The spread is the rppd corner against the fixed
+       coil resistance (see R-11), so the 2% of the plan holds at tt and ff
+       only.
    * - DR-2
      - A cascoded or switched vg2 feed has no compliance at 1.08 V, so X
        falls and M1 enters triode.
@@ -62,8 +63,9 @@ core unless a row says otherwise.
      - Serious
      - RSM is RSP plus a bar of about 1.6%, half a step at 27 C, so the
        search ends on the nearest code.
-     - ``trim_step`` bench at tt: with I_REF swept over 4% in 0.5% steps the
-       error stays between -1.3% and +2.2%.
+     - ``trim_step`` bench at tt (``make review``, extracted core): with
+       I_REF swept over 4% in 0.5% steps the error stays between -1.7% and
+       +1.6%.
    * - DR-6
      - One transient at the corner temperature searches at 85 C and reads
        the wrong code.
@@ -84,24 +86,28 @@ core unless a row says otherwise.
      - VDS from labelled nets, VDSAT from bench twins of one M1 unit, one M2
        unit and one finger of the vg2 feed.
      - ``headroom`` bench, and ``twin_check`` on the schematic at every
-       corner, where the twins give the VDSAT of the probed M1 and M2 units
-       to within 1e-12 V.
+       corner (``make review``), where the twins give the VDSAT of the probed
+       M1 and M2 units to within 3 uV. M1's twin takes its gate at itrim,
+       which equals g1 at DC and keeps its name in the extracted core.
    * - DR-8
      - At 0.13 um and low VDS, M1's output resistance halves A1 and lifts
        Rin.
      - Serious
      - M1 at 0.2 um (240 um in twenty units), the interstage retuned with ro
        included.
-     - ``sparam`` bench prints A1 and Rin at 4 GHz: 3.3 and 32 ohm at tt,
-       3.3 and 31 ohm at ss_hot, with S21 above 18 dB at both.
+     - ``sparam`` bench prints A1 and Rin at 4 GHz (``make review``,
+       extracted core with the package leads): 2.45 and 41 ohm at tt, 2.48
+       and 42 ohm at ss_hot. A1 fell from 3.3 on the schematic as M2 grew to
+       thirty units and the drawn d1 wiring loaded the first stage.
    * - DR-9
      - A trim run that repeats the supply ramp costs about 3 CPU minutes, so
        90 runs take half the CI time.
      - Moderate
      - The trim deck starts from an operating point at 1.2 V and clocks only
        the search.
-     - The trim log prints the run time of each run (13 to 18 s on the
-       schematic), and the whole sign-off run took 4 min 39 s on 8 cores.
+     - The trim log prints the run time of each run (39 to 61 s with the
+       extracted core in the CI run), whose spec check took 675 s and the
+       whole CI 839 s on 8 cores.
    * - DR-10
      - Kind models runs no DRC, LVS or extraction, so the drawn core has no
        check.
@@ -158,7 +164,7 @@ core unless a row says otherwise.
        20 ohm and 4 pF. The RF benches feed vdd through 1 nH and 0.3 ohm and
        each ground through 0.2 nH and 0.1 ohm.
      - ``sparam`` bench with the rows ``k_min`` and the project's own
-       ``mu_min``, 0.1 to 20 GHz at every corner. K is at least 1.52 and mu
+       ``mu_min``, 0.1 to 20 GHz at every corner. K is at least 1.46 and mu
        at least 1.012 at the four corners, and K is 1.15 at the crossing of
        slow MOS with fast passives at 85 C (``make crossings``).
    * - R-15

@@ -117,7 +117,7 @@ the fix. Open items are also listed in ``signoff/pending``.
    stopper on the follower (40 ohm) lifted K to 1.8 but left S21 at 9.8 dB,
    and 20 ohm gave K of 1.24 with S21 at 11.3 dB. Fix: L6 takes its supply
    from vdd_load, which Rf (20 ohm) and Cf (4 pF to vss) filter, and the
-   coils were retuned. K is at least 1.15 at that crossing and 1.5 at the
+   coils were retuned. K is at least 1.15 at that crossing and 1.46 at the
    sign-off corners, with S21 at least 13.5 dB.
 
 2 Bias and trim DAC

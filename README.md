@@ -30,10 +30,15 @@ datasheet, `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet), in the
-full sign-off run `make signoff` at the corners of the specification. The
-corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
-85 C) and ff_cold (1.32 V, -20 C).
+The figures below come from the CI run of this commit in a fresh clone
+(`bash .ci/run`, which runs `make test`, 839 s on 8 cores), whose whole
+sign-off run `signoff run signoff/uwb_lna.toml` ends SIGNOFF OPEN with only
+the model, logic and flow rows open. lna_core is simulated from its
+extracted netlist (capacitance), and bias_gen, trim_dac and
+trim_comparator from their schematics with wire loads, which is why signoff
+labels the rows "on the schematic". The RF benches feed the macro through
+the package leads of the datasheet. The corners are tt (1.2 V, 27 C),
+ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C).
 
 The table below gives each row of the specification with its limit, the
 value at tt and the worst value over the corners (and over the mismatch
@@ -41,33 +46,45 @@ samples where the row has them).
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
-| S21, least in band | at least 12 dB | 18.36 dB | 17.78 dB | ff_cold |
-| S21 ripple in band | at most 3 dB | 2.26 dB | 2.36 dB | ff_cold |
-| S11, greatest in band | at most -9 dB | -11.22 dB | -10.28 dB | ss_hot |
-| S11 before trim (printed) | none | -11.22 dB | -11.22 dB | tt |
-| Stability factor K, 0.1 to 20 GHz | above 1 | 5.03 | 4.50 | ss_hot |
-| Noise figure, greatest in band | at most 5.5 dB | 3.91 dB | 4.15 dB | ss_hot |
-| Start-up, I_S over 3 mA (ramp and forced-off) | 0.5 to 1.5 | 1.007 | 0.688 | ss_cold |
-| Stack margin, VDS - VDSAT of M1 and M2 | at least 50 mV | 179 mV | 117 mV | ss_hot |
-| Trim error, every sample (10 a point) | at most 10% | 6.4% | 6.8% | ss_cold, 27 C, 1.32 V |
+| S21, least in band | at least 12 dB | 14.51 dB | 13.55 dB | ff_cold |
+| S21 ripple in band | at most 3 dB | 1.18 dB | 1.30 dB | ss_cold |
+| S11, greatest in band | at most -9 dB | -11.32 dB | -11.30 dB | ss_hot |
+| S11 before trim (printed) | none | -11.32 dB | -11.29 dB | |
+| Stability factor K, 0.1 to 20 GHz | above 1 | 1.61 | 1.46 | ss_hot |
+| Noise figure, greatest in band | at most 5.5 dB | 4.90 dB | 5.05 dB | ss_hot |
+| Start-up, I_S over 3 mA (ramp and forced-off) | 0.5 to 1.5 | 1.021 | 0.701 | ss_cold |
+| Stack margin, VDS - VDSAT of M1 and M2 | at least 50 mV | 121 mV | 73 mV | ss_cold |
+| Trim error, every sample (10 a point) | at most 10% | 3.4% | 6.8% | ss_cold, 27 C, 1.32 V |
 | Supply power while amplifying | at most 18 mW | 12.8 mW | | tt only |
-| Gain of a 4 GHz tone, whole circuit | at least 12 dB | 19.00 dB | 18.58 dB | ss_cold |
+| Gain of a 4 GHz tone, whole circuit | at least 12 dB | 14.53 dB | 13.61 dB | ff_cold |
 | Trim search time at 50 MHz | at most 200 ns | 115 ns | 115 ns | every corner |
 | IIP3 at 4 GHz (model) | at least -12 dBm | not built | | |
 | Model S21 against transistors | within 0.5 dB | not built | | |
 | Logic bench, reset test, flow | | not built | | |
-| Noise figure, stretch | at most 4.5 dB | 3.91 dB | | tt only |
-| S11, stretch | at most -12 dB | -11.22 dB, missed | | tt only |
+| Noise figure, stretch | at most 4.5 dB | 4.90 dB, missed | | tt only |
+| S11, stretch | at most -12 dB | -11.32 dB, missed | | tt only |
 
-The project adds two rows of its own. Mean plus and minus three sigma of the
-signed trim error over the ten samples stays within 10% (worst 9.1% at
-ss_cold, 27 C, 1.32 V), so the trim limit also holds for a part at three
-sigma and not only for the worst of ten samples. The start-up from the
-zero-current state with the supply already up gives 0.688 at worst
-(ss_cold), the same as the supply ramp.
+The project adds rows of its own, given in the table below from the same
+run. The trim row holds mean plus and minus three sigma of the signed trim
+error over the ten samples, so the limit also holds for a part at three
+sigma and not only for the worst of ten samples.
 
-Rows that are not met or not built yet are listed with their reasons in
-`signoff/pending`, which CI prints.
+| Own row | Limit | Worst | Worst at |
+|---|---|---|---|
+| Trim error, mean and three sigma of ten samples | within 10% | 8.8% | ss_cold, 27 C, 1.32 V |
+| Start-up from the zero-current state, supply up | 0.5 to 1.5 | 0.701 | ss_cold |
+| Edwards-Sinsky mu, 0.1 to 20 GHz | above 1 | 1.012 | ff_cold |
+| vg2 feed margin, VDS - VDSAT at every code | at least 0 mV | 15 mV | ss_hot |
+| LU.b and wide-metal spacing violations (drawn core) | at most 0 | 0 | |
+| Input-stage current of the core alone | 2.7 to 3.3 mA | 3.04 mA | tt |
+
+The drawn core passes the kit's DRC and LVS in `signoff run
+signoff/lna_core.toml`, which ends SIGNOFF PASS and catches the planted
+layout fault. Its area is 76,449 um2. The runs of the design review outside
+CI (crossings of the ranges, 100 trim samples, a pad beyond rf_in, coil DC
+resistance) are given in the datasheet and the design review. Rows that are
+not met or not built yet, and the open findings of those runs, are listed
+with their reasons in `signoff/pending`, which CI prints.
 
 ## Tools
 
@@ -102,7 +119,7 @@ at rf_in), `make coil-dc` (coil DC resistance below its loss), `make
 code-tie` (sense difference at every code), `make trim-100` (100 mismatch
 samples of the trim) and `make crossings` (the crossings of the ranges). CI (`.ci/run`) installs what it
 uses, runs `make test` and prints `signoff/pending`. Its run in a fresh clone
-took 7 min 23 s on 8 cores.
+took 14 min on 8 cores.
 
 ## Layout of the repository
 
