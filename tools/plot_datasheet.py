@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 # Writes doc/img/sparam_tt.png and doc/img/noise_tt.png from the data that
 # `signoff sim signoff/uwb_lna.toml sparam --corner tt` and the noise bench
-# leave under build/signoff (make plots runs all three steps).
+# leave under build/signoff (make plots runs the benches first).
 
 import sys
 from pathlib import Path
