@@ -5,10 +5,10 @@
 .subckt bias_mirrors vdd vss itrim ig2 ibuf irep trim_en
 
 * M1 gate reference
-* An M1 unit narrowed to 10.8u, because its VDS (its VGS) sits well above
+* An M1 unit narrowed to 11.0u, because its VDS (its VGS) sits well above
 * M1's 0.3 V and raises its current against the 1/20 share. Its source
 * resistor is 21 x R_L1, so its VGS follows M1 with the L1 drop included.
-xm1d itrim itrim s1d vss sg13_lv_nmos w=10.8u l=0.2u ng=4
+xm1d itrim itrim s1d vss sg13_lv_nmos w=11.0u l=0.2u ng=4
 xr1d s1d vss vss rppd w=2u l=1.24u    $ about 179 ohm, 21 x R_L1
 
 * Replica stack, half of M1 and M2 (ten and fifteen units)

@@ -38,7 +38,7 @@ tuned on the extracted core.
 Coil   Value    Loss       Role
 =====  =======  =========  ===================================
 L1     3.4 nH   8.5 ohm    input resonance, DC path of M1
-L4     2.2 nH   5.5 ohm    first-stage load
+L4     2.35 nH  5.9 ohm    first-stage load
 L5     0.05 nH  0.1 ohm    route from Cc1 to the M2 gate
 L6     5.7 nH   14 ohm     damped resonant load with R2, from vdd_load
 L7     5.0 nH   13 ohm     series peaking into the follower

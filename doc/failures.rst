@@ -98,7 +98,7 @@ the fix. Open items are also listed in ``signoff/pending``.
    16.3 dB to 10.8 dB at its least at tt and the ripple rose to 3.6 dB.
    Fix: M2's drains run down to lines below the row with the gate contacts
    over the drain strips (d2 to g2 8 fF), RF lines got 1.2 um of space, and
-   the coils were retuned on the extracted core (L4 from 3.0 to 2.2 nH, L5
+   the coils were retuned on the extracted core (L4 from 3.0 to 2.35 nH, L5
    from 0.25 to 0.05 nH, L6 from 2.9 to 5.7 nH behind the filter of 1.15,
    L7 from 5.6 to 5.0 nH), with the replica's 2 R_L4 following L4.
 
@@ -119,6 +119,20 @@ the fix. Open items are also listed in ``signoff/pending``.
    from vdd_load, which Rf (20 ohm) and Cf (4 pF to vss) filter, and the
    coils were retuned. K is at least 1.15 at that crossing and 1.46 at the
    sign-off corners, with S21 at least 13.5 dB.
+
+1.16 Noise figure of 5.54 dB at the lower band edge
+   Cause: with L4 at 2.2 nH the first-stage resonance sat high in the band,
+   so A1 fell toward 3.1 GHz and the noise figure there reached 5.54 dB with
+   slow MOS, fast passives and 85 C (5.05 dB at ss_hot). Fix: L4 at
+   2.35 nH, with the replica's 2 R_L4 following (5.25 dB at that crossing),
+   which also flattened the ripple and raised K.
+
+1.17 Start-up current at the reset code above 1.5 with ff at 85 C
+   Cause: with fast MOS and fast passives at 85 C and 1.08 V the input-stage
+   current at the reset code reached 1.502 of nominal, because M1D at
+   10.8 um set M1's gate a little high for the reset code. Fix: M1D at
+   11.0 um (1.481 there, 0.688 at ss_cold), which the trim takes up with at
+   most one code.
 
 2 Bias and trim DAC
 -------------------

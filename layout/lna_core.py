@@ -19,7 +19,7 @@ import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 # name      w (um)  l (um)  fingers
 MOS = {
     "m1":   (12.0,   0.20,   4),
-    "m1d":  (10.8,   0.20,   4),
+    "m1d":  (11.0,   0.20,   4),
     "m2":   (10.0,   0.20,   4),
     "m2d":  (10.0,   0.20,   2),
     "m4":   (264.0,  0.13,   48),
