@@ -185,26 +185,40 @@ Coils L1, L4 to L7               lumped, series loss of a Q of 10 at 4 GHz
 Coil DC resistance               equal to the series loss (see below)
 Supply lead                      1 nH and 0.3 ohm from the source to vdd
 Ground leads                     0.2 nH and 0.1 ohm for each of vss, vss_in, vss_out
-Capacitance beyond rf_in         0 to 140 fF for S11 at -9 dB or below
+Capacitance beyond rf_in         0 to 150 fF for S11 at -9 dB or below
 ===============================  =================================================
 
 The replica copies the L1 loss in rppd, so the trim sets I_S right only for
 a coil whose DC resistance equals its 4 GHz series loss. A coil at 0.7 of
-the loss leaves I_S up to 10.9% high after trim, and one at 0.5 up to 18.0%
-high (``make coil-dc``). With 100 fF beyond the core S11 stays at -9.8 dB or
-below, and with 150 fF it reaches -8.9 dB at ss_hot (``make pad``).
+the loss leaves I_S up to 9.1% high after trim, and one at 0.5 up to 16.0%
+high (``make coil-dc``). With 100 fF beyond the core S11 stays at -9.9 dB or
+below and with 150 fF at -9.0 dB, while 200 fF reaches -8.3 dB at ss_hot
+(``make pad``).
 
 8 Crossings of the ranges
 -------------------------
 
 The six crossings that the four corners leave out were run with
-``make crossings`` on the extracted core. Every row holds there except the
-three in the table below, which stay open in ``signoff/pending``.
+``make crossings`` on the extracted core: ss at -20 C and 1.32 V, ff at
+85 C and 1.08 V, ss with fast passives at 85 C and at -20 C (1.08 V), and ff
+with slow passives at -20 C (1.32 V) and at 85 C (1.08 V). The trim runs at
+27 C, where the code is found. The least margin of each row over the six
+crossings is given in the table below.
 
-=======================================  ==================  ==========  =======
-Crossing                                 Row                 Value       Limit
-=======================================  ==================  ==========  =======
-ss MOS, fast passives, 85 C, 1.08 V      feed margin         -25 mV      0 mV
-ss MOS, fast passives, 85 C, 1.08 V      noise figure        5.54 dB     5.5 dB
-ff MOS and passives, 85 C, 1.08 V        start-up ratio      1.502       1.5
-=======================================  ==================  ==========  =======
+=====================================  ==============  ===========================
+Row                                    Worst           Crossing
+=====================================  ==============  ===========================
+S21, least in band                     13.3 dB         ss, fast passives, -20 C
+S21 ripple                             1.5 dB          ff, slow passives, -20 C
+S11, greatest in band                  -11.7 dB        ff, slow passives, 85 C
+K, least                               1.38            ss, fast passives, 85 C
+Noise figure, greatest in band         5.28 dB         ss, fast passives, 85 C
+Start-up ratio                         1.48            ff, 85 C, 1.08 V
+Stack margin                           96 mV           ss, -20 C, 1.32 V
+Trim error at 27 C                     5.9%            ss, fast passives
+vg2 feed margin                        -25 mV          ss, fast passives, 85 C
+=====================================  ==============  ===========================
+
+Every row holds except the vg2 feed margin, which stays open in
+``signoff/pending``. There the feed pMOS leaves saturation by 25 mV while
+every other row holds.

@@ -74,12 +74,13 @@ core unless a row says otherwise.
        0 V at the corner with the code loaded through fuse_code.
      - ``system`` bench prints its code beside the ``sparam`` code. On the
        extracted core the clocked and operating-point searches end on the
-       same code at every corner (8, 12, 12 and 3). ``make code-tie`` prints
-       the sense difference at every code at 27 C and 1.2 V: at ss it is
-       3.2 mV at code 12 against a comparator offset near 1 mV rms, so the
-       code is no tie. At tt (code 8, -0.11 mV) and ff_cold (code 4,
-       -0.73 mV) the difference lies within the offset, and either code holds
-       the trim limit (tt +2.1% or -1.7%, ff_cold +0.1% or -4.1%).
+       same code at every corner (CODES_CI). ``make code-tie`` prints the
+       sense difference at every code at 27 C and 1.2 V. At the found code it
+       is 5.8, 9.7 and 4.5 mV at tt, ss and ff, and -8.0, -3.5 and -10.0 mV
+       at the next code up, against a comparator offset near 1 mV rms, so no
+       search ends on a tie. The found codes leave I_S 0.5%, 1.7% and -1.4%
+       off target. With M2R at a third of M2 the ss difference had been
+       within 0.3% of a step (design failures 1.12 and 4.8).
    * - DR-7
      - Device probes vanish after extraction.
      - Moderate
@@ -165,7 +166,7 @@ core unless a row says otherwise.
        each ground through 0.2 nH and 0.1 ohm.
      - ``sparam`` bench with the rows ``k_min`` and the project's own
        ``mu_min``, 0.1 to 20 GHz at every corner. K is at least 1.46 and mu
-       at least 1.012 at the four corners, and K is 1.15 at the crossing of
+       at least 1.012 at the four corners, and K is 1.38 at the crossing of
        slow MOS with fast passives at 85 C (``make crossings``).
    * - R-15
      - rf_in carried 10 fF, while a pad and its route add about 100 fF, which
@@ -173,9 +174,9 @@ core unless a row says otherwise.
      - Serious
      - Cs retuned on the extracted core to 0.15 pF, which centres the match
        for a pad beyond the core.
-     - ``make pad`` at every corner: with 100 fF S11 is at most -9.8 dB
-       (ss_hot), with 150 fF -8.9 dB. The datasheet gives 140 fF as the
-       largest capacitance beyond the core.
+     - ``make pad`` at every corner: with 100 fF S11 is at most -9.9 dB
+       and with 150 fF -9.0 dB (both ss_hot), with 200 fF -8.3 dB. The
+       datasheet gives 150 fF as the largest capacitance beyond the core.
    * - R-16
      - The replica copies R_L1 in rppd, so a coil whose DC resistance is
        below its 4 GHz loss leaves I_S high after trim.
@@ -185,9 +186,10 @@ core unless a row says otherwise.
        across the coil. No mend was found that costs no binding row, because
        the chip cannot see the coil's DC resistance, so the datasheet states
        the condition and the finding stays open in ``signoff/pending``.
-     - ``make coil-dc`` at 27 C: I_S is 2.1%, 1.8% and -3.2% off target at
-       tt, ss_cold and ff_cold for a ratio of 1.0, 10.9%, 10.6% and 5.0% for
-       0.7, and 18.0%, 17.5% and 11.6% for 0.5.
+     - ``make coil-dc`` at 27 C: I_S is 3.01, 3.01 and 2.99 mA (0.5%, 0.2%
+       and -0.5% off target) at tt, ss_cold and ff_cold for a ratio of 1.0,
+       3.27, 3.26 and 3.24 mA (9.1%, 8.7% and 8.1%) for 0.7, and 3.48, 3.47
+       and 3.45 mA (16.0%, 15.6% and 15.0%) for 0.5.
 
 The runs below close the corners that the review left open. Each is a make
 target outside CI on the extracted core, and each gives its results in the
@@ -206,13 +208,14 @@ table.
        85 C and 1.08 V, ss with fast passives at 85 C and at -20 C (1.08 V),
        ff with slow passives at -20 C (1.32 V) and at 85 C (1.08 V). The trim
        runs at 27 C, where the code is found.
-     - Every row holds at every crossing except three, which stay open in
-       ``signoff/pending``: the vg2 feed margin (-25 mV) and the noise figure
-       (5.54 dB) with ss MOS, fast passives and 85 C, and the start-up ratio
-       (1.502) with ff at 85 C and 1.08 V. S21 is at least 13.4 dB, the
-       ripple at most 1.4 dB, S11 at most -11.0 dB, K at least 1.15, mu at
-       least 1.010, the stack margin at least 95 mV and the trim error at
-       most 5.1%.
+     - Every row holds at every crossing except the vg2 feed margin with ss
+       MOS, fast passives and 85 C (-25 mV), which stays open in
+       ``signoff/pending``. S21 is at least 13.3 dB, the ripple at most
+       1.5 dB, S11 at most -11.7 dB, K at least 1.38, mu at least 1.010, the
+       noise figure at most 5.28 dB, the start-up ratio 0.70 to 1.48, the
+       stack margin at least 96 mV and the trim error at most 5.9%. The
+       noise figure (5.54 dB) and the start-up ratio (1.502) missed at the
+       first run, which design failures 1.16 and 1.17 mended.
    * - ``make trim-100``
      - The operating-point search, which ends on the same code as the
        clocked one (DR-6), over 100 mismatch samples at tt, ss and ff, 27 C,
@@ -224,7 +227,7 @@ table.
        +7.05% (ss, 1.32 V) against the 10% limit.
    * - ``make pad``
      - 50, 100, 150 and 200 fF beyond the core at rf_in, every corner.
-     - S11 at most -10.7, -9.8, -8.9 and -8.2 dB, each worst at ss_hot.
+     - S11 at most -10.8, -9.9, -9.0 and -8.3 dB, each worst at ss_hot.
    * - ``make coil-dc``
      - Coil DC resistance at 0.5, 0.7 and 1.0 of its loss, trimmed at 27 C.
      - See R-16.

@@ -117,8 +117,8 @@ the fix. Open items are also listed in ``signoff/pending``.
    stopper on the follower (40 ohm) lifted K to 1.8 but left S21 at 9.8 dB,
    and 20 ohm gave K of 1.24 with S21 at 11.3 dB. Fix: L6 takes its supply
    from vdd_load, which Rf (20 ohm) and Cf (4 pF to vss) filter, and the
-   coils were retuned. K is at least 1.15 at that crossing and 1.46 at the
-   sign-off corners, with S21 at least 13.5 dB.
+   coils were retuned. K is at least 1.15 at that crossing (1.38 after
+   1.16) and K_SIGNOFF at the sign-off corners.
 
 1.16 Noise figure of 5.54 dB at the lower band edge
    Cause: with L4 at 2.2 nH the first-stage resonance sat high in the band,
@@ -221,14 +221,14 @@ the fix. Open items are also listed in ``signoff/pending``.
    ramp begins.
 
 4.8 Clocked and operating-point searches differed at ss
-   Cause: with M2R at a third of M2 (1.12) the ss threshold lay within
-   0.3% of the current at code 13, and the clocked search saw the replica
-   slightly lower than the operating points, so the system and trim benches
-   ended on 13 and the sparam bench on 12. Fix: with the replica at half
-   the stack the sense difference at code 12 is 3.2 mV at ss, and all three
-   searches end on the same code at every corner. Where a sense difference
-   lies within a millivolt (code 8 at tt, code 4 at ff_cold) either code
-   holds the trim limit, as the code_tie run shows.
+   Cause: at ss the threshold lay within 0.3% of the current at code 13,
+   and the clocked search saw the replica slightly lower than the operating
+   points did, so the system and trim benches ended on 13 and the sparam
+   bench on 12. Fix: none was aimed at it. After the repairs of 1.9 to 1.17
+   the sense difference at the found code is 5.8, 9.7 and 4.5 mV at tt, ss
+   and ff, and at least 3.5 mV below zero at the next code up, against a
+   comparator offset near 1 mV rms (code_tie run), and all searches end on
+   the same code at every corner.
 
 4.9 The system search ran thirty times slower
    Cause: the tone source of the second phase also started at 4 us in the
