@@ -129,17 +129,17 @@ extracted core.
 =====================================  ============  =====================================
 Term                                   Size          Run
 =====================================  ============  =====================================
-Quantisation, nearest code             -1.7 to 1.6%  ``trim_step`` at tt (``make review``)
+Quantisation, nearest code             -1.5 to 2.0%  ``trim_step`` at tt (``make review``)
 rppd corner against the coil loss      -1.8 to 3.4%  ``replica_ratio``, every corner
 Supply 1.08 to 1.32 V after trim       2.0 to 2.5%   ``make trim-100``, difference of means
-Random, one sigma                      1.2 to 1.4%   ``make trim-100``, 100 samples a point
+Random, one sigma                      1.1 to 1.4%   ``make trim-100``, 100 samples a point
 =====================================  ============  =====================================
 
 The rppd term moves the comparator threshold with the resistor corner, so the
-trimmed current sits high at ss (mean error up to 3.5% at 1.32 V) and low at
-ff (down to -3.3% at 1.08 V). The worst of the 900 samples of ``make
-trim-100`` is 7.05% (ss, 27 C, 1.32 V), and mean plus and minus three sigma
-stays within -7.3% and +7.1%.
+trimmed current sits high at ss (mean error up to 3.8% at 1.32 V) and low at
+ff (down to -3.0% at 1.08 V). The worst of the 900 samples of ``make
+trim-100`` is 6.4% (ss, 27 C, 1.32 V), and mean plus and minus three sigma
+stays within -7.0% and +7.2%.
 
 5 Production trim
 -----------------

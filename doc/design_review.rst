@@ -27,7 +27,7 @@ core unless a row says otherwise.
        drain, and M1D carries 21 R_L1. The coil drops are in the stack sum.
      - ``replica_ratio`` bench at every corner, codes 0, 8 and 15 (``make
        review``, extracted core): I_S / (2 I_rep) is 1.004 to 1.006 at tt,
-       1.018 to 1.026 at ss_cold, 1.022 to 1.034 at ss_hot and 0.982 to
+       1.018 to 1.026 at ss_cold, 1.022 to 1.033 at ss_hot and 0.982 to
        0.986 at ff_cold. The spread is the rppd corner against the fixed
        coil resistance (see R-11), so the 2% of the plan holds at tt and ff
        only.
@@ -64,8 +64,8 @@ core unless a row says otherwise.
      - RSM is RSP plus a bar of about 1.6%, half a step at 27 C, so the
        search ends on the nearest code.
      - ``trim_step`` bench at tt (``make review``, extracted core): with
-       I_REF swept over 4% in 0.5% steps the error stays between -1.7% and
-       +1.6%.
+       I_REF swept over 4% in 0.5% steps the error stays between -1.5% and
+       +2.0%.
    * - DR-6
      - One transient at the corner temperature searches at 85 C and reads
        the wrong code.
@@ -97,8 +97,8 @@ core unless a row says otherwise.
      - M1 at 0.2 um (240 um in twenty units), the interstage retuned with ro
        included.
      - ``sparam`` bench prints A1 and Rin at 4 GHz (``make review``,
-       extracted core with the package leads): 2.45 and 41 ohm at tt, 2.48
-       and 42 ohm at ss_hot. A1 fell from 3.3 on the schematic as M2 grew to
+       extracted core with the package leads): 2.42 and 43 ohm at tt, 2.44
+       and 43 ohm at ss_hot. A1 fell from 3.3 on the schematic as M2 grew to
        thirty units and the drawn d1 wiring loaded the first stage.
    * - DR-9
      - A trim run that repeats the supply ramp costs about 3 CPU minutes, so
@@ -220,11 +220,11 @@ table.
      - The operating-point search, which ends on the same code as the
        clocked one (DR-6), over 100 mismatch samples at tt, ss and ff, 27 C,
        1.08, 1.2 and 1.32 V.
-     - The worst of 900 samples is 7.05% (ss, 1.32 V). The mean and sigma
-       of the signed error are -3.25% and 1.36% at ff and 1.08 V, 3.54% and
-       1.17% at ss and 1.32 V, and 0.47% and 1.37% at tt and 1.2 V, so mean
-       plus and minus three sigma stays within -7.34% (ff, 1.08 V) and
-       +7.05% (ss, 1.32 V) against the 10% limit.
+     - The worst of 900 samples is 6.41% (ss, 1.32 V). The mean and sigma
+       of the signed error are -2.96% and 1.35% at ff and 1.08 V, 3.75% and
+       1.16% at ss and 1.32 V, and 0.39% and 1.29% at tt and 1.2 V, so mean
+       plus and minus three sigma stays within -7.00% (ff, 1.08 V) and
+       +7.23% (ss, 1.32 V) against the 10% limit.
    * - ``make pad``
      - 50, 100, 150 and 200 fF beyond the core at rf_in, every corner.
      - S11 at most -10.8, -9.9, -9.0 and -8.3 dB, each worst at ss_hot.
