@@ -130,7 +130,7 @@ extracted core.
 Term                                   Size          Run
 =====================================  ============  =====================================
 Quantisation, nearest code             -1.5 to 2.0%  ``trim_step`` at tt (``make review``)
-rppd corner against the coil loss      -1.8 to 3.4%  ``replica_ratio``, every corner
+rppd corner against the coil loss      -1.8 to 3.3%  ``replica_ratio``, every corner
 Supply 1.08 to 1.32 V after trim       2.0 to 2.5%   ``make trim-100``, difference of means
 Random, one sigma                      1.1 to 1.4%   ``make trim-100``, 100 samples a point
 =====================================  ============  =====================================

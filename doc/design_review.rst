@@ -74,7 +74,7 @@ core unless a row says otherwise.
        0 V at the corner with the code loaded through fuse_code.
      - ``system`` bench prints its code beside the ``sparam`` code. On the
        extracted core the clocked and operating-point searches end on the
-       same code at every corner (CODES_CI). ``make code-tie`` prints the
+       same code at every corner (8, 12, 12 and 4 in the CI run). ``make code-tie`` prints the
        sense difference at every code at 27 C and 1.2 V. At the found code it
        is 5.8, 9.7 and 4.5 mV at tt, ss and ff, and -8.0, -3.5 and -10.0 mV
        at the next code up, against a comparator offset near 1 mV rms, so no
@@ -107,8 +107,8 @@ core unless a row says otherwise.
      - The trim deck starts from an operating point at 1.2 V and clocks only
        the search.
      - The trim log prints the run time of each run (39 to 61 s with the
-       extracted core in the CI run), whose spec check took 675 s and the
-       whole CI 839 s on 8 cores.
+       extracted core in a CI run), and the whole CI of this state took
+       847 s on 8 cores.
    * - DR-10
      - Kind models runs no DRC, LVS or extraction, so the drawn core has no
        check.
@@ -153,8 +153,8 @@ core unless a row says otherwise.
        the wide log sweep, with the band points added.
      - ``sparam`` bench and the unit tests of the band selection (an S11
        peak on the upper edge, a sweep without either edge). On the extracted
-       core S11 is at most -11.3 dB (ss_hot) and the ripple at most 1.3 dB
-       (ss_cold).
+       core S11 is at most -11.9 dB (ss_hot) and the ripple at most 1.3 dB
+       (ss_cold) in the CI run.
    * - R-14
      - With 0.5 nH and 0.2 ohm in the supply K fell to -3.2, and 0.25 nH in
        vss alone gave 0.87. The macro had no decoupling of its own.
@@ -165,7 +165,7 @@ core unless a row says otherwise.
        20 ohm and 4 pF. The RF benches feed vdd through 1 nH and 0.3 ohm and
        each ground through 0.2 nH and 0.1 ohm.
      - ``sparam`` bench with the rows ``k_min`` and the project's own
-       ``mu_min``, 0.1 to 20 GHz at every corner. K is at least 1.46 and mu
+       ``mu_min``, 0.1 to 20 GHz at every corner. K is at least 1.72 and mu
        at least 1.012 at the four corners, and K is 1.38 at the crossing of
        slow MOS with fast passives at 85 C (``make crossings``).
    * - R-15

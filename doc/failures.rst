@@ -118,13 +118,13 @@ the fix. Open items are also listed in ``signoff/pending``.
    and 20 ohm gave K of 1.24 with S21 at 11.3 dB. Fix: L6 takes its supply
    from vdd_load, which Rf (20 ohm) and Cf (4 pF to vss) filter, and the
    coils were retuned. K is at least 1.15 at that crossing (1.38 after
-   1.16) and K_SIGNOFF at the sign-off corners.
+   1.16) and 1.72 at the sign-off corners.
 
 1.16 Noise figure of 5.54 dB at the lower band edge
    Cause: with L4 at 2.2 nH the first-stage resonance sat high in the band,
    so A1 fell toward 3.1 GHz and the noise figure there reached 5.54 dB with
    slow MOS, fast passives and 85 C (5.05 dB at ss_hot). Fix: L4 at
-   2.35 nH, with the replica's 2 R_L4 following (5.25 dB at that crossing),
+   2.35 nH, with the replica's 2 R_L4 following (5.28 dB at that crossing),
    which also flattened the ripple and raised K.
 
 1.17 Start-up current at the reset code above 1.5 with ff at 85 C

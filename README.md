@@ -31,7 +31,7 @@ datasheet, `doc/datasheet.rst`.
 ## Results
 
 The figures below come from the CI run of this commit in a fresh clone
-(`bash .ci/run`, which runs `make test`, 839 s on 8 cores), whose whole
+(`bash .ci/run`, which runs `make test`, 847 s on 8 cores), whose whole
 sign-off run `signoff run signoff/uwb_lna.toml` ends SIGNOFF OPEN with only
 the model, logic and flow rows open. lna_core is simulated from its
 extracted netlist (capacitance), and bias_gen, trim_dac and
@@ -46,23 +46,23 @@ samples where the row has them).
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
-| S21, least in band | at least 12 dB | 14.51 dB | 13.55 dB | ff_cold |
-| S21 ripple in band | at most 3 dB | 1.18 dB | 1.30 dB | ss_cold |
-| S11, greatest in band | at most -9 dB | -11.32 dB | -11.30 dB | ss_hot |
-| S11 before trim (printed) | none | -11.32 dB | -11.29 dB | |
-| Stability factor K, 0.1 to 20 GHz | above 1 | 1.61 | 1.46 | ss_hot |
-| Noise figure, greatest in band | at most 5.5 dB | 4.90 dB | 5.05 dB | ss_hot |
-| Start-up, I_S over 3 mA (ramp and forced-off) | 0.5 to 1.5 | 1.021 | 0.701 | ss_cold |
-| Stack margin, VDS - VDSAT of M1 and M2 | at least 50 mV | 121 mV | 73 mV | ss_cold |
-| Trim error, every sample (10 a point) | at most 10% | 3.4% | 6.8% | ss_cold, 27 C, 1.32 V |
+| S21, least in band | at least 12 dB | 14.36 dB | 13.47 dB | ss_cold |
+| S21 ripple in band | at most 3 dB | 0.78 dB | 1.29 dB | ss_cold |
+| S11, greatest in band | at most -9 dB | -12.11 dB | -11.92 dB | ss_hot |
+| S11 before trim (printed) | none | -12.11 dB | -12.07 dB | |
+| Stability factor K, 0.1 to 20 GHz | above 1 | 1.91 | 1.72 | ss_hot |
+| Noise figure, greatest in band | at most 5.5 dB | 4.66 dB | 4.81 dB | ss_hot |
+| Start-up, I_S over 3 mA (ramp and forced-off) | 0.5 to 1.5 | 1.005 | 0.688 | ss_cold |
+| Stack margin, VDS - VDSAT of M1 and M2 | at least 50 mV | 122 mV | 75 mV | ss_cold |
+| Trim error, every sample (10 a point) | at most 10% | 3.1% | 6.6% | ff_cold, 27 C, 1.08 V |
 | Supply power while amplifying | at most 18 mW | 12.8 mW | | tt only |
-| Gain of a 4 GHz tone, whole circuit | at least 12 dB | 14.53 dB | 13.61 dB | ff_cold |
+| Gain of a 4 GHz tone, whole circuit | at least 12 dB | 14.40 dB | 13.71 dB | ff_cold |
 | Trim search time at 50 MHz | at most 200 ns | 115 ns | 115 ns | every corner |
 | IIP3 at 4 GHz (model) | at least -12 dBm | not built | | |
 | Model S21 against transistors | within 0.5 dB | not built | | |
 | Logic bench, reset test, flow | | not built | | |
-| Noise figure, stretch | at most 4.5 dB | 4.90 dB, missed | | tt only |
-| S11, stretch | at most -12 dB | -11.32 dB, missed | | tt only |
+| Noise figure, stretch | at most 4.5 dB | 4.66 dB, missed | | tt only |
+| S11, stretch | at most -12 dB | -12.11 dB, met | | tt only |
 
 The project adds rows of its own, given in the table below from the same
 run. The trim row holds mean plus and minus three sigma of the signed trim
@@ -71,12 +71,12 @@ sigma and not only for the worst of ten samples.
 
 | Own row | Limit | Worst | Worst at |
 |---|---|---|---|
-| Trim error, mean and three sigma of ten samples | within 10% | 8.8% | ss_cold, 27 C, 1.32 V |
-| Start-up from the zero-current state, supply up | 0.5 to 1.5 | 0.701 | ss_cold |
+| Trim error, mean and three sigma of ten samples | within 10% | -8.4% | ff_cold, 27 C, 1.08 V |
+| Start-up from the zero-current state, supply up | 0.5 to 1.5 | 0.688 | ss_cold |
 | Edwards-Sinsky mu, 0.1 to 20 GHz | above 1 | 1.012 | ff_cold |
 | vg2 feed margin, VDS - VDSAT at every code | at least 0 mV | 15 mV | ss_hot |
 | LU.b and wide-metal spacing violations (drawn core) | at most 0 | 0 | |
-| Input-stage current of the core alone | 2.7 to 3.3 mA | 3.04 mA | tt |
+| Input-stage current of the core alone | 2.7 to 3.3 mA | 2.97 mA | ff_cold |
 
 The drawn core passes the kit's DRC and LVS in `signoff run
 signoff/lna_core.toml`, which ends SIGNOFF PASS and catches the planted
