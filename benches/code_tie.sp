@@ -26,18 +26,7 @@ let r_l1 = 2*3.14159265*4e9*3.4e-9/10
 set r_l1 = "$&r_l1"
 
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let b3 = floor($code/8)
-  let b2 = floor(($code - 8*b3)/4)
-  let b1 = floor(($code - 8*b3 - 4*b2)/2)
-  let b0 = $code - 8*b3 - 4*b2 - 2*b1
-  let level = b3*1.2
-  alter vc3 dc=$&level
-  let level = b2*1.2
-  alter vc2 dc=$&level
-  let level = b1*1.2
-  alter vc1 dc=$&level
-  let level = b0*1.2
-  alter vc0 dc=$&level
+  .include include/set_code.ctl
 
   * Search conditions
   alter vten dc=1.2

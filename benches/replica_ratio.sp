@@ -26,18 +26,7 @@ set num_threads=1
 alter vten dc=$&vddc
 alter iiref dc=1.5m
 foreach code 0 8 15
-  let b3 = floor($code/8)
-  let b2 = floor(($code - 8*b3)/4)
-  let b1 = floor(($code - 8*b3 - 4*b2)/2)
-  let b0 = $code - 8*b3 - 4*b2 - 2*b1
-  let level = b3*vddc
-  alter vc3 dc=$&level
-  let level = b2*vddc
-  alter vc2 dc=$&level
-  let level = b1*vddc
-  alter vc1 dc=$&level
-  let level = b0*vddc
-  alter vc0 dc=$&level
+  .include include/set_code.ctl
   op
   let r_l1 = 2*3.14159265*4e9*3.4e-9/10
   let i_stage = v(rf_in)/r_l1

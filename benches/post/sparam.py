@@ -37,12 +37,12 @@ def main(folder):
 
     # Stability over the wide log sweep and the band points together
     wide = s_parameters(folder / "forward.dat", folder / "reverse.dat")
+    # The wide sweep must reach both ends of the range
     k_factor, mu_factor = [], []
-    for sweep in (band, wide):
+    for sweep, edges in ((band, False), (wide, True)):
         sweep_freq, *parameters = sweep[:5]
-        k_factor.append(rf.in_band(sweep_freq, rf.rollett_k(*parameters), *STABILITY))
-        mu_factor.append(rf.in_band(sweep_freq, rf.edwards_sinsky_mu(*parameters), *STABILITY))
-    rf.in_band(wide[0], wide[0], *STABILITY, edges=True)    # the wide sweep reaches both ends
+        k_factor.append(rf.in_band(sweep_freq, rf.rollett_k(*parameters), *STABILITY, edges=edges))
+        mu_factor.append(rf.in_band(sweep_freq, rf.edwards_sinsky_mu(*parameters), *STABILITY, edges=edges))
 
     freq_untrimmed, untrimmed = rf.read_wrdata(folder / "untrimmed.dat", ["v(p1)", "v(rf_out)"])
     s11_untrimmed = rf.db20(rf.in_band(freq_untrimmed, 2 * untrimmed["v(p1)"] - 1, *BAND, edges=True))
