@@ -13,7 +13,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 CORNERS  := tt ss_cold ss_hot ff_cold
 
-.PHONY: all rtl layout test unit signoff sim review pad coil-dc code-tie trim-100 crossings plots clean
+.PHONY: all rtl layout test unit signoff sim review pad coil-dc code-tie trim-100 crossings iip3-sweep plots clean
 
 all: rtl
 
@@ -31,6 +31,30 @@ $(BUILD)/rtl/trim_sar.vvp: $(RTL_SOURCES)
 	$(IVERILOG) -g2012 -Wall -s $(RTL_TOP) -o $@ $(RTL_SOURCES)
 
 # ----------------------------------------------------------------------------
+# Flow
+# ----------------------------------------------------------------------------
+
+FLOW_NETLIST := $(BUILD)/flow/trim_sar_final.v
+FLOW_SOURCES := $(ROOT)/rtl/trim_sar.sv $(wildcard $(ROOT)/flow/*)
+CELL_MODELS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+.PHONY: flow gate-level
+
+flow: $(FLOW_NETLIST)
+
+$(FLOW_NETLIST): $(FLOW_SOURCES)
+	bash $(ROOT)/flow/run.sh
+
+# Icarus reports each ifnone path of the kit's cell models as unsupported and
+# skips it. Every path there has zero delay, so the logic is unchanged.
+gate-level: $(BUILD)/rtl/trim_sar_gl.vvp
+
+$(BUILD)/rtl/trim_sar_gl.vvp: $(FLOW_NETLIST) $(ROOT)/rtl/trim_sar_cosim.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -s $(RTL_TOP) -o $@ $(FLOW_NETLIST) $(CELL_MODELS)/sg13g2_stdcell.v \
+	    $(CELL_MODELS)/sg13g2_udp.v $(ROOT)/rtl/trim_sar_cosim.sv
+
+# ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
 
@@ -44,10 +68,10 @@ layout:
 
 test: unit signoff
 
-unit: rtl
+unit: rtl gate-level
 	$(PYTHON) -m pytest -q $(ROOT)/tests
 
-signoff: rtl layout
+signoff: rtl layout flow gate-level
 	cd $(ROOT) && $(SIGNOFF) run signoff/lna_core.toml
 	cd $(ROOT) && $(SIGNOFF) run $(CONFIG)
 
@@ -55,10 +79,10 @@ signoff: rtl layout
 # Main job and design-review runs
 # ----------------------------------------------------------------------------
 
-sim: rtl layout
+sim: rtl gate-level layout
 	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) system --corner tt
 
-review: rtl layout
+review: rtl gate-level layout
 	cd $(ROOT) && for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) replica_ratio --corner $$corner | head -1; \
 	    $(SIGNOFF) sim $(CONFIG) headroom --corner $$corner | head -1; \
@@ -103,13 +127,23 @@ crossings: rtl layout
 	cd $(ROOT) && $(SIGNOFF) sim $(REVIEW) trim_op --samples 0 --corner $(CROSSING) --at temp=27 \
 	    --out $(BUILD)/review/crossings_trim
 
+# Single 4 GHz tone from -45 to -15 dBm at ss_cold, with M1's least VDS - VDSAT
+iip3-sweep: layout
+	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) iip3_sweep --corner ss_cold --out $(BUILD)/review/iip3_sweep
+
 # ----------------------------------------------------------------------------
 # Datasheet plots
 # ----------------------------------------------------------------------------
 
+# The tone sweep takes about 20 CPU minutes, so a recorded make iip3-sweep
+# is reused.
+SWEEP_LOG := $(BUILD)/review/iip3_sweep/spec/iip3_sweep/ss_cold/command.log
+
 plots: rtl layout
 	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) sparam --corner tt > /dev/null
 	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) noise --corner tt > /dev/null
+	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) trim_step --corner tt > /dev/null
+	test -f $(SWEEP_LOG) || $(MAKE) iip3-sweep
 	cd $(ROOT) && $(PYTHON) tools/plot_datasheet.py
 	cd $(ROOT) && $(PYTHON) tools/plot_layout.py
 

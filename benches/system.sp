@@ -40,8 +40,10 @@ iiref iref 0 pwl(0 0 1u 1.5m)
 * ----------------------------------------------------------------------------
 * The search starts 6 us after the supply ramp begins, because the bias
 * start-up takes up to 3 us at ss_cold and the replica must have settled.
+* The clock stops after the three edges that follow done, which shift the
+* last readout bit onto code_out by 6.19 us.
 
-vclk clks 0 pulse(0 1.2 6.01u 200p 200p 9.8n 20n 8)
+vclk clks 0 pulse(0 1.2 6.01u 200p 200p 9.8n 20n 10)
 rclk clks clk 50
 vrst rsts 0 pwl(0 0 2.5u 0 2.5002u 1.2)
 rrst rsts rst_n 50
@@ -55,7 +57,7 @@ vf2 fuse2 0 0
 vf3 fuse3 0 0
 
 xlogic vdd 0 clk rst_n start cmp fuse0 fuse1 fuse2 fuse3 fuse_valid
-+      code0 code1 code2 code3 trim_en done trim_sar_logic
++      code0 code1 code2 code3 trim_en done code_out trim_sar_logic
 
 .control
 set num_threads=1
@@ -70,9 +72,9 @@ if phase eq 1
 
   option temp=27
   alter @vrf[sin] = [ 0 0 4g 4u ]
-  save v(vdd) v(start) v(done) v(trim_en) v(code0) v(code1) v(code2) v(code3)
+  save v(vdd) v(start) v(done) v(trim_en) v(code0) v(code1) v(code2) v(code3) v(code_out)
   tran 2n 6.2u 0 10n
-  wrdata search.dat v(vdd) v(start) v(done) v(trim_en) v(code0) v(code1) v(code2) v(code3)
+  wrdata search.dat v(vdd) v(start) v(done) v(trim_en) v(code0) v(code1) v(code2) v(code3) v(code_out)
 
 else
 

@@ -55,9 +55,15 @@ core unless a row says otherwise.
      - With A1 near 9 the d1 swing reaches triode near -32 dBm at ss_cold, so
        a cubic fit there misses the IIP3 row.
      - Serious
-     - M1 keeps 120 mV of margin at ss_cold after trim, the system tone is
-       -40 dBm, and the cubic fit stays at -40 dBm and below.
-     - The single-tone sweep comes with the model and is pending.
+     - The cubic term is fitted from -45 dBm upward only over the levels
+       where the fit holds, with M1's least instantaneous VDS - VDSAT
+       printed beside each level. The system tone is -40 dBm.
+     - ``make iip3-sweep`` at ss_cold on the extracted core: M1 keeps 71 mV
+       at -45 dBm and reaches triode between -21 and -18 dBm, later than
+       the case feared, because A1 is near 2.4 on the drawn core. The gain
+       is 1 dB down at -19.2 dBm, and the fit holds from -45 to -24 dBm
+       (IIP3 -8.9 dBm). The ``model`` bench fits it at every corner from
+       -45 to -27 dBm.
    * - DR-5
      - A clear-on-decision search truncates, so quantisation is a whole step.
      - Serious

@@ -247,6 +247,50 @@ the fix. Open items are also listed in ``signoff/pending``.
    node and the operating point failed. Fix: the twin takes its gate from
    itrim, which equals g1 at DC through Rg1.
 
+4.12 The model's noise figure 1.1 dB high
+   Cause: the first model added the output noise of the gain stage and
+   buffer measured with d1 held at AC ground to the input stage's noise at
+   d1. M2's noise current also returns through node x to d1, where it is
+   partly cancelled in the whole circuit, and a follower whose gate is held
+   loses the bootstrap of its own gate. The model gave 4.50 dB at 4 GHz
+   against 3.38 dB of the whole circuit at tt, and holding d2 alone still
+   left it 0.17 dB high. Fix: the model takes the noise at d1 with every
+   later stage attached and leaves out the noise added after d1, which
+   brings it to 3.32 dB.
+
+4.13 The model printed zeros
+   Cause: an ``always @*`` block of Icarus does not run at time zero when
+   its inputs never change, and the model's first top set them as
+   constants. Fix: the model bench drives the code and the currents after
+   the first time step.
+
+4.14 Gain read before the gate bias settled
+   Cause: a tone starting from the operating point moves the gate bias of
+   M1 and M2 through Rg1 with Cg1 and Rg2 with Cg2, which settle with about
+   105 ns at ss_cold. Runs of 150 ns showed the compression still 3 to 4%
+   short 32 ns after the start. Fix: the tone bench reads two windows of
+   eight periods and refuses a level where they differ by more than
+   0.005 dB. Waiting for the gate bias at every level would cost five times
+   the run time, so the cubic term is left that much small, which puts
+   IIP3 about 0.15 dB high.
+
+4.15 The kit's cell models in Icarus
+   Cause: Icarus 13 refuses the edge-sensitive ``ifnone`` paths of
+   ``sg13g2_stdcell.v`` in a self-checking bench and skips them with a
+   warning in a plain build. Fix: the logic bench reads a copy of the cell
+   models without those paths, which carry zero delay, and the gate-level
+   image of the system bench is built without ``-gspecify``.
+
+4.16 The flow synthesised with a clock period of zero
+   Cause: ORFS takes the synthesis period from the SDC, and it could not
+   read ``-period $clock_period``. Fix: ``ABC_CLOCK_PERIOD_IN_PS`` is set in
+   ``flow/config.mk``.
+
+4.17 The flow's core came out below 100 um
+   Cause: the core area asked for was snapped to the rows and sites and
+   came out 99.8 um by 94.5 um, too small for the power ring. Fix: a core of
+   105 um in a die of 145 um.
+
 5 Layout
 --------
 

@@ -13,7 +13,8 @@ module trim_sar (
     input  logic       fuse_valid,
     output logic [3:0] code,
     output logic       trim_en,
-    output logic       done
+    output logic       done,
+    output logic       code_out
 );
 
     localparam logic [3:0] MIDSCALE = 4'b1000;
@@ -25,6 +26,13 @@ module trim_sar (
     logic       finished;
     logic [3:0] trial;
     logic [3:0] result;
+    logic [3:0] decided;
+    logic       last_bit;
+    logic [3:0] readout;
+
+    // Next code
+    assign decided  = (cmp ? (result & ~trial) : result) | (trial >> 1);
+    assign last_bit = busy && !settle && trial[0];
 
     // Search state
     // Every flop resets to a constant, so the fuse load below needs no
@@ -47,7 +55,7 @@ module trim_sar (
                     // only lets it settle and its decision is not used.
                     settle <= 1'b0;
                 end else begin
-                    result <= (cmp ? (result & ~trial) : result) | (trial >> 1);
+                    result <= decided;
                     trial  <= trial >> 1;
                     if (trial[0]) begin
                         busy     <= 1'b0;
@@ -64,6 +72,20 @@ module trim_sar (
             end
         end
     end
+
+    // Code readout
+    // The register loads on the edge that raises done and rotates left on
+    // every later edge, so code_out gives code[3] down to code[0] in turn.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            readout <= 4'b0000;
+        else if (last_bit)
+            readout <= decided;
+        else
+            readout <= {readout[2:0], readout[3]};
+    end
+
+    assign code_out = readout[3];
 
     // Outputs
     // Until the first search the fuses drive the DAC directly. The fuse

@@ -6,7 +6,7 @@
 
 module trim_sar_cosim (
     input  logic [8:0] inputs,
-    output logic [5:0] outputs
+    output logic [6:0] outputs
 );
 
     trim_sar logic_core (
@@ -18,7 +18,8 @@ module trim_sar_cosim (
         .fuse_valid (inputs[0]),
         .code       (outputs[3:0]),
         .trim_en    (outputs[4]),
-        .done       (outputs[5])
+        .done       (outputs[5]),
+        .code_out   (outputs[6])
     );
 
 endmodule

@@ -12,16 +12,28 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "trim_sar_cosim.sp"
 INCLUDE = ROOT / "benches" / "include" / "trim_sar_cosim.inc"
-VVP = ROOT / "build" / "rtl" / "trim_sar.vvp"
+RTL_IMAGE = "$ROOT/build/rtl/trim_sar.vvp"
+
+# Make target, image and build time-out of each logic view. The gate-level
+# image runs the flow first when the routed netlist is missing.
+IMAGES = {
+    "rtl": ("rtl", ROOT / "build" / "rtl" / "trim_sar.vvp", 120),
+    "gate_level": ("gate-level", ROOT / "build" / "rtl" / "trim_sar_gl.vvp", 1800),
+}
 
 EXPECTED = {
     "fuse_load_code": 5,
     "fuse_load_done": 1,
     "search_code_0": 0,
     "search_code_1": 4,
-    "search_code_2": 9,
+    "search_code_2": 11,
     "search_code_3": 15,
     "search_code_4": 6,
+    "readout_code_0": 0,
+    "readout_code_1": 4,
+    "readout_code_2": 11,
+    "readout_code_3": 15,
+    "readout_code_4": 6,
     "reset_code": 8,
     "reset_done": 0,
     "fuse_reload_code": 10,
@@ -33,11 +45,13 @@ EXPECTED = {
 RESULT_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 
 
-def run_deck(folder):
+def run_deck(folder, image):
     # The include is copied beside the deck with $ROOT filled in, as the
     # sign-off runner does, so the run never touches the source tree.
     include = folder / INCLUDE.name
-    include.write_text(INCLUDE.read_text().replace("$ROOT", str(ROOT)))
+    text = INCLUDE.read_text()
+    assert RTL_IMAGE in text, f"{INCLUDE.name} no longer names {RTL_IMAGE}"
+    include.write_text(text.replace(RTL_IMAGE, str(image)).replace("$ROOT", str(ROOT)))
     deck = folder / DECK.name
     text = DECK.read_text().replace(
         "$ROOT/benches/include/" + INCLUDE.name, INCLUDE.name)
@@ -55,17 +69,18 @@ def run_deck(folder):
     return run.returncode, log, results
 
 
-@pytest.fixture(scope="module")
-def results(tmp_path_factory):
+@pytest.fixture(scope="module", params=sorted(IMAGES))
+def results(request, tmp_path_factory):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert shutil.which("iverilog"), "iverilog is not on PATH"
 
-    make = subprocess.run(["make", "-C", str(ROOT), "rtl"],
-                          capture_output=True, text=True, timeout=120)
+    target, image, build_timeout = IMAGES[request.param]
+    make = subprocess.run(["make", "-C", str(ROOT), target],
+                          capture_output=True, text=True, timeout=build_timeout)
     assert make.returncode == 0, make.stdout + make.stderr
-    assert VVP.is_file(), f"{VVP} was not built"
+    assert image.is_file(), f"{image} was not built"
 
-    code, log, values = run_deck(tmp_path_factory.mktemp("trim_sar_cosim"))
+    code, log, values = run_deck(tmp_path_factory.mktemp(f"trim_sar_cosim_{request.param}"), image)
     assert code == 0, log
     assert "Unable to open" not in log, log
     return values

@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------------
 # plot_datasheet.py    Datasheet curves from the tt sparam and noise runs
 # ----------------------------------------------------------------------------
-# Writes doc/img/sparam_tt.png and doc/img/noise_tt.png from the data that
-# `signoff sim signoff/uwb_lna.toml sparam --corner tt` and the noise bench
-# leave under build/signoff (make plots runs the benches first).
+# Writes the curves under doc/img from the data that the sparam, noise and
+# trim_step benches at tt leave under build/signoff, and the tone sweep of
+# make iip3-sweep under build/review (make plots runs them first).
 
+import re
 import sys
 from pathlib import Path
 
@@ -19,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 from tools import rfmeasure as rf
 
 RUNS = ROOT / "build" / "signoff"
+SWEEP = ROOT / "build" / "review" / "iip3_sweep" / "spec" / "iip3_sweep" / "ss_cold" / "command.log"
 IMAGES = ROOT / "doc" / "img"
 BAND = (3.1, 4.85)
 
@@ -69,7 +71,52 @@ def noise_plot():
     figure.savefig(IMAGES / "noise_tt.png", dpi=90)
 
 
+def trim_step_plot():
+    folder = RUNS / "uwb_lna.sim.trim_step" / "spec" / "trim_step" / "tt"
+    deck = (ROOT / "benches" / "trim_step.sp").read_text()
+    currents = [float(value) for value in re.search(r"foreach iref_search (.+)", deck)[1].split()]
+    errors = [float(value) for value in
+              re.findall(r"^step_error_pct\s*=\s*(\S+)", (folder / "run.log").read_text(), re.MULTILINE)]
+    if len(errors) != len(currents):
+        raise ValueError(f"trim_step printed {len(errors)} errors for {len(currents)} currents")
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    axes.grid(True, color="0.8")
+    axes.plot(1e3 * np.array(currents), errors, "o-")
+    axes.set_xlabel("Tester current I_REF (mA)")
+    axes.set_ylabel("I_S error after trim (%)")
+    axes.set_title("Trim across one DAC step, tt, extracted core")
+    figure.tight_layout()
+    figure.savefig(IMAGES / "trim_step_tt.png", dpi=90)
+
+
+def sweep_plot():
+    rows = []
+    for line in SWEEP.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 6 and re.fullmatch(r"-?\d+\.\d", fields[0]):
+            rows.append([float(field) for field in fields])
+    if len(rows) < 5:
+        raise ValueError(f"{SWEEP}: {len(rows)} sweep rows")
+    level, gain, _, third, margin, _ = np.array(rows).T
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for axes in (top, bottom):
+        axes.grid(True, color="0.8")
+    top.plot(level, gain, "o-", label="Gain")
+    top.set_ylabel("Gain at 4 GHz (dB)")
+    third_axes = top.twinx()
+    third_axes.plot(level, third, "s--", color="C1", label="Third harmonic")
+    third_axes.set_ylabel("Third harmonic (dBc)")
+    top.set_title("Single tone at 4 GHz, ss_cold, extracted core")
+    bottom.plot(level, margin, "o-", color="C2")
+    bottom.set_ylabel("Least VDS - VDSAT of M1 (mV)")
+    bottom.set_xlabel("Available input power (dBm)")
+    figure.tight_layout()
+    figure.savefig(IMAGES / "tone_sweep_ss_cold.png", dpi=90)
+
+
 if __name__ == "__main__":
     IMAGES.mkdir(parents=True, exist_ok=True)
     sparam_plot()
     noise_plot()
+    trim_step_plot()
+    sweep_plot()

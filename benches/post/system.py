@@ -28,10 +28,16 @@ SETTLE_PCT = 0.5
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "system.sp"
 COSIM = ROOT / "benches" / "include" / "trim_sar_cosim.inc"
+LOGIC = ROOT / "build" / "rtl" / "trim_sar_gl.vvp"
 SEARCH_VDD = 1.2
 
+# Readout of the found code on code_out, one bit a clock from the done edge
+CLOCK_PERIOD = 20e-9
+READOUT_FROM = 2e-9
+READOUT_TO = 10.5e-9
+
 SEARCH_SIGNALS = ["v(vdd)", "v(start)", "v(done)", "v(trim_en)",
-                  "v(code0)", "v(code1)", "v(code2)", "v(code3)"]
+                  "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code_out)"]
 TONE_SIGNALS = ["v(vdd)", "v(src)", "v(rf_out)", "v(rf_in)", "i(vsup)", "v(done)",
                 "v(trim_en)", "v(code0)", "v(code1)", "v(code2)", "v(code3)"]
 FAILURE = re.compile(r"error|already run|unknown model|cannot open|unable to", re.IGNORECASE)
@@ -44,6 +50,30 @@ FAILURE = re.compile(r"error|already run|unknown model|cannot open|unable to", r
 def check_finished(data, index, vdd, what):
     if data["v(done)"][index] < 0.5 * vdd or data["v(trim_en)"][index] > 0.5 * vdd:
         raise ValueError(f"{what}: done is low or trim_en high")
+
+
+def read_serial_code(time, level, done_edge, vdd, bits=4):
+    """Code shifted out on code_out, MSB first, from the edge that raised done.
+
+    Bit k is read over the samples from READOUT_FROM to READOUT_TO after the
+    k-th clock edge from done. The transient ends at the last falling edge, so
+    the window of the last bit is cut short there and still holds its sample.
+    """
+    code = 0
+    for bit in range(bits):
+        start = done_edge + bit * CLOCK_PERIOD
+        window = (time >= start + READOUT_FROM) & (time <= start + READOUT_TO)
+        if not window.any():
+            raise ValueError(f"readout bit {bits - 1 - bit}: no samples from "
+                             f"{1e9 * (start + READOUT_FROM):.2f} ns")
+        samples = level[window]
+        if np.any(np.abs(samples - 0.5 * vdd) < 0.3 * vdd):
+            raise ValueError(f"readout bit {bits - 1 - bit}: code_out is neither low nor high")
+        high = samples > 0.5 * vdd
+        if high.any() and not high.all():
+            raise ValueError(f"readout bit {bits - 1 - bit}: code_out changes within the bit")
+        code = (code << 1) | int(high[0])
+    return code
 
 
 # ----------------------------------------------------------------------------
@@ -61,14 +91,19 @@ def set_parameter(text, name, value):
 def run_phase(folder, phase, code=0):
     """Run one phase of benches/system.sp behind the corner header and cells.
 
-    The logic image is linked into the run folder and named relative to it,
-    because ngspice lowers the case of a path in sim_args.
+    The logic is the routed netlist's image from make gate-level. It is linked
+    into the run folder and named relative to it, because ngspice lowers the
+    case of a path in sim_args.
     """
-    logic = folder / "trim_sar.vvp"
+    if not LOGIC.is_file():
+        raise ValueError(f"missing {LOGIC.relative_to(ROOT)}: run make gate-level")
+    logic = folder / LOGIC.name
     logic.unlink(missing_ok=True)
-    logic.symlink_to(ROOT / "build" / "rtl" / "trim_sar.vvp")
+    logic.symlink_to(LOGIC)
 
-    logic_lines = COSIM.read_text().replace("$ROOT/build/rtl/trim_sar.vvp", "./trim_sar.vvp")
+    logic_lines = COSIM.read_text().replace("$ROOT/build/rtl/trim_sar.vvp", f"./{LOGIC.name}")
+    if logic_lines == COSIM.read_text():
+        raise ValueError(f"{COSIM.name} no longer names build/rtl/trim_sar.vvp")
     deck = TEMPLATE.read_text().replace(f".include $ROOT/{COSIM.relative_to(ROOT)}", logic_lines)
     deck = deck.replace("$ROOT", str(ROOT))
     deck = set_parameter(deck, "system_phase", phase)
@@ -108,6 +143,9 @@ def main(folder):
     code = rf.pin_code(search, -1, SEARCH_VDD)
     start_edge = rf.edge_time(time, search["v(start)"], 0.5 * SEARCH_VDD)
     done_edge = rf.edge_time(time, search["v(done)"], 0.5 * SEARCH_VDD, after=start_edge)
+    readout = read_serial_code(time, search["v(code_out)"], done_edge, SEARCH_VDD)
+    if readout != code:
+        raise ValueError(f"code_out reads code {readout}, the pins hold {code}")
 
     # Tone at the corner, code from the fuses
     run_phase(folder, 2, code)
@@ -132,6 +170,7 @@ def main(folder):
     power = float(np.mean(-tone["v(vdd)"][window] * tone["i(vsup)"][window]))
 
     print(f"trim_code = {code}")
+    print(f"readout_code = {readout}")
     print(f"i_stage_ma = {1e3 * before:.5f}")
     print(f"trim_ns = {1e9 * (done_edge - start_edge):.3f}")
     print(f"gain_db = {rf.db20(2 * v_out / v_source):.4f}")

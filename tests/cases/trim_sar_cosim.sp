@@ -1,4 +1,4 @@
-trim_sar co-simulation: fuse load, reset value and five searches
+trim_sar co-simulation: fuse load, reset value, five searches and readout
 * ----------------------------------------------------------------------------
 * trim_sar_cosim.sp    Co-simulated trim_sar against a behavioural comparator
 * ----------------------------------------------------------------------------
@@ -31,9 +31,9 @@ vf1   fuse1 0 pwl(0 0 1580n 0 1580.2n {vdd})
 vf2   fuse2 0 pwl(0 {vdd} 1580n {vdd} 1580.2n 0)
 vf3   fuse3 0 pwl(0 0 1580n 0 1580.2n {vdd})
 
-* Target codes 0.3, 3.6, 9.4, 14.8 and 6.2, one per search
-vtarget target 0 pwl(0 0.3 320n 0.3 320.2n 3.6 620n 3.6 620.2n 9.4
-+                    920n 9.4 920.2n 14.8 1220n 14.8 1220.2n 6.2)
+* Target codes 0.3, 3.6, 11.3, 14.8 and 6.2, one per search
+vtarget target 0 pwl(0 0.3 320n 0.3 320.2n 3.6 620n 3.6 620.2n 11.3
++                    920n 11.3 920.2n 14.8 1220n 14.8 1220.2n 6.2)
 
 * ----------------------------------------------------------------------------
 * Behavioural comparator
@@ -49,7 +49,7 @@ bcmp   cmp   0 v = {vdd} * (0.5 + 0.5*tanh(40*(v(value) - v(target) - 0.5)))
 * ----------------------------------------------------------------------------
 
 xlogic vdd vss clk rst_n start cmp fuse0 fuse1 fuse2 fuse3 fuse_valid
-+      code0 code1 code2 code3 trim_en done trim_sar_logic
++      code0 code1 code2 code3 trim_en done code_out trim_sar_logic
 
 .options method=gear reltol=1e-4
 
@@ -69,24 +69,30 @@ meas tran f2 find v(code2) at=40n
 meas tran f3 find v(code3) at=40n
 meas tran fdone find v(done) at=40n
 meas tran fen find v(trim_en) at=40n
+meas tran fout find v(code_out) at=40n
 let fuse_load_code = (f0 gt vhalf) + 2*(f1 gt vhalf) + 4*(f2 gt vhalf) + 8*(f3 gt vhalf)
 let fuse_load_done = fdone gt vhalf
 let unknown_outputs = unknown_outputs + (abs(f0 - vhalf) lt 0.6*vhalf) + (abs(f1 - vhalf) lt 0.6*vhalf)
 let unknown_outputs = unknown_outputs + (abs(f2 - vhalf) lt 0.6*vhalf) + (abs(f3 - vhalf) lt 0.6*vhalf)
 let unknown_outputs = unknown_outputs + (abs(fdone - vhalf) lt 0.6*vhalf) + (abs(fen - vhalf) lt 0.6*vhalf)
+let unknown_outputs = unknown_outputs + (abs(fout - vhalf) lt 0.6*vhalf)
 let failures = failures + (fuse_load_code ne 5) + (fuse_load_done ne 1) + (fen gt vhalf)
 echo "fuse_load_code = $&fuse_load_code"
 echo "fuse_load_done = $&fuse_load_done"
 
 * Searches
+* done rises on the edge at 210 + 300 k ns, and code_out then gives code3
+* to code0 in the cycles that follow, so the bits are read 5 ns after each
+* edge and the first bit comes round again at 295 ns.
 let expected = vector(5)
 let expected[0] = 0
 let expected[1] = 4
-let expected[2] = 9
+let expected[2] = 11
 let expected[3] = 15
 let expected[4] = 6
 let search_code = vector(5)
 let search_ns = vector(5)
+let readout_code = vector(5)
 let max_search_ns = 0
 let k = 0
 while k lt 5
@@ -102,8 +108,23 @@ while k lt 5
   meas tran cdone find v(done) at=$&tcheck
   meas tran cen find v(trim_en) at=$&tcheck
   meas tran ben find v(trim_en) at=$&tbusy
+  let tread = 215n + 300n*k
+  meas tran s3 find v(code_out) at=$&tread
+  let tread = tread + 20n
+  meas tran s2 find v(code_out) at=$&tread
+  let tread = tread + 20n
+  meas tran s1 find v(code_out) at=$&tread
+  let tread = tread + 20n
+  meas tran s0 find v(code_out) at=$&tread
+  let tread = tread + 20n
+  meas tran s4 find v(code_out) at=$&tread
   let search_code[k] = (c0 gt vhalf) + 2*(c1 gt vhalf) + 4*(c2 gt vhalf) + 8*(c3 gt vhalf)
   let search_ns[k] = (tdone - tstart)/1n
+  let readout_code[k] = (s0 gt vhalf) + 2*(s1 gt vhalf) + 4*(s2 gt vhalf) + 8*(s3 gt vhalf)
+  let unknown_outputs = unknown_outputs + (abs(s0 - vhalf) lt 0.6*vhalf) + (abs(s1 - vhalf) lt 0.6*vhalf)
+  let unknown_outputs = unknown_outputs + (abs(s2 - vhalf) lt 0.6*vhalf) + (abs(s3 - vhalf) lt 0.6*vhalf)
+  let unknown_outputs = unknown_outputs + (abs(s4 - vhalf) lt 0.6*vhalf)
+  let failures = failures + (readout_code[k] ne expected[k]) + ((s4 gt vhalf) ne (s3 gt vhalf))
   let unknown_outputs = unknown_outputs + (abs(c0 - vhalf) lt 0.6*vhalf) + (abs(c1 - vhalf) lt 0.6*vhalf)
   let unknown_outputs = unknown_outputs + (abs(c2 - vhalf) lt 0.6*vhalf) + (abs(c3 - vhalf) lt 0.6*vhalf)
   let unknown_outputs = unknown_outputs + (abs(cdone - vhalf) lt 0.6*vhalf) + (abs(cen - vhalf) lt 0.6*vhalf)
@@ -114,6 +135,8 @@ while k lt 5
   end
   let code_k = search_code[k]
   echo "search_code_$&k = $&code_k"
+  let code_k = readout_code[k]
+  echo "readout_code_$&k = $&code_k"
   let k = k + 1
 end
 echo "max_search_ns = $&max_search_ns"
