@@ -53,7 +53,7 @@ vstart starts 0 pwl(0 0 3015n 0 3015.2n 1.2)
 rstart starts start 50
 
 xlogic vdd 0 clk rst_n start cmp 0 0 0 0 0
-+      code0 code1 code2 code3 trim_en done trim_sar_logic
++      code0 code1 code2 code3 trim_en done code_out trim_sar_logic
 
 .control
 set num_threads=1

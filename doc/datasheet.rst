@@ -92,13 +92,19 @@ fuse_valid    in         reset loads fuse_code instead of 1000
 code[3:0]     out        code to the DAC
 trim_en       out        replica enable
 done          out        search finished, or fuses loaded
+code_out      out        found code in series, code[3] first, one bit a clock
 ============  =========  ==========================================================
 
-3 Curves
+3 Electrical characteristics
+----------------------------
+
+@@EC_TEXT@@
+
+4 Curves
 --------
 
 The S-parameters and the stability factors K and mu after trim at tt are
-shown below (extracted core with the package leads of section 7,
+shown below (extracted core with the package leads of section 11,
 ``make plots``, which runs ``signoff sim signoff/uwb_lna.toml sparam
 --corner tt``).
 
@@ -109,10 +115,23 @@ The noise figure after trim at tt is shown below (extracted core,
 
 .. image:: img/noise_tt.png
 
-The rows of the specification with their values at every corner are in the
-results table of the README.
+The gain, the third harmonic and M1's least instantaneous VDS - VDSAT of a
+single 4 GHz tone at ss_cold are shown below against the available input
+power (extracted core, ``make iip3-sweep``). The gain is 1 dB down at
+-19.2 dBm, where M1 has just left saturation, and the cubic fit over
+-45 to -24 dBm gives IIP3 = -8.9 dBm.
 
-4 Trim
+.. image:: img/tone_sweep_ss_cold.png
+
+The stack current after trim against the tester current, swept across one
+DAC step at tt, is shown below (extracted core, ``trim_step`` bench, ``make
+plots``).
+
+.. image:: img/trim_step_tt.png
+
+The layout is shown in section 10.
+
+5 Trim
 ------
 
 The DAC gives itrim = I_base (0.70 + 0.04 code), where I_base follows the
@@ -141,7 +160,41 @@ ff (down to -3.0% at 1.08 V). The worst of the 900 samples of ``make
 trim-100`` is 6.4% (ss, 27 C, 1.32 V), and mean plus and minus three sigma
 stays within -7.0% and +7.2%.
 
-5 Production trim
+6 Search logic and code readout
+-------------------------------
+
+``trim_sar`` holds seventeen flip-flops, every one reset by rst_n to the
+constant given in the table below. The fuse load therefore needs no clock.
+
+============  =====  =============  ===================================================
+Register      Bits   Reset          Function
+============  =====  =============  ===================================================
+start_last    1      0              start of the last edge, for the rising edge
+searched      1      0              a search has run since reset
+busy          1      0              search running, drives trim_en
+settle        1      0              first cycle of a search, decision not used
+finished      1      0              search finished
+trial         4      0000           bit under trial
+result        4      1000           code of the search
+readout       4      0000           code readout, rotating
+============  =====  =============  ===================================================
+
+Until the first search, code follows fuse_code while fuse_valid is high
+(with done high) and is 1000 otherwise. The clock edge that samples start
+high begins a search. The first cycle lets the replica settle, and each of
+the next four decides one bit from cmp, which the comparator gives on the
+falling edge. done rises on the fifth edge after the one that sampled start,
+115 ns after the start edge at 50 MHz.
+
+On the edge that raises done the readout register takes the found code.
+code_out then gives code[3], and every later rising edge rotates the
+register left, so code[2], code[1] and code[0] follow and the code repeats
+every four cycles for as long as the clock runs. code_out is steady from
+2 ns after a rising edge to the next rising edge, and the tester reads it on
+the falling edges. A part that has loaded its fuses without a search gives 0
+on code_out.
+
+7 Production trim
 -----------------
 
 The code is found once at 27 C on the tester and written to the fuses:
@@ -149,16 +202,104 @@ The code is found once at 27 C on the tester and written to the fuses:
 1. Power the macro at 1.2 V with rst_n low and fuse_valid low, so the code
    is 1000. Wait at least 5 us for the bias to settle.
 2. Sink I_REF = 1.5 mA from iref. The target stack current is 2 x I_REF.
-3. Release rst_n, clock clk at 50 MHz with the clock low between edges, and
-   raise start. done rises 115 ns after the start edge.
-4. Read code[3:0] once done is high. A dedicated readout port is not built
-   yet, so the code is read at the trim_sar outputs.
+3. Release rst_n, clock clk at 50 MHz, and raise start ahead of a rising
+   edge. done rises five clock cycles later (115 ns after the start edge).
+4. Read code_out on the four falling edges that follow the edge that raised
+   done, code[3] first. The bits repeat every four cycles, so a second
+   reading can confirm the first.
 5. Write the code to the fuses, which drive fuse_code and fuse_valid. From
    then on every reset loads the fuse code with the clock stopped.
 6. Release iref (open) and hold clk low in use.
 
-6 Area and layout
------------------
+The system bench runs steps 1 to 5 on the whole circuit at every corner
+with the synthesised and routed netlist of ``trim_sar`` in the loop, reads
+the code from code_out and then loads it through the fuses.
+
+8 Real-number model
+-------------------
+
+``rtl/uwb_lna_model.sv`` models the amplifier at 4 GHz against the trim
+code. I_S is linear in the code, and every block figure is a quadratic in
+I_S fitted through three codes. With the source of 50 ohm behind the 100 pF
+DC block of the benches (Z_s), the model computes
+
+* I_S = I_0 + step x code,
+* H_1 = Z_in / (Z_in + Z_s) x A_1, from the source EMF to d1,
+* S21 = 2 H_1 A_2 A_3,
+* S11 = (Z_in + Z_C - 50) / (Z_in + Z_C + 50), with Z_C of the DC block,
+* F = 1 + N_d1 / (\|H_1\|^2 4 k T_0 50),
+* IIP3 = -10 log10 \|c\| dBm, for \|G(P)\| = \|G_0\| (1 + c P) with P in mW.
+
+The last line holds for a memoryless cubic, whose gain falls as
+1 + (3/4)(a_3/a_1) A^2 and whose intercept lies at A^2 = (4/3)\|a_1/a_3\|.
+The model also gives the replica and reference drops and the comparator
+decision that the logic bench uses.
+
+The ``model`` bench fits the parameters at every corner from runs of the
+drawn core that drive one block each, listed in the table below. The whole
+circuit is then run at the trimmed code, and its S21 at 4 GHz is the one
+compared.
+
+=========  ===============================  =======================================
+Figure     Block run                        Drive
+=========  ===============================  =======================================
+I_S        operating point, codes 0, 7, 15  L1 drop over its DC resistance
+Z_in       input stage                      rf_in driven, source open
+A_1        input stage                      source drive, v(d1) / v(rf_in)
+A_2        gain stage                       d1 driven, v(d2) / v(d1)
+A_3        buffer with L7                   d2 driven, v(rf_out) / v(d2)
+N_d1       input stage                      noise at d1, noiseless source
+c          whole circuit                    single tone at -45, -39, -33, -27 dBm
+=========  ===============================  =======================================
+
+A block is driven from its own source through a capacitor of 1 F, which is
+switched to 1e-30 F for the other runs, so the operating point is never
+disturbed. The noise added after d1 is left out of the model, because a
+block run that holds d1 or d2 overstates it. The gain stage shares node x
+with the input stage, and the follower's gate swings with its source.
+
+The cubic term comes from a short single-tone sweep of the whole circuit at
+the trimmed code. The fit starts from the lowest three levels and takes the
+next while every residual stays within 1% of the gain change that it fits.
+The gate bias of M1 and M2 settles with about 105 ns at ss_cold after the
+tone starts, and the levels are read after 32 ns, so the cubic term reads
+about 4% small and IIP3 about 0.15 dB high.
+
+The model's figures against the whole circuit at the trimmed code are
+given in the table below (``model`` bench in the CI run of section 3,
+extracted core).
+
+@@MODEL_TABLE@@
+
+9 Logic implementation
+----------------------
+
+``trim_sar`` is synthesised, placed and routed with the kit's stock
+OpenROAD flow (ORFS, platform ihp-sg13g2, sg13g2_stdcell) by
+``flow/run.sh`` (``make flow``). The clock is 50 MHz with a derate of 5%
+early and late, and the flow repairs and times the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) libraries together. The flow's own LVS is left out,
+because it checks nothing on this platform. The routed block is given in
+the table below (CI run of section 3).
+
+@@FLOW_TABLE@@
+
+The ``flow`` bench times the routed database at each corner in its own
+OpenROAD session with the extracted parasitics and the committed SDC, and
+runs the self-checking logic bench on the routed netlist. The port budgets
+assume that the tester pins settle within 2 ns of the rising edge and cmp
+between 10.3 and 12 ns, and they give the code to the DAC within 6 ns.
+
+The ``logic`` bench runs two Icarus testbenches on the RTL. The first
+drives every target code from 0 to 15 against the model, with I_REF a
+quarter step on each side of every threshold, and checks the code found,
+the done timing, trim_en, the fuse load with the clock stopped and the
+readout. The second counts unknown outputs after reset with the clock
+running and stopped, and with fuse_valid low and high. The system bench
+runs the routed netlist against the transistors, as section 7 describes.
+
+10 Area and layout
+------------------
 
 The core measures 267.1 um by 286.2 um, and the CI run of ``signoff run
 signoff/lna_core.toml`` gives lna_core.area_um2 = 76,449 um2. The
@@ -173,8 +314,8 @@ right and vdd and vdd_load on the upper edge.
 
 .. image:: img/lna_core_layout.png
 
-7 Conditions of the results
----------------------------
+11 Conditions of the results
+----------------------------
 
 The results assume the conditions in the table below.
 
@@ -195,8 +336,8 @@ high (``make coil-dc``). With 100 fF beyond the core S11 stays at -9.9 dB or
 below and with 150 fF at -9.0 dB, while 200 fF reaches -8.3 dB at ss_hot
 (``make pad``).
 
-8 Crossings of the ranges
--------------------------
+12 Crossings of the ranges
+--------------------------
 
 The six crossings that the four corners leave out were run with
 ``make crossings`` on the extracted core: ss at -20 C and 1.32 V, ff at

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from benches.post.system import set_parameter
 from tools import rfmeasure as rf
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -62,14 +63,6 @@ FIT_LEAST_LEVELS = 3
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-
-def set_parameter(text, name, value):
-    pattern = re.compile(rf"^\.param {name}=\S+$", re.MULTILINE)
-    text, count = pattern.subn(f".param {name}={value}", text)
-    if count != 1:
-        raise ValueError(f"the deck holds {count} lines '.param {name}=...', expected one")
-    return text
-
 
 def run_deck(folder, name, code, level_dbm=-40.0):
     """Run one copy of the template in folder and return its CPU seconds."""

@@ -91,10 +91,12 @@ with their reasons in `signoff/pending`, which CI prints.
 The project needs the sign-off command `signoff`, installed on the
 machine (`signoff help`). It is the project's sign-off: only a last line of
 SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a run ends
-SIGNOFF OPEN. The other tools are ngspice 45 with XSPICE d_cosim, Icarus
-Verilog, Python 3 with NumPy, pytest and the KLayout module, and the IHP
-SG13G2 kit under `$PDK_ROOT`. The datasheet plots need matplotlib
-(`make plots`).
+SIGNOFF OPEN, and any other last line (SIGNOFF FAIL, SIGNOFF PARTIAL or
+SIGNOFF ERROR) is not a sign-off either. The other tools are ngspice 45 with
+XSPICE d_cosim, Icarus Verilog, Yosys, OpenROAD with the stock
+OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`),
+Python 3 with NumPy, pytest and the KLayout module, and the IHP SG13G2 kit
+under `$PDK_ROOT`. The datasheet plots need matplotlib (`make plots`).
 
 ## Use
 
@@ -104,11 +106,12 @@ It prints the code, the search time and the gain.
 
     make sim
 
-The tests draw the core (`make layout`, which writes build/gds/lna_core.gds)
-and run the unit tests of the measurement code and the rule script, the
-block decks, the sign-off of the drawn core (`signoff run
-signoff/lna_core.toml`) and the whole sign-off (`signoff run
-signoff/uwb_lna.toml`).
+The tests draw the core (`make layout`, which writes build/gds/lna_core.gds),
+run the OpenROAD flow of `trim_sar` (`make flow`, about a minute) and build
+its gate-level image, and run the unit tests of the measurement code, the
+rule script and the logic benches, the block decks, the sign-off of the
+drawn core (`signoff run signoff/lna_core.toml`) and the whole sign-off
+(`signoff run signoff/uwb_lna.toml`).
 
     make test
 
@@ -117,7 +120,8 @@ signoff/uwb_lna.toml`).
 of the design review outside CI are `make pad` (capacitance beyond the core
 at rf_in), `make coil-dc` (coil DC resistance below its loss), `make
 code-tie` (sense difference at every code), `make trim-100` (100 mismatch
-samples of the trim) and `make crossings` (the crossings of the ranges). CI (`.ci/run`) installs what it
+samples of the trim) and `make crossings` (the crossings of the ranges) and `make iip3-sweep` (a
+single 4 GHz tone at ss_cold from -45 to -15 dBm, about 20 CPU minutes). CI (`.ci/run`) installs what it
 uses, runs `make test` and prints `signoff/pending`. Its run in a fresh clone
 took 14 min on 8 cores.
 
@@ -127,9 +131,10 @@ took 14 min on 8 cores.
 |---|---|
 | cells | one SPICE subcircuit a file, the analog top `uwb_lna_analog` |
 | layout | the layout script of `lna_core` |
-| rtl | trim search logic and its co-simulation wrapper |
+| rtl | trim search logic, its co-simulation wrapper and the real-number model |
+| flow | ORFS configuration, constraints and run script of `trim_sar` |
 | benches | ngspice decks of the sign-off rows and their post steps |
 | tools | measurement library of the benches, layout rule script, datasheet plots |
 | signoff | configuration, the locked rows, the pending list |
-| tests | unit tests, block decks (`tests/cases`), planted faults |
+| tests | unit tests, block decks (`tests/cases`), logic testbenches (`tests/logic`), planted faults |
 | doc | datasheet, design review, design failures |
