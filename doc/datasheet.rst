@@ -98,7 +98,82 @@ code_out      out        found code in series, code[3] first, one bit a clock
 3 Electrical characteristics
 ----------------------------
 
-@@EC_TEXT@@
+Every figure of this section comes from the CI run of this commit in a
+fresh clone (``bash .ci/run``), whose ``signoff run signoff/uwb_lna.toml``
+ends SIGNOFF PASS. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
+-20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C), under the
+conditions of section 11. In the View column, core means lna_core from its
+extracted netlist with the other cells from their schematics, model means
+the real-number model fitted to the core, and RTL and netlist name the
+logic views.
+
+The rows of the specification are given in the table below, with the bench
+that measures each.
+
+=========================================  ===============  ==========  ==========  ===========  ==========  =======
+Row                                        Limit            tt          Worst       Worst at     Bench       View
+=========================================  ===============  ==========  ==========  ===========  ==========  =======
+S21, least in band                         >= 12 dB         14.36 dB    13.47 dB    ss_cold      sparam      core
+S21 ripple in band                         <= 3 dB          0.78 dB     1.29 dB     ss_cold      sparam      core
+S11, greatest in band                      <= -9 dB         -12.11 dB   -11.92 dB   ss_hot       sparam      core
+S11 before trim (printed only)             none             -12.11 dB   -12.07 dB   ss_hot       sparam      core
+Stability factor K, 0.1 to 20 GHz          >= 1             1.91        1.72        ss_hot       sparam      core
+Noise figure, greatest in band             <= 5.5 dB        4.66 dB     4.81 dB     ss_hot       noise       core
+Start-up, I_S over 3 mA after ramp         0.5 to 1.5       1.005       0.688       ss_cold      startup     core
+Stack margin, VDS - VDSAT of M1 and M2     >= 50 mV         122 mV      75 mV       ss_cold      headroom    core
+Trim error, every sample (90 runs)         <= 10%           3.1%        6.6%        ff_cold (1)  trim        core
+Supply power while amplifying              <= 18 mW         12.8 mW                 tt only      system      core
+Gain of a 4 GHz tone, whole circuit        >= 12 dB         14.40 dB    13.71 dB    ff_cold      system      core
+Trim search time at 50 MHz                 <= 200 ns        115.1 ns    115.1 ns    every        system      core
+IIP3 at 4 GHz                              >= -12 dBm       -6.31 dBm   -8.81 dBm   ss_cold      model       model
+Model S21 against the whole circuit        <= 0.5 dB        0.03 dB     0.04 dB     ff_cold      model       model
+Logic bench failures                       0                0                                    logic       RTL
+Trim codes checked                         >= 16            16                                   logic       RTL
+Unknown outputs after reset                0                0                                    logic       RTL
+Setup slack, slow and fast                 >= 0 ns          3.217 ns                slow         flow        netlist
+Hold slack, slow and fast                  >= 0 ns          0.159 ns                fast         flow        netlist
+Routing and rule violations                0                0                                    flow        netlist
+Noise figure, stretch                      <= 4.5 dB        4.66 dB,                tt only      noise       core
+                                                            missed
+S11, stretch                               <= -12 dB        -12.11 dB,              tt only      sparam      core
+                                                            met
+=========================================  ===============  ==========  ==========  ===========  ==========  =======
+
+(1) At 27 C and 1.08 V, where the code is found and judged. The trim rows
+take ten mismatch samples at each of tt, ss_cold and ff_cold and each of
+1.08, 1.2 and 1.32 V. The tt column gives the worst sample at tt.
+
+The stretch goal on the noise figure is missed at tt by 0.16 dB and the one
+on S11 is met. The project adds the rows given in the table below.
+
+=========================================  ===============  ==========  ==========  ===========  ==========  =======
+Row                                        Limit            tt          Worst       Worst at     Bench       View
+=========================================  ===============  ==========  ==========  ===========  ==========  =======
+Trim error, mean and three sigma           within 10%       3.9%        -8.4%       ff_cold (1)  trim        core
+Start-up from the zero-current state       0.5 to 1.5       1.005       0.688       ss_cold      startup     core
+Edwards-Sinsky mu, 0.1 to 20 GHz           > 1              1.015       1.012       ff_cold      sparam      core
+vg2 feed margin, every code                >= 0 mV          235 mV      15 mV       ss_hot       headroom    core
+Logic bench failures on the routed logic   0                0                                    flow        netlist
+Latch-up and wide-metal violations         0                0                                    rules       drawn
+Input-stage current of the core alone      2.7 to 3.3 mA    2.99 mA     2.97 mA     ff_cold      core_bias   core
+=========================================  ===============  ==========  ==========  ===========  ==========  =======
+
+The last two rows come from the ``layout_rules`` (rules) and
+``lna_core_bias`` (core_bias) benches of ``signoff run
+signoff/lna_core.toml`` in the same run, which ends SIGNOFF PASS with DRC and LVS of the drawn core. The
+planted faults of the table below are each caught in a copy of the project.
+
+=====================  ==============================================  =================================
+Fault                  Slip                                            Caught by
+=====================  ==============================================  =================================
+startup_kicker_gate    start-up kicker gate tied to vdd                startup, I_S of 0 at every corner
+gain_stage_l6_port     L6 on d2 instead of r2_top, R2 left hanging     S21 ripple of 3.60 dB at ff_cold
+sar_wrong_bit          a high decision clears the bit above the trial  logic bench, 408 failures
+layout_row_ties        tie strips between the array rows left out      latch-up rule of the drawn core
+=====================  ==============================================  =================================
+
+The fault in the gain stage also moves the model. At tt its S21 rises from
+14.76 dB to 15.24 dB, which the whole circuit follows (15.20 dB).
 
 4 Curves
 --------
@@ -269,7 +344,26 @@ The model's figures against the whole circuit at the trimmed code are
 given in the table below (``model`` bench in the CI run of section 3,
 extracted core).
 
-@@MODEL_TABLE@@
+==========================  ==========  ==========  ==========  ==========
+Figure at 4 GHz             tt          ss_cold     ss_hot      ff_cold
+==========================  ==========  ==========  ==========  ==========
+Trimmed code                8           12          12          4
+I_S, model (mA)             3.001       2.378       3.862       2.355
+S21, model (dB)             14.76       14.50       15.11       14.02
+S21, whole circuit (dB)     14.73       14.48       15.08       13.98
+S11, model (dB)             -18.00      -20.64      -18.99      -17.93
+S11, whole circuit (dB)     -17.82      -20.39      -18.85      -17.80
+NF, model (dB)              3.32        2.96        3.58        3.15
+NF, whole circuit (dB)      3.38        3.07        3.64        3.25
+Cubic term c (1/mW)         -4.28       -7.60       -4.50       -4.68
+IIP3, model (dBm)           -6.31       -8.81       -6.53       -6.70
+Least M1 margin (mV)        97          48          68          115
+==========================  ==========  ==========  ==========  ==========
+
+The model's S21 stays within 0.05 dB of the whole circuit and its noise
+figure within 0.11 dB below it. I_S at ss_cold and ff_cold is the current
+at the corner temperature for the code found at 27 C. The least M1 margin is
+the least instantaneous VDS - VDSAT over the short sweep, at -27 dBm.
 
 9 Logic implementation
 ----------------------
@@ -282,7 +376,18 @@ fast (1.32 V, -40 C) libraries together. The flow's own LVS is left out,
 because it checks nothing on this platform. The routed block is given in
 the table below (CI run of section 3).
 
-@@FLOW_TABLE@@
+=================================  ==================================
+Figure                             Value
+=================================  ==================================
+Cells                              102, of which 17 flip-flops
+Cell area                          1,582 um2 (15% of the core)
+Die and core                       145 um and 105 um square
+Setup slack, slow corner           3.217 ns
+Hold slack, fast corner            0.159 ns
+Routing and rule violations        0
+Logic bench on the routed netlist  0 failures, 16 codes
+Flow run time                      59 s on 2 cores
+=================================  ==================================
 
 The ``flow`` bench times the routed database at each corner in its own
 OpenROAD session with the extracted parasitics and the committed SDC, and

@@ -64,8 +64,8 @@ FIT_LEAST_LEVELS = 3
 # Runs
 # ----------------------------------------------------------------------------
 
-def run_deck(folder, name, code, level_dbm=-40.0):
-    """Run one copy of the template in folder and return its CPU seconds."""
+def start_deck(folder, name, code, level_dbm=-40.0):
+    """Write one copy of the template in folder and start ngspice on it."""
     deck = TEMPLATE.read_text().replace("$ROOT", str(ROOT))
     deck = set_parameter(deck, "tone_code", code)
     deck = set_parameter(deck, "tone_dbm", f"{level_dbm:g}")
@@ -78,20 +78,30 @@ def run_deck(folder, name, code, level_dbm=-40.0):
     (folder / f"{name}.sp").write_text("\n".join(lines))
     for stale in ("code.txt", "tone.dat"):
         (folder / stale).unlink(missing_ok=True)
+    with open(folder / f"{name}.log", "w") as log_file:
+        return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                stdout=log_file, stderr=subprocess.STDOUT)
 
-    # The child is reaped with wait4, which returns its own CPU time.
+
+def finish_deck(folder, name, process):
+    """Wait for one run and return its CPU seconds.
+
+    The child is reaped with wait4, which returns its own CPU time.
+    """
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     log_path = folder / f"{name}.log"
-    with open(log_path, "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                   stdout=log_file, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
     if process.returncode != 0:
         raise ValueError(f"{name} ngspice exited with {process.returncode}, see {log_path.name}")
     for line in log_path.read_text().splitlines():
         if FAILURE.search(line):
             raise ValueError(f"{name} log: {line.strip()}")
     return usage.ru_utime + usage.ru_stime
+
+
+def run_deck(folder, name, code, level_dbm=-40.0):
+    """Run one copy of the template in folder and return its CPU seconds."""
+    return finish_deck(folder, name, start_deck(folder, name, code, level_dbm))
 
 
 def search_code(folder):
@@ -160,27 +170,52 @@ def level_name(level_dbm):
     return f"tone_{'m' if level_dbm < 0 else 'p'}{abs(level_dbm):g}dbm"
 
 
-def run_sweep(folder, levels_dbm, code=None):
-    """Trim, or take code, then run one tone a level in its own ngspice process."""
+def run_sweep(folder, levels_dbm, code=None, parallel=False):
+    """Trim, or take code, then run one tone a level in its own ngspice process.
+
+    With parallel set, every level runs at once in a folder of its own.
+    """
     folder = Path(folder)
     search_cpu = 0.0
     if code is None:
         code, search_cpu = search_code(folder)
-    rows = []
+
+    places = {}
     for level in levels_dbm:
         name = level_name(level)
-        cpu = run_deck(folder, name, code, level)
-        (folder / "tone.dat").replace(folder / f"{name}.dat")
-        figures = read_level(folder / f"{name}.dat", level)
+        place = folder / name if parallel else folder
+        place.mkdir(exist_ok=True)
+        places[level] = (name, place)
+
+    cpu = {}
+    if parallel:
+        started = {level: start_deck(place, name, code, level) for level, (name, place) in places.items()}
+        try:
+            for level, (name, place) in places.items():
+                cpu[level] = finish_deck(place, name, started[level])
+                (place / "tone.dat").replace(place / f"{name}.dat")
+        finally:
+            for process in started.values():
+                if process.returncode is None:
+                    process.kill()
+                    process.wait()
+    else:
+        for level, (name, place) in places.items():
+            cpu[level] = run_deck(place, name, code, level)
+            (place / "tone.dat").replace(place / f"{name}.dat")
+
+    rows = []
+    for level, (name, place) in places.items():
+        figures = read_level(place / f"{name}.dat", level)
         rows.append({"level_dbm": float(level), "gain": complex(figures["gain"]),
                      "h3_dbc": figures["h3_dbc"], "margin_mv": figures["margin_mv"],
-                     "cpu_s": cpu})
+                     "cpu_s": cpu[level]})
     return {"code": code, "search_cpu_s": search_cpu, "rows": rows}
 
 
 def run_short(folder, code=None):
-    """The short set, for a fit at every corner."""
-    return run_sweep(folder, SHORT_DBM, code)
+    """The short set, for a fit at every corner, its levels run at once."""
+    return run_sweep(folder, SHORT_DBM, code, parallel=True)
 
 
 # ----------------------------------------------------------------------------

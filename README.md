@@ -31,14 +31,14 @@ datasheet, `doc/datasheet.rst`.
 ## Results
 
 The figures below come from the CI run of this commit in a fresh clone
-(`bash .ci/run`, which runs `make test`, 847 s on 8 cores), whose whole
-sign-off run `signoff run signoff/uwb_lna.toml` ends SIGNOFF OPEN with only
-the model, logic and flow rows open. lna_core is simulated from its
-extracted netlist (capacitance), and bias_gen, trim_dac and
-trim_comparator from their schematics with wire loads, which is why signoff
-labels the rows "on the schematic". The RF benches feed the macro through
-the package leads of the datasheet. The corners are tt (1.2 V, 27 C),
-ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C).
+(`bash .ci/run`, which runs `make test`, @@CI@@ s on 8 cores), whose whole
+sign-off run `signoff run signoff/uwb_lna.toml` ends SIGNOFF PASS. lna_core
+is simulated from its extracted netlist (capacitance), and bias_gen,
+trim_dac and trim_comparator from their schematics with wire loads, which is
+why signoff labels the rows "on the schematic". The RF benches feed the
+macro through the package leads of the datasheet. The corners are tt (1.2 V,
+27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V,
+-20 C).
 
 The table below gives each row of the specification with its limit, the
 value at tt and the worst value over the corners (and over the mismatch
@@ -58,9 +58,14 @@ samples where the row has them).
 | Supply power while amplifying | at most 18 mW | 12.8 mW | | tt only |
 | Gain of a 4 GHz tone, whole circuit | at least 12 dB | 14.40 dB | 13.71 dB | ff_cold |
 | Trim search time at 50 MHz | at most 200 ns | 115 ns | 115 ns | every corner |
-| IIP3 at 4 GHz (model) | at least -12 dBm | not built | | |
-| Model S21 against transistors | within 0.5 dB | not built | | |
-| Logic bench, reset test, flow | | not built | | |
+| IIP3 at 4 GHz (model, cubic term from a transistor sweep) | at least -12 dBm | -6.31 dBm | -8.81 dBm | ss_cold |
+| Model S21 against transistors at 4 GHz | within 0.5 dB | 0.03 dB | 0.04 dB | ff_cold |
+| Logic bench failures, every code against the model | 0 | 0 | | RTL |
+| Trim codes checked by the logic bench | at least 16 | 16 | | RTL |
+| Unknown outputs after reset | 0 | 0 | | RTL |
+| Setup slack of the routed logic, slow and fast | at least 0 ns | 3.217 ns | | slow |
+| Hold slack of the routed logic, slow and fast | at least 0 ns | 0.159 ns | | fast |
+| Routing and rule violations of the logic | 0 | 0 | | |
 | Noise figure, stretch | at most 4.5 dB | 4.66 dB, missed | | tt only |
 | S11, stretch | at most -12 dB | -12.11 dB, met | | tt only |
 
@@ -77,32 +82,37 @@ sigma and not only for the worst of ten samples.
 | vg2 feed margin, VDS - VDSAT at every code | at least 0 mV | 15 mV | ss_hot |
 | LU.b and wide-metal spacing violations (drawn core) | at most 0 | 0 | |
 | Input-stage current of the core alone | 2.7 to 3.3 mA | 2.97 mA | ff_cold |
+| Logic bench failures on the routed netlist | 0 | 0 | |
 
 The drawn core passes the kit's DRC and LVS in `signoff run
 signoff/lna_core.toml`, which ends SIGNOFF PASS and catches the planted
-layout fault. Its area is 76,449 um2. The runs of the design review outside
-CI (crossings of the ranges, 100 trim samples, a pad beyond rf_in, coil DC
-resistance) are given in the datasheet and the design review. Rows that are
-not met or not built yet, and the open findings of those runs, are listed
-with their reasons in `signoff/pending`, which CI prints.
+layout fault. Its area is 76,449 um2. The whole sign-off also catches the
+planted faults of the bias start-up, the gain stage and the search logic.
+The runs of the design review outside CI (crossings of the ranges, 100 trim
+samples, a pad beyond rf_in, coil DC resistance, the long tone sweep) are
+given in the datasheet and the design review. The two open findings of those
+runs, the coil DC resistance and the vg2 feed at one crossing of the ranges,
+are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Tools
 
-The project needs the sign-off command `signoff`, installed on the
-machine (`signoff help`). It is the project's sign-off: only a last line of
-SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a run ends
+The project needs the sign-off command `signoff`, installed on the machine
+(`signoff help`). It is the project's sign-off: only a last line of SIGNOFF
+PASS is signed off. A run in which only rows of `signoff/pending` fail ends
 SIGNOFF OPEN, and any other last line (SIGNOFF FAIL, SIGNOFF PARTIAL or
 SIGNOFF ERROR) is not a sign-off either. The other tools are ngspice 45 with
 XSPICE d_cosim, Icarus Verilog, Yosys, OpenROAD with the stock
-OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`),
-Python 3 with NumPy, pytest and the KLayout module, and the IHP SG13G2 kit
-under `$PDK_ROOT`. The datasheet plots need matplotlib (`make plots`).
+OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python
+3 with NumPy, pytest and the KLayout module, and the IHP SG13G2 kit under
+`$PDK_ROOT`. The datasheet plots need matplotlib (`make plots`).
 
 ## Use
 
 The main job runs the whole circuit at the typical corner: power-up, the real
 search at 50 MHz, then a 4 GHz tone with the code loaded through the fuses.
-It prints the code, the search time and the gain.
+It prints the code, read back from code_out, the search time and the gain.
+The search logic there is the routed netlist of `trim_sar` from the
+OpenROAD flow.
 
     make sim
 
@@ -123,7 +133,7 @@ code-tie` (sense difference at every code), `make trim-100` (100 mismatch
 samples of the trim) and `make crossings` (the crossings of the ranges) and `make iip3-sweep` (a
 single 4 GHz tone at ss_cold from -45 to -15 dBm, about 20 CPU minutes). CI (`.ci/run`) installs what it
 uses, runs `make test` and prints `signoff/pending`. Its run in a fresh clone
-took 14 min on 8 cores.
+took @@CIMIN@@ min on 8 cores.
 
 ## Layout of the repository
 
