@@ -386,7 +386,7 @@ Setup slack, slow corner           3.217 ns
 Hold slack, fast corner            0.159 ns
 Routing and rule violations        0
 Logic bench on the routed netlist  0 failures, 16 codes
-Flow run time                      59 s on 2 cores
+Flow run time                      48 s on 2 cores
 =================================  ==================================
 
 The ``flow`` bench times the routed database at each corner in its own
