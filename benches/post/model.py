@@ -57,12 +57,7 @@ def analog_body():
 
 
 def code_lines(code):
-    """Control lines that set the code pins at the corner supply."""
-    lines = []
-    for bit in range(4):
-        lines.append(f"let level = {(code >> bit) & 1}*vddc")
-        lines.append(f"alter vc{bit} dc=$&level")
-    return lines
+    return [f"set code = {code}", f".include {INCLUDES / 'set_code.ctl'}"]
 
 
 def deck_head(title):
@@ -74,16 +69,17 @@ def deck_head(title):
             ".csparam vddc={vdd}"]
 
 
-def ports(source_ac):
-    return [f"vs1 s1 0 dc 0 ac {source_ac}",
+def ports():
+    return ["vs1 s1 0 dc 0 ac 1",
             "rs1 s1 p1 50 noisy=0",
             "cb1 p1 rf_in 100p",
             "rs2 rf_out 0 50"]
 
 
-def search_lines(irep_net):
-    text = (INCLUDES / "trim_search.ctl").read_text().replace("v(xdut.irep)", f"v({irep_net})")
-    return ["set iref_search = 1.5e-3", text]
+def search_lines():
+    """The code search, reading the replica sense node at the top level."""
+    text = (INCLUDES / "trim_search.ctl").read_text().replace("v(xdut.irep)", "v(irep)")
+    return [f"set iref_search = {I_REF}", text]
 
 
 def driven_vectors(block):
@@ -94,7 +90,7 @@ def driven_vectors(block):
 def blocks_deck():
     lines = deck_head("UWB LNA model blocks")
     lines.append(analog_body())
-    lines += ports(1)
+    lines += ports()
     for block, net in FORCED.items():
         lines.append(f"vf_{block} f_{block} 0 dc 0 ac 0")
         lines.append(f"cf_{block} f_{block} {net} 1e-30")
@@ -102,7 +98,7 @@ def blocks_deck():
     # A noise run of one point makes no integrated plot, so the spectrum
     # stays the current plot for wrdata.
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    lines += search_lines("irep")
+    lines += search_lines()
     for code in FIT_CODES:
         lines += code_lines(code)
         lines += ["op",
@@ -131,7 +127,7 @@ def circuit_deck(code):
     lines.insert(1, f".include {ANALOG}")
     lines.append("xdut vdd vss vss_in vss_out rf_in rf_out iref clk code0 code1 code2 code3 trim_en cmp"
                  " uwb_lna_analog")
-    lines += ports(1)
+    lines += ports()
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     lines += code_lines(code)
     lines += ["ac lin 1 4e9 4e9", "wrdata circuit.dat v(s1) v(p1) v(rf_out)",
