@@ -31,7 +31,7 @@ datasheet, `doc/datasheet.rst`.
 ## Results
 
 The figures below come from the CI run of this commit in a fresh clone
-(`bash .ci/run`, which runs `make test`, 1594 s on 8 cores), whose whole
+(`bash .ci/run`, which runs `make test`, 1654 s on 8 cores), whose whole
 sign-off run `signoff run signoff/uwb_lna.toml` ends SIGNOFF PASS. lna_core
 is simulated from its extracted netlist (capacitance), and bias_gen,
 trim_dac and trim_comparator from their schematics with wire loads, which is
@@ -133,7 +133,7 @@ code-tie` (sense difference at every code), `make trim-100` (100 mismatch
 samples of the trim) and `make crossings` (the crossings of the ranges) and `make iip3-sweep` (a
 single 4 GHz tone at ss_cold from -45 to -15 dBm, about 20 CPU minutes). CI (`.ci/run`) installs what it
 uses, runs `make test` and prints `signoff/pending`. Its run in a fresh clone
-took 27 min on 8 cores.
+took 28 min on 8 cores.
 
 ## Layout of the repository
 
