@@ -123,7 +123,10 @@ def parse_logic_output(text):
 # ----------------------------------------------------------------------------
 
 # The fanout count crashes openroad (signal 11) in a session that has not
-# yet run a fanout report, so the report is run ahead of the counts.
+# yet run a fanout report, so the report is run ahead of the counts. The
+# SPEF is read before the SDC, so the port budgets see the built tree, and
+# again after it, because a load that the SDC sets is timed wrongly until
+# the parasitics are read again.
 STA_SCRIPT = """\
 read_liberty {library}
 read_db {odb}
