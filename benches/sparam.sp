@@ -35,7 +35,7 @@ set wr_vecnames
 * In-band figures come from a 10 MHz linear sweep holding both band edges,
 * and K and mu from the wide log sweep.
 
-* Untrimmed, reset code 1000
+* Untrimmed, at the blank code 0101
 ac lin 176 3.1e9 4.85e9
 wrdata untrimmed.dat v(p1) v(rf_out)
 

@@ -19,10 +19,10 @@ xramp vdd_r 0 0 0 rf_r out_r iref_r clk_r code0_r code1_r code2_r code3_r ten_r 
 rsr p_r 0 50
 cbr p_r rf_r 100p
 rlr out_r 0 50
-rc3r code3_r vdd_r 50
-rc2r code2_r 0 50
+rc3r code3_r 0 50
+rc2r code2_r vdd_r 50
 rc1r code1_r 0 50
-rc0r code0_r 0 50
+rc0r code0_r vdd_r 50
 rtenr ten_r 0 50
 rclkr clk_r 0 50
 xloadr cmpl_r cmp_r vdd_r 0 sg13g2_buf_1
@@ -33,10 +33,10 @@ xforced vdd_f 0 0 0 rf_f out_f iref_f clk_f code0_f code1_f code2_f code3_f ten_
 rsf p_f 0 50
 cbf p_f rf_f 100p
 rlf out_f 0 50
-rc3f code3_f vdd_f 50
-rc2f code2_f 0 50
+rc3f code3_f 0 50
+rc2f code2_f vdd_f 50
 rc1f code1_f 0 50
-rc0f code0_f 0 50
+rc0f code0_f vdd_f 50
 rtenf ten_f 0 50
 rclkf clk_f 0 50
 xloadf cmpl_f cmp_f vdd_f 0 sg13g2_buf_1

@@ -19,6 +19,12 @@ module trim_sar (
 
     localparam logic [3:0] MIDSCALE = 4'b1000;
 
+    // A blank part powers up below midscale. The reference current rises
+    // with temperature, so code 5 keeps the start-up current inside its
+    // window from slow and cold to fast and hot, where midscale is 1.51
+    // times nominal.
+    localparam logic [3:0] BLANK_CODE = 4'b0101;
+
     logic       start_last;
     logic       searched;
     logic       busy;
@@ -98,7 +104,7 @@ module trim_sar (
             code = fuse_code;
             done = 1'b1;
         end else begin
-            code = MIDSCALE;
+            code = BLANK_CODE;
             done = 1'b0;
         end
         trim_en = busy;

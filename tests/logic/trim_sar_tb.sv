@@ -12,6 +12,7 @@ module trim_sar_tb;
     localparam int         DONE_CYCLES = 5;
     localparam int         READ_CYCLES = 8;
     localparam logic [3:0] MIDSCALE    = 4'b1000;
+    localparam logic [3:0] BLANK_CODE  = 4'b0101;
     localparam real        WATCHDOG    = 100000.0;
 
     // ------------------------------------------------------------------------
@@ -189,7 +190,7 @@ module trim_sar_tb;
         #(PERIOD);
         fuse_valid = valid;
         fuse_code  = fuses;
-        want       = valid ? fuses : MIDSCALE;
+        want       = valid ? fuses : BLANK_CODE;
         where      = $sformatf("reset, fuse_valid %b, fuses %b", valid, fuses);
 
         #(SAMPLE) rst_n = 1'b0;
@@ -266,7 +267,7 @@ module trim_sar_tb;
         threshold[16] = 2.0 * threshold[15] - threshold[14];
 
         // Reset code and fuse loads, clock stopped
-        reset_stopped(1'b0, 4'b0101);
+        reset_stopped(1'b0, 4'b0011);
         for (int fuses = 0; fuses < 16; fuses++)
             reset_stopped(1'b1, fuses[3:0]);
 
