@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
-# test_layout_rules.py    Latch-up and wide-metal checks on small layouts
+# test_layout_rules.py    Latch-up, wide-metal and route checks on small layouts
 # ----------------------------------------------------------------------------
 
+import json
 import random
 import re
 import subprocess
@@ -32,10 +33,12 @@ LAYERS = {
     "Metal4":     (50, 0),
     "Metal5":     (67, 0),
     "TopMetal2":  (134, 0),
+    "Via1":       (19, 0),
 }
 
-FIGURE = re.compile(r"^(\w+) = (\d+)$")
+FIGURE = re.compile(r"^(\w+) = (\d+|\d+\.\d{4})$")
 FIGURE_NAMES = {"lu_b_violations", "metal_wide_space_violations", "violations"}
+ROUTE_FIGURE_NAMES = {"route_paths", "route_violations", "route_worst_ratio"}
 
 
 # ----------------------------------------------------------------------------
@@ -52,13 +55,17 @@ def write_gds(path, shapes):
     return path
 
 
-def parse_figures(stdout):
+def parse_figures(stdout, routes=False):
     figures = {}
     for line in stdout.splitlines():
         match = FIGURE.match(line)
         assert match, f"unparsed line {line!r}"
-        figures[match[1]] = int(match[2])
-    assert set(figures) == FIGURE_NAMES
+        figures[match[1]] = float(match[2]) if "." in match[2] else int(match[2])
+    assert set(figures) == FIGURE_NAMES | (ROUTE_FIGURE_NAMES if routes else set())
+    assert all(isinstance(value, int) for name, value in figures.items()
+               if name != "route_worst_ratio")
+    if routes:
+        assert isinstance(figures["route_worst_ratio"], float)
     assert figures["violations"] == (figures["lu_b_violations"]
                                      + figures["metal_wide_space_violations"])
     return figures
@@ -252,3 +259,234 @@ def test_script_fails(tmp_path, make, extra):
     assert result.returncode != 0
     assert "violations" not in result.stdout
     assert result.stderr.strip()
+
+
+# ----------------------------------------------------------------------------
+# Route resistance
+# ----------------------------------------------------------------------------
+
+ROUTE_NOTE = re.compile(r"^route (\S+): ([\d.]+) ohm", re.MULTILINE)
+PAIR_NOTE = re.compile(r"^pair (\S+): .* = ([\d.]+) ohm", re.MULTILINE)
+
+
+def end(metal, *boxes):
+    return {"metal": metal, "boxes": [list(box) for box in boxes]}
+
+
+def path_entry(name, start, stop, current, budget="max_ohm = 100"):
+    return (f'[[path]]\nname = "{name}"\nfrom = "{start}"\nto = "{stop}"\n'
+            f'current_ma = {current}\n{budget}\n\n')
+
+
+def write_route_case(folder, shapes, ends, table, cell="TOP"):
+    gds = write_gds(folder / "route.gds", shapes)
+    if ends is not None:
+        (folder / "route.ends.json").write_text(json.dumps({"cell": cell, "ends": ends}))
+    routes = folder / "routes.toml"
+    routes.write_text(table)
+    return gds, routes
+
+
+def check_routes(capsys, gds, routes):
+    status = layout_rules.main([str(gds), "--routes", str(routes)])
+    output = capsys.readouterr()
+    assert status == 0, output.err
+    return parse_figures(output.out, routes=True), output.err
+
+
+def ohms(messages):
+    return {name: float(value) for name, value in ROUTE_NOTE.findall(messages)}
+
+
+def route_broken(messages):
+    return [line.split()[0] for line in messages.splitlines()
+            if line.startswith(("R.", "EM."))]
+
+
+# End boxes 0.2 um long at the ends of a line: the current spreads over each
+# box, which adds a third of each box to the run between them.
+def line_ends(length, width, y=0.0, box=0.2):
+    return (end("Metal2", (0, y, box, y + width)),
+            end("Metal2", (length - box, y, length, y + width)))
+
+
+def line_ohms(length, width, box=0.2):
+    return 0.088 * (length - 2 * box + 2 * box / 3) / width
+
+
+@pytest.mark.parametrize("width", [0.2, 20.0], ids=["narrow", "wide"])
+def test_route_straight_line_matches_sheet_resistance(tmp_path, capsys, width):
+    west, east = line_ends(50.0, width)
+    gds, routes = write_route_case(tmp_path, [("Metal2", (0, 0, 50, width))],
+                                   {"west": west, "east": east},
+                                   path_entry("line", "west", "east", 0.05))
+    figures, messages = check_routes(capsys, gds, routes)
+    assert ohms(messages)["line"] == pytest.approx(line_ohms(50.0, width), rel=0.02)
+    assert figures["route_paths"] == 1
+    assert figures["route_violations"] == 0
+
+
+def via_case(folder, cuts, current):
+    # Metal1 from x = 0 to 20 um and Metal2 from 19 to 40 um, 4 um wide,
+    # joined in their overlap by a column of Via1 cuts at the 0.48 um pitch
+    width, pitch = 4.0, 0.48
+    low = (width - (cuts * pitch - 0.29)) / 2
+    shapes = [("Metal1", (0, 0, 20, width)), ("Metal2", (19, 0, 40, width))]
+    shapes += [("Via1", (19.405, low + k * pitch, 19.595, low + k * pitch + 0.19))
+               for k in range(cuts)]
+    ends = {"west": end("Metal1", (0, 0, 0.2, width)),
+            "east": end("Metal2", (39.8, 0, 40, width))}
+    return write_route_case(folder, shapes, ends,
+                            path_entry("step", "west", "east", current))
+
+
+def test_route_single_cut_adds_a_cut_and_overloads(tmp_path, capsys):
+    runs = {}
+    for cuts in (1, 8):
+        folder = tmp_path / f"cuts{cuts}"
+        folder.mkdir()
+        runs[cuts] = check_routes(capsys, *via_case(folder, cuts, 0.5))
+
+    single, row = (ohms(runs[cuts][1])["step"] for cuts in (1, 8))
+    assert single - row == pytest.approx(9.0 * (1 - 1 / 8), abs=0.5)
+
+    # 0.5 mA against 0.2 mA a cut
+    figures, messages = runs[1]
+    assert route_broken(messages) == ["EM.cut"]
+    assert figures["route_violations"] == 1
+    assert figures["route_worst_ratio"] == pytest.approx(2.5, rel=0.01)
+    figures, messages = runs[8]
+    assert route_broken(messages) == []
+    assert figures["route_worst_ratio"] == pytest.approx(0.5 / 8 / 0.2, rel=0.01)
+
+
+@pytest.mark.parametrize("current, broken", [(1.0, ["EM.line"]), (0.4, [])],
+                         ids=["over", "under"])
+def test_route_line_current_budget(tmp_path, capsys, current, broken):
+    # 0.5 um of Metal2, whose budget is 1 mA/um
+    west, east = line_ends(20.0, 0.5)
+    gds, routes = write_route_case(tmp_path, [("Metal2", (0, 0, 20, 0.5))],
+                                   {"west": west, "east": east},
+                                   path_entry("line", "west", "east", current))
+    figures, messages = check_routes(capsys, gds, routes)
+    assert route_broken(messages) == broken
+    assert figures["route_worst_ratio"] == pytest.approx(current / 0.5, rel=0.02)
+
+
+# Two separate Metal2 lines 1 um wide, compared against 1% of 17.1 ohm
+PAIR_CASES = {
+    #              first  second  ratio  broken
+    "equal":      (40.0,  40.0,   1.0,   []),
+    "unequal":    (44.0,  40.0,   1.0,   ["R.pair"]),
+    "ratio two":  (80.0,  40.0,   2.0,   []),
+}
+
+
+@pytest.mark.parametrize("first, second, ratio, broken", PAIR_CASES.values(),
+                         ids=PAIR_CASES.keys())
+def test_route_pair(tmp_path, capsys, first, second, ratio, broken):
+    ends = dict(zip(("a.west", "a.east"), line_ends(first, 1.0)))
+    ends.update(zip(("b.west", "b.east"), line_ends(second, 1.0, y=5.0)))
+    table = ("[resistor]\nR1S = 17.1\n\n"
+             + path_entry("a", "a.west", "a.east", 0.01, budget="")
+             + path_entry("b", "b.west", "b.east", 0.01, budget="")
+             + f'[[pair]]\nname = "match"\npaths = ["a"]\npartners = ["b"]\n'
+               f'ratio = {ratio}\nagainst = "R1S"\nfraction = 0.01\n')
+    shapes = [("Metal2", (0, 0, first, 1)), ("Metal2", (0, 5, second, 6))]
+    figures, messages = check_routes(capsys, *write_route_case(tmp_path, shapes, ends, table))
+
+    # Within 5% of the budget, as the end boxes are a single cell long
+    difference = abs(line_ohms(first, 1.0) - ratio * line_ohms(second, 1.0))
+    found = {name: float(value) for name, value in PAIR_NOTE.findall(messages)}
+    assert found == {"match": pytest.approx(difference, abs=0.05 * 0.171)}
+    assert route_broken(messages) == broken
+    assert figures["route_violations"] == len(broken)
+
+
+def test_route_window_leaves_out_a_parallel_branch(tmp_path, capsys):
+    # A Metal2 line with a loop above it; the window keeps only stubs of the
+    # loop, which carry no current, so the line alone is left
+    shapes = [("Metal2", (0, 0, 30, 1)), ("Metal2", (0, 1, 1, 6)),
+              ("Metal2", (29, 1, 30, 6)), ("Metal2", (0, 5, 30, 6))]
+    west, east = line_ends(30.0, 1.0)
+    table = (path_entry("loop", "west", "east", 0.1)
+             + path_entry("line", "west", "east", 0.1).replace(
+                 "max_ohm", "window = [-1, -1, 31, 2.5]\nmax_ohm"))
+    figures, messages = check_routes(
+        capsys, *write_route_case(tmp_path, shapes, {"west": west, "east": east}, table))
+    found = ohms(messages)
+    assert found["line"] == pytest.approx(line_ohms(30.0, 1.0), rel=0.02)
+    assert found["loop"] < 0.9 * found["line"]
+    assert figures["route_paths"] == 2
+
+
+LINE = [("Metal2", (0, 0, 20, 1))]
+LINE_ENDS = dict(zip(("west", "east"), line_ends(20.0, 1.0)))
+LINE_TABLE = path_entry("line", "west", "east", 0.1)
+
+BROKEN_ENDS = {
+    "to end missing":      (LINE, {"west": LINE_ENDS["west"]}, "TOP",
+                            "no end east"),
+    "ends not connected":  (LINE + [("Metal2", (0, 5, 20, 6))],
+                            {"west": LINE_ENDS["west"],
+                             "east": end("Metal2", (19.8, 5, 20, 6))}, "TOP",
+                            "not connected"),
+    "no ends file":        (LINE, None, "TOP", "no ends file"),
+    "ends of another cell": (LINE, LINE_ENDS, "OTHER", "cell OTHER"),
+    "end on no metal":     (LINE, {"west": LINE_ENDS["west"],
+                                   "east": end("Metal2", (25, 0, 26, 1))}, "TOP",
+                            "on no Metal2"),
+}
+
+
+def refused(capsys, gds, routes):
+    status = layout_rules.main([str(gds), "--routes", str(routes)])
+    output = capsys.readouterr()
+    assert status != 0
+    assert output.out == ""
+    return output.err
+
+
+@pytest.mark.parametrize("shapes, ends, cell, message", BROKEN_ENDS.values(),
+                         ids=BROKEN_ENDS.keys())
+def test_route_broken_ends_fail(tmp_path, capsys, shapes, ends, cell, message):
+    gds, routes = write_route_case(tmp_path, shapes, ends, LINE_TABLE, cell=cell)
+    assert message in refused(capsys, gds, routes)
+
+
+BAD_TABLES = {
+    "unknown key":       (path_entry("line", "west", "east", 0.1,
+                                     budget='against = "R1S"\nfracton = 0.02'),
+                          "unknown key fracton"),
+    "unknown section":   (LINE_TABLE + "[resistors]\nR1S = 17.1\n",
+                          "unknown key resistors"),
+    "no budget":         (path_entry("line", "west", "east", 0.1, budget=""),
+                          "no budget"),
+    "unknown pair path": (LINE_TABLE + '[[pair]]\nname = "match"\npaths = ["line"]\n'
+                                       'partners = ["lane"]\nmax_ohm = 1\n',
+                          "no path named lane"),
+    "unknown resistor":  (path_entry("line", "west", "east", 0.1,
+                                     budget='against = "R9"\nfraction = 0.02'),
+                          "no resistor R9"),
+    "no paths":          ("[resistor]\nR1S = 17.1\n", "no [[path]]"),
+    "unparsed":          ("[[path]\n", "unparsed"),
+}
+
+
+@pytest.mark.parametrize("table, message", BAD_TABLES.values(), ids=BAD_TABLES.keys())
+def test_route_table_refused(tmp_path, capsys, table, message):
+    gds, routes = write_route_case(tmp_path, LINE, LINE_ENDS, table)
+    assert message in refused(capsys, gds, routes)
+
+
+def test_script_route_figures_parse(tmp_path):
+    shapes = NPLUS + tie(30) + LINE
+    gds, routes = write_route_case(tmp_path, shapes, LINE_ENDS, LINE_TABLE)
+    result = run_script(gds, "--routes", routes)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout, routes=True)
+    assert figures["lu_b_violations"] == 1
+    assert figures["violations"] == 1
+    assert figures["route_paths"] == 1
+    assert figures["route_violations"] == 0
+    assert ohms(result.stderr)["line"] == pytest.approx(line_ohms(20.0, 1.0), rel=0.02)
