@@ -21,7 +21,7 @@ xdut vdd 0 vss_in 0 rf_in rf_out d1 x cc1_out g2 r2_top vdd_load d2 cc2_in
 
 * Off-core coils
 xl1 rf_in vss_in coil l=3.4n
-xl4 d1 x       coil l=2.35n
+xl4 d1 x       coil l=2.2n
 xl5 cc1_out g2 coil l=0.05n
 xl6 vdd_load r2_top coil l=5.7n
 xl7 d2 cc2_in  coil l=5.0n

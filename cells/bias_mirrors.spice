@@ -26,7 +26,7 @@ xm1r_08 d1r g1r s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
 xm1r_09 d1r g1r s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
 xm1r_10 d1r g1r s1r vss sg13_lv_nmos w=12u l=0.2u ng=4
 xr1s s1r vss vss rppd w=20u l=1.05u   $ about 17.1 ohm, 2 x R_L1
-xr4r d1r xr vss rppd w=17.5u l=0.5u   $ about 11.8 ohm, 2 x R_L4
+xr4r d1r xr vss rppd w=18.7u l=0.5u   $ about 11.1 ohm, 2 x R_L4
 xm2r_01 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
 xm2r_02 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4
 xm2r_03 irep ig2 xr vss sg13_lv_nmos w=10u l=0.2u ng=4

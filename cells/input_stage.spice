@@ -36,7 +36,7 @@ xcg1 g1 vss_in cap_cmim w=40u l=40u   $ 2.4 pF, 17 ohm at 3.9 GHz
 * Source capacitor
 * Adds to Cgs so L1 stays small, because (gm + gmb) R_L1 sets how far M1
 * departs from its replica over the resistor corners.
-xcs rf_in vss_in cap_cmim w=10u l=10u    $ 0.15 pF, centres the match for 0 to 150 fF beyond the core
+xcs rf_in vss_in cap_cmim w=8u l=8u      $ 0.1 pF, centres the match for 0 to 150 fF beyond the core with the drawn rf_in
 
 * First-stage load
 xr1 d1 x vss rppd w=2u l=5.07u    $ about 690 ohm across L4, damps the first-stage peak

@@ -2,6 +2,7 @@
 # lna_core.py    Layout of the UWB LNA core
 # ----------------------------------------------------------------------------
 
+import json
 import math
 import os
 import sys
@@ -38,7 +39,7 @@ RES = {
     "rg4":  (1.0,    40.0),
     "r1d":  (2.0,    1.24),
     "r1s":  (20.0,   1.05),
-    "r4r":  (17.5,   0.5),
+    "r4r":  (18.7,   0.5),
     "rx":   (1.0,    12.5),
     "rd":   (40.0,   0.5),
     "rf":   (10.0,   0.5),
@@ -49,7 +50,7 @@ RES = {
 # name      side (um)  units
 CAP = {
     "cg1":  (40.0,     1),
-    "cs":   (10.0,     1),
+    "cs":   (8.0,      1),
     "c1":   (60.0,     1),
     "cc1":  (38.9,     1),
     "cout": (58.0,     1),
@@ -89,6 +90,9 @@ layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("lna_core")
 
+# Named ends of the routes that the rule script estimates, by metal level
+ENDS = {}
+
 
 def nm(value):
     return int(round(value * 1000))
@@ -100,6 +104,15 @@ def grid(value, step=0.01):
 
 def rect(layer, x1, y1, x2, y2):
     top.shapes(layout.layer(*layer)).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def end(name, metal, x1, y1, x2, y2):
+    """Record a box as part of a named route end."""
+    box = [round(min(x1, x2), 3), round(min(y1, y2), 3), round(max(x1, x2), 3), round(max(y1, y2), 3)]
+    entry = ENDS.setdefault(name, {"metal": metal, "boxes": []})
+    if entry["metal"] != metal:
+        raise ValueError(f"end {name} spans Metal{entry['metal']} and Metal{metal}")
+    entry["boxes"].append(box)
 
 
 def label(metal, name, x, y):
@@ -205,9 +218,13 @@ def draw_unit(name, nets, x, lines, tap_top):
         return
     for k, sx in enumerate(strips):
         net = nets["s"] if k % 2 == 0 else nets["d"]
+        terminal = f"{nets['tag']}.{'source' if k % 2 == 0 else 'drain'}"
         cx = x + sx
         if net == "vss":
-            rect(METAL[1], cx - 0.08, tap_top - 0.1, cx + 0.08, base + 0.1)
+            # 0.6 um below the device keeps 0.25 mA inside 0.5 mA/um of Metal1
+            rect(METAL[1], cx - 0.08, base - 0.5, cx + 0.08, base + 0.1)
+            rect(METAL[1], cx - 0.3, tap_top - 0.1, cx + 0.3, base - 0.3)
+            end(terminal, 1, cx - 0.3, tap_top - 0.1, cx + 0.3, base - 0.3)
             continue
         y1, y2 = lines[net]
         if y2 < base:
@@ -215,6 +232,7 @@ def draw_unit(name, nets, x, lines, tap_top):
         else:
             rect(METAL[1], cx - 0.08, base + height - 0.1, cx + 0.08, y2)
         via_pad(cx, y1, y2)
+        end(terminal, 1, cx - 0.145, y1, cx + 0.145, y2)
     y1, y2 = lines[nets["g"]]
     for cx in pads:
         rect(METAL[1], cx - 0.08, gate_top + 0.2, cx + 0.08, y2)
@@ -292,9 +310,16 @@ def array(x0, y0, rows, straps):
             if net in boxes:
                 sx1, _, sx2, _ = boxes[net]
                 x1, x2 = min(x1, sx1), max(x2, sx2)
-                cuts(3, sx1, y1, sx2, y2)
+                if net in MATCHED:
+                    middle = (y1 + y2) / 2
+                    cuts(3, sx1, middle - 0.145, sx2, middle + 0.145)
+                else:
+                    cuts(3, sx1, y1, sx2, y2)
             rect(METAL[2], x1, y1, x2, y2)
-    return boxes, (at["left"], y0, at["right"], top_edge)
+    frames = [frame for _, frame, _ in placed]
+    for frame in frames:
+        frame["left"], frame["right"] = left, right
+    return boxes, (at["left"], y0, at["right"], top_edge), frames
 
 
 # ----------------------------------------------------------------------------
@@ -344,15 +369,15 @@ def plate_stack(x, y, size=3.0):
 # Arrays
 # ----------------------------------------------------------------------------
 
-def unit(device, gate, drain, source):
-    return device, {"g": gate, "d": drain, "s": source}
+def unit(device, gate, drain, source, tag):
+    return device, {"g": gate, "d": drain, "s": source, "tag": tag}
 
 
-M1, M1R, M1D, M1X = unit("m1", "g1", "d1", "rf_in"), unit("m1", "g1r", "d1r", "s1r"), unit("m1d", "itrim", "itrim", "s1d"), ("m1", None)
-MSW, MPD = unit("msw", "trim_en", "g1r", "itrim"), unit("mpd", "trim_en_b", "g1r", "vss")
-M2, M2R, M2D, M2X = unit("m2", "g2", "d2", "x"), unit("m2", "ig2", "irep", "xr"), unit("m2d", "ig2", "ig2", "xd"), ("m2", None)
-M4 = unit("m4", "g4", "vdd", "s4")
-M5, M5D, M5X = unit("m5", "ibuf", "s4", "vss_out"), unit("m5d", "ibuf", "ibuf", "vss"), ("m5", None)
+M1, M1R, M1D, M1X = unit("m1", "g1", "d1", "rf_in", "M1"), unit("m1", "g1r", "d1r", "s1r", "M1R"), unit("m1d", "itrim", "itrim", "s1d", "M1D"), ("m1", None)
+MSW, MPD = unit("msw", "trim_en", "g1r", "itrim", "MSW"), unit("mpd", "trim_en_b", "g1r", "vss", "MPD")
+M2, M2R, M2D, M2X = unit("m2", "g2", "d2", "x", "M2"), unit("m2", "ig2", "irep", "xr", "M2R"), unit("m2d", "ig2", "ig2", "xd", "M2D"), ("m2", None)
+M4 = unit("m4", "g4", "vdd", "s4", "M4")
+M5, M5D, M5X = unit("m5", "ibuf", "s4", "vss_out", "M5"), unit("m5d", "ibuf", "ibuf", "vss", "M5D"), ("m5", None)
 
 
 # Common-centroid patterns: A main device, B replica, D reference at the
@@ -376,25 +401,43 @@ def centroid(pattern, units, counts):
     return [[units[key] for key in row] for row in pattern]
 
 
-INPUT_BELOW = [("rf_in", 1.0, 1.2), ("s1r", 0.5), ("s1d", 0.5)]
-INPUT_ABOVE = [("d1", 1.0, 1.2), ("g1", 0.5), ("g1r", 0.5), ("itrim", 0.5), ("d1r", 0.5)]
-INPUT_ROWS = [(units, INPUT_BELOW, INPUT_ABOVE)
-              for units in centroid(INPUT_PATTERN, {"A": M1, "B": M1R, "D": M1D, "X": M1X}, INPUT_UNITS)]
-INPUT_ROWS.append(([MSW, MPD], [("itrim", 0.5)], [("trim_en", 0.5), ("trim_en_b", 0.5), ("g1r", 0.5)]))
-INPUT_STRAPS = {"rf_in": ("left", 2.0), "g1": ("right", 0.6), "g1r": ("right", 0.6), "trim_en": ("right", 0.6),
-                "trim_en_b": ("right", 0.6), "itrim": ("right", 0.6), "s1d": ("right", 0.6), "s1r": ("right", 0.6),
-                "d1r": ("right", 0.6), "d1": ("right", 2.0)}
+# Each main line and its replica line meet their straps on one row of cuts,
+# and the replica's straps are half as wide, so its cut count and strap
+# resistance are twice M1's per unit of current.
+MATCHED = {"rf_in", "s1r", "d1", "d1r", "x", "xr"}
 
-GAIN_BELOW = [("d2", 1.0, 1.2), ("irep", 0.5)]
-GAIN_ABOVE = [("g2", 0.8, 1.2), ("ig2", 0.5, 1.2), ("x", 1.0), ("xr", 0.5), ("xd", 0.5)]
+# The signal lines rf_in, d1 and x are 1.8 um wide, d2 1.5 um, and their
+# straps 6 um: an outer row of M1 carries 8 of its 20 units' current, up to
+# 1.6 mA at 85 C, within the route budget of 1 mA/um on Metal2. Wider lines
+# cut the extracted route resistance but added enough capacitance on d1, x
+# and rf_in to cost the capacitance-only core 2 dB of S21 at the band edges.
+# The replica lines are half as wide, for half the current, and its straps a
+# little over half, which the route check's drain pair sets.
+# Only the middle row holds M1D, so only it has an s1d line. It is wide
+# because it runs out to R1D in the left column.
+INPUT_BELOW = [("rf_in", 1.8, 1.2), ("s1r", 0.9)]
+INPUT_BELOW_D = INPUT_BELOW + [("s1d", 3.0)]
+INPUT_ABOVE = [("d1", 1.8, 1.2), ("g1", 0.5), ("g1r", 0.5), ("itrim", 0.5), ("d1r", 0.9)]
+INPUT_ROWS = [(units, INPUT_BELOW_D if row == 1 else INPUT_BELOW, INPUT_ABOVE)
+              for row, units in enumerate(centroid(INPUT_PATTERN, {"A": M1, "B": M1R, "D": M1D, "X": M1X}, INPUT_UNITS))]
+INPUT_ROWS.append(([MSW, MPD], [("itrim", 0.5)], [("trim_en", 0.5), ("trim_en_b", 0.5), ("g1r", 0.5)]))
+INPUT_STRAPS = {"rf_in": ("left", 6.0), "s1r": ("left", 3.0),
+                "g1": ("right", 0.6), "g1r": ("right", 0.6), "trim_en": ("right", 0.6), "trim_en_b": ("right", 0.6),
+                "itrim": ("right", 0.6), "d1": ("right", 6.0), "d1r": ("right", 3.6)}
+
+GAIN_BELOW = [("d2", 1.5, 1.2), ("irep", 0.5)]
+GAIN_ABOVE = [("g2", 0.8, 1.2), ("ig2", 0.5, 1.2), ("x", 1.8), ("xr", 0.9), ("xd", 0.5)]
 GAIN_ROWS = [(units, GAIN_BELOW, GAIN_ABOVE)
              for units in centroid(GAIN_PATTERN, {"A": M2, "B": M2R, "D": M2D, "X": M2X}, GAIN_UNITS)]
-GAIN_STRAPS = {"xd": ("left", 0.6), "xr": ("left", 0.6), "x": ("left", 2.0),
-               "g2": ("right", 1.0), "irep": ("right", 0.6), "ig2": ("right", 0.6), "d2": ("right", 2.0)}
+GAIN_STRAPS = {"xd": ("left", 0.6), "x": ("left", 6.0), "xr": ("left", 3.6),
+               "g2": ("right", 1.0), "irep": ("right", 0.6), "ig2": ("right", 0.6), "d2": ("right", 6.0)}
 
-OUTPUT_ROWS = [([M5X, M5, M5, M5D, M5, M5, M5X], [("vss_out", 1.5)], [("ibuf", 0.5), ("s4", 1.5)]),
-               ([M4], [("s4", 1.5)], [("g4", 0.8), ("vdd", 1.5)])]
-OUTPUT_STRAPS = {"ibuf": ("left", 0.6), "vss_out": ("left", 2.0), "s4": ("right", 2.0), "g4": ("right", 1.0), "vdd": ("right", 2.0)}
+# The follower's 7 mA lines are 10 um wide, within the route budget of 1 mA/um
+# on Metal2 (half the kit's limit) at up to 8 mA with room for crowding.
+# vss_out leaves through a stack over its line, not a strap.
+OUTPUT_ROWS = [([M5X, M5, M5, M5D, M5, M5, M5X], [("vss_out", 10.0)], [("ibuf", 0.5), ("s4", 10.0)]),
+               ([M4], [("s4", 10.0)], [("g4", 0.8), ("vdd", 10.0)])]
+OUTPUT_STRAPS = {"ibuf": ("left", 0.6), "s4": ("right", 8.0), "g4": ("right", 1.0), "vdd": ("right", 10.0)}
 
 
 # ----------------------------------------------------------------------------
@@ -402,7 +445,7 @@ OUTPUT_STRAPS = {"ibuf": ("left", 0.6), "vss_out": ("left", 2.0), "s4": ("right"
 # ----------------------------------------------------------------------------
 
 def column(start, rows, straps):
-    """Place an array whose left extent starts at x = start; returns straps, outline."""
+    """Place an array whose left extent starts at x = start; returns straps, outline, line frames."""
     left, span, right = reach(rows, straps)
     return array(grid(start + left), 1.0, rows, straps)
 
@@ -415,14 +458,43 @@ def down_to_edge(box, name):
     """Run a Metal3 strap to the bottom edge and label it there."""
     rect(METAL[3], box[0], 0, box[2], box[1] + 1)
     label(3, name, strap_x(box), 0.3)
+    end(f"{name}.port", 3, box[0], 0, box[2], 0.6)
 
 
-def to_strap(end, box, y, width=0.6):
-    """From a resistor contact to a strap, on Metal4 at height y."""
-    x1, _, x2, _ = end
-    stack(1, 4, x1, y - width / 2, x2, y + width / 2)
+def land(contact, side, depth, high):
+    """Widen a resistor contact outward into a pad, with metal up to high and every cut between."""
+    x1, y1, x2, y2 = contact
+    if side == "left":
+        x1 = x1 - depth
+    elif side == "right":
+        x2 = x2 + depth
+    elif side == "down":
+        y1 = y1 - depth
+    else:
+        y2 = y2 + depth
+    x1, y1, x2, y2 = grid(x1), grid(y1), grid(x2), grid(y2)
+    stack(1, min(high, 5), x1, y1, x2, y2)
+    # The top metals keep back from the contact, for their wide spacing
+    if high > 5:
+        inset = {"left": (0, 0, -1.2, 0), "right": (1.2, 0, 0, 0), "down": (0, 0, 0, -1.2), "up": (0, 1.2, 0, 0)}[side]
+        box = (x1 + inset[0], y1 + inset[1], x2 + inset[2], y2 + inset[3])
+        for k in range(6, high + 1):
+            rect(METAL[k], *box)
+            cuts(k, *box)
+    return x1, y1, x2, y2
+
+
+def to_strap(pad, box, y, width=0.6):
+    """From a landed resistor end to a strap, on Metal4 at height y."""
+    x1, _, x2, _ = pad
     rect(METAL[4], min(x1, box[0]), y - width / 2, max(x2, box[2]), y + width / 2)
     cuts(4, box[0], y - width / 2, box[2], y + width / 2)
+
+
+def sheet(pad, box):
+    """Join a landed resistor end to the Metal3 strap beside it over the pad's height."""
+    x1, y1, x2, y2 = pad
+    rect(METAL[3], min(x1, box[0]), y1, max(x2, box[2]), y2)
 
 
 def to_tie(end, x):
@@ -435,15 +507,30 @@ def extend(box, y):
     rect(METAL[3], box[0], box[3] - 1, box[2], y)
 
 
+def resistor_ends(name, low, high):
+    end(f"{name}.low", 1, *low)
+    end(f"{name}.high", 1, *high)
+
+
+# Columns beside the arrays (um)
+LEFT_COLUMN = 10.6      # vss strip, R1S and R1D
+MIDDLE = 24.0           # R4R, RX, R1 and the trim_en inverter
+RIGHT_COLUMN = 40.0     # R2, Rg2 and the vdd_load line
+CHANNEL = 28.0          # vdd and vss_out on TopMetal2, Rd between them
+VSS_STRIP = 3.0         # Metal4 vss up the left edge
+VDD_LOAD = 20.0         # TopMetal2 line from Rf down to the vdd_load port
+
+
 def main(path):
     # device band
-    inp, inp_box = column(1.0, INPUT_ROWS, INPUT_STRAPS)
+    inp, inp_box, inp_rows = column(LEFT_COLUMN, INPUT_ROWS, INPUT_STRAPS)
     col1 = inp_box[2] + 1.5
-    gain, gain_box = column(col1 + 22.0, GAIN_ROWS, GAIN_STRAPS)
+    gain, gain_box, gain_rows = column(col1 + MIDDLE, GAIN_ROWS, GAIN_STRAPS)
     col2 = gain_box[2] + 1.5
-    out, out_box = column(col2 + 16.0, OUTPUT_ROWS, OUTPUT_STRAPS)
+    out, out_box, out_rows = column(col2 + RIGHT_COLUMN, OUTPUT_ROWS, OUTPUT_STRAPS)
     col3 = out_box[2] + 1.5
     band_top = max(inp_box[3], gain_box[3], out_box[3])
+    top = inp_box[3]
 
     # capacitor bands
     low = grid(band_top + 14.4)
@@ -451,15 +538,24 @@ def main(path):
     mims = {}
     # Cs keeps a 12 um slot, so retuning it moves nothing else
     for name in ("cs", "cg1", "c1"):
+        if name == "c1":
+            # C1 sits over the x strap, so M2's source bypass has no jog
+            x = max(x, grid(strap_x(gain["x"]) - side("c1") / 2))
         mims[name] = capacitor(name, x, low)
         x = grid(x + max(side(name), CS_SLOT if name == "cs" else 0.0) + MIM_GAP)
-    rect(METAL[5], 0, low - 0.6, x - MIM_GAP + 0.6, low + max(side(n) for n in ("cs", "cg1", "c1")) + 0.6)
+    # vss_in plates: Cs and Cg1 on one sheet, C1 on its own, joined by a
+    # 10 um bridge, since Metal5 wider than 30 um needs slits
+    tall = max(side(n) for n in ("cs", "cg1", "c1"))
+    rect(METAL[5], 0, low - 0.6, mims["cg1"][2] + 0.6, low + tall + 0.6)
+    rect(METAL[5], mims["cg1"][2], low - 0.6, mims["c1"][0], low + 10.0)
+    rect(METAL[5], mims["c1"][0] - 0.6, low - 0.6, mims["c1"][2] + 0.6, low + tall + 0.6)
     for name in ("cc1", "cc2", "cout"):
         x = grid(x + 5.0)
         mims[name] = capacitor(name, x, low)
         x = grid(x + side(name) + MIM_GAP)
     right = x - MIM_GAP + 0.6
-    width = right + 5.0
+    channel = right
+    width = grid(max(channel + CHANNEL, col3 + 4.0))
     high = grid(low + max(side(n) for n in mims) + 8.0)
     s = side("cd1")
     for row in range(2):
@@ -473,56 +569,91 @@ def main(path):
     rect(METAL[5], 1.0, high - 0.6, 1.6 + s + 0.6, mims["cg2", 1][3] + 0.6)
     height = mims["cd", 1, 0][3] + 4.0
 
-    # rf_in and vss_in
+    # vss up the left edge, labelled where R1S returns
+    rect(METAL[4], 0.0, 0.0, VSS_STRIP, high + 2.0)
+    stack(1, 4, 0.0, 1.0, VSS_STRIP, 1.6)
+    stack(4, 5, 0.0, high - 0.6, 0.8, high + 2.0)
+    rect(METAL[5], 0.0, high - 0.6, 1.6, high + 2.0)
+
+    # R1S beside the top of the s1r strap, far end on the vss strip
+    s1r = inp["s1r"]
+    y = grid(top - RES["r1s"][0])
+    far, near = resistor("r1s", 5.0, y, turned=True)
+    resistor_ends("R1S", far, near)
+    pad = land(near, "right", s1r[0] - 0.4 - near[2], 3)
+    sheet(pad, s1r)
+    land(far, "left", far[0], 4)
+    # The vss pin sits 10 um down the strip from R1S, where the replica's
+    # source route reads twice M1's from its sources to the rf_in pin
+    label(4, "vss", 1.5, y - 9.7)
+    end("vss.port", 4, 0.0, y - 10.2, VSS_STRIP, y - 9.2)
+
+    # R1D on the middle row's s1d line, far end on the vss strip
+    y1, y2 = inp_rows[1]["s1d"]
+    middle = (y1 + y2) / 2
+    far, near = resistor("r1d", 3.5, grid(middle - RES["r1d"][0] / 2), turned=True)
+    resistor_ends("R1D", far, near)
+    stack(1, 2, near[0], y1, near[2] + 3.0, y2)
+    rect(METAL[2], near[0], y1, inp_rows[1]["left"] + 1.0, y2)
+    stack(1, 4, 0.0, y1, far[2], y2)
+
+    # rf_in and vss_in side by side on the left edge, above R1S
     rf_in = inp["rf_in"]
-    rect(METAL[3], 0, 20, rf_in[2], 24)
-    label(3, "rf_in", 0.5, 22)
+    # 10 um tall: a 3 um stub was 0.44 ohm, a quarter of M1's source route
+    rect(METAL[3], 0, top + 1.0, rf_in[2], top + 11.0)
+    # Metal4 doubles the stub and the strap's corner, clear of the vss strip
+    stack(3, 4, VSS_STRIP + 0.6, top + 1.0, rf_in[2], low - 7.5)
+    stack(3, 4, rf_in[0], top - 4.0, rf_in[2], top + 0.5)
+    rect(METAL[4], rf_in[0], top - 4.0, rf_in[2], top + 1.0)
+    label(3, "rf_in", 0.5, top + 6.0)
+    end("rf_in.port", 3, 0.0, top + 1.0, 0.6, top + 11.0)
     extend(rf_in, low - 4.0)
-    plate_stack(strap_x(rf_in), low - 5.0)
-    rect(METAL[6], rf_in[0] - 0.5, low - 6.5, rf_in[2] + 0.5, low + 4.0)
-    label(5, "vss_in", 0.3, low + 10)
+    # rf_in reaches Cs by a TopMetal1 jog under the band, clear of Cg1
+    stack(3, 6, rf_in[0], low - 6.5, rf_in[2], low - 3.5)
+    cs = mims["cs"]
+    rect(METAL[6], cs[0] + 4.0, low - 6.5, rf_in[2] + 0.5, low - 3.5)
+    rect(METAL[6], cs[0] + 4.0, low - 6.5, cs[0] + 7.0, low + 4.0)
+    rect(METAL[5], 0, top + 5.0, 4.0, low)
+    label(5, "vss_in", 0.5, top + 12.5)
 
     # g1, Rg1 and itrim
     g1 = inp["g1"]
     extend(g1, low - 4.0)
+    # g1 reaches Cg1 by a TopMetal1 jog under the band, clear of C1
     plate_stack(strap_x(g1), low - 5.0)
-    rect(METAL[6], g1[0] - 1.0, low - 6.5, g1[2] + 1.0, low + 4.0)
+    cg1 = mims["cg1"]
+    rect(METAL[6], cg1[2] - 7.0, low - 6.5, g1[2] + 1.0, low - 3.5)
+    rect(METAL[6], cg1[2] - 7.0, low - 6.5, cg1[2] - 4.0, low + 4.0)
     g1_end, itrim_end = resistor("rg1", col1, band_top + 2.4, turned=True)
     yr = band_top + 2.65
-    to_strap(g1_end, g1, yr)
+    to_strap(land(g1_end, "left", 0.6, 4), g1, yr)
     extend(inp["itrim"], yr + 2.3)
-    to_strap(itrim_end, inp["itrim"], yr + 2.0)
-    stack(1, 4, *itrim_end)
-    rect(METAL[4], itrim_end[0], itrim_end[1], itrim_end[2], yr + 2.3)
+    pad = land(itrim_end, "right", 0.6, 4)
+    to_strap(pad, inp["itrim"], yr + 2.0)
+    rect(METAL[4], pad[0], pad[1], pad[2], yr + 2.3)
 
-    # column between input and gain arrays
-    body = col1 + 1.5
-    tie_left, tie_right = body + 2.3, gain["x"][0] - 2.5
-    tap_strip(tie_left, 5.0, tie_left + TAP, 31.0)
-    tap_strip(tie_right, 1.5, tie_right + TAP, 9.0)
-    end, far = resistor("rx", body, 2.0, turned=True)
-    to_strap(end, gain["xd"], 2.5)
-    to_tie(far, tie_right)
-    end, far = resistor("r1d", body, 5.5, turned=True)
-    to_strap(end, inp["s1d"], 6.5)
-    to_tie(far, tie_left)
-    y = 10.0
-    end, far = resistor("r1s", body, y, turned=True)
-    to_strap(end, inp["s1r"], y + RES["r1s"][0] / 2)
-    to_tie(far, tie_left)
-    y = grid(y + RES["r1s"][0] + 2.0)
-    end, far = resistor("r4r", body, y, turned=True)
-    to_strap(end, inp["d1r"], y + RES["r4r"][0] / 2)
-    to_strap(far, gain["xr"], y + RES["r4r"][0] / 2)
-    y = grid(y + RES["r4r"][0] + 2.0)
-    end, far = resistor("r1", body, y, turned=True)
-    to_strap(end, inp["d1"], y + 1.0, 1.0)
-    extend(gain["x"], low - 4.0)
-    to_strap(far, gain["x"], y + 1.0, 1.0)
+    # R4R across the bottom of the middle column, on the replica straps
+    d1r, xr = inp["d1r"], gain["xr"]
+    x = grid((d1r[2] + xr[0]) / 2 - RES["r4r"][1] / 2)
+    low_end, high_end = resistor("r4r", x, 2.4, turned=True)
+    resistor_ends("R4R", low_end, high_end)
+    sheet(land(low_end, "left", low_end[0] - d1r[2] - 0.5, 3), d1r)
+    sheet(land(high_end, "right", xr[0] - 0.5 - high_end[2], 3), xr)
+
+    # rest of the middle column
+    tie = grid(xr[0] - 1.6 - TAP)
+    tap_strip(tie, 24.5, tie + TAP, 43.0)
+    rect(METAL[1], tie, 24.5, gain_rows[0]["left"] - 1.0, 25.1)
+    rx_end, rx_far = resistor("rx", col1 + 1.5, 26.5, turned=True)
+    to_strap(land(rx_end, "left", 0.6, 4), gain["xd"], 27.0)
+    to_tie(land(rx_far, "right", 0.3, 1), tie)
+    r1_end, r1_far = resistor("r1", col1 + 1.5, 29.5, turned=True)
+    to_strap(land(r1_end, "left", 0.6, 4), inp["d1"], 30.5, 1.0)
+    to_strap(land(r1_far, "right", 0.6, 4), gain["x"], 30.5, 1.0)
 
     # trim_en inverter
     inverter = library_cell("sg13g2_inv_1")
-    ix, iy = grid(body + 8.5), 12.0
+    ix, iy = grid(col1 + 6.0), 34.0
     place(inverter, ix, iy)
     stack(1, 4, ix + 0.27, iy + 1.485, ix + 0.67, iy + 1.885)
     stack(1, 4, ix + 0.82, iy + 2.6, ix + 1.12, iy + 3.2)
@@ -530,21 +661,25 @@ def main(path):
     cuts(4, inp["trim_en"][0], iy + 1.385, inp["trim_en"][2], iy + 1.985)
     rect(METAL[4], inp["trim_en_b"][0], iy + 2.6, ix + 1.12, iy + 3.2)
     cuts(4, inp["trim_en_b"][0], iy + 2.6, inp["trim_en_b"][2], iy + 3.2)
-    rect(METAL[1], tie_left, iy - 0.2, ix + 0.5, iy + 0.2)
+    rect(METAL[1], ix + 0.5, iy - 0.2, tie + TAP, iy + 0.2)
     stack(1, 5, ix + 0.2, iy + 3.56, ix + 1.2, iy + 4.0)
     vdd = out["vdd"]
     rect(METAL[5], ix + 0.2, iy + 3.5, vdd[2], iy + 4.06)
     stack(3, 5, vdd[0], iy + 3.5, vdd[2], iy + 4.06)
 
     # x to C1, d1 to Cc1
-    plate_stack(strap_x(gain["x"]), low - 5.0)
+    # strap-wide stacks into the plates: a 3 um stack alone was 0.6 ohm
+    stack(3, 6, gain["x"][0], low - 6.5, gain["x"][2], low - 2.5)
+    extend(gain["x"], low - 4.0)
     rect(METAL[6], gain["x"][0] - 0.5, low - 6.5, gain["x"][2] + 0.5, low + 4.0)
     d1 = inp["d1"]
     extend(d1, low - 7.0)
     cc1 = mims["cc1"]
-    rect(METAL[4], d1[0], low - 8.0, cc1[0] + 6.5, low - 7.0)
-    cuts(4, d1[0], low - 8.0, d1[2], low - 7.0)
-    stack(4, 6, cc1[0] + 3.5, low - 8.0, cc1[0] + 6.5, low - 3.5)
+    # 4 um of Metal5, clear of the ig2 line on Metal4 and the plate stacks;
+    # the stack on the strap keeps above the Rg1 links on Metal4
+    stack(3, 5, d1[0], low - 8.8, d1[2], low - 7.0)
+    rect(METAL[5], d1[0], low - 14.0, cc1[0] + 6.5, low - 7.0)
+    stack(5, 6, cc1[0] + 3.5, low - 14.0, cc1[0] + 6.5, low - 3.5)
     rect(METAL[6], cc1[0] + 3.5, low - 8.0, cc1[0] + 6.5, low + 4.0)
 
     # ig2 up to Cg2
@@ -561,15 +696,28 @@ def main(path):
     rect(METAL[6], cg2[0] + 20.0, high - 6.0, cg2[0] + 23.0, high + 4.0)
     rect(METAL[6], cg2[0] + 10.0, cg2[3] - 4.0, cg2[0] + 20.0, cg2[3] + MIM_GAP + 4.0)
 
-    # column between gain and output arrays
-    g2_end, ig2_end = resistor("rg2", col2 + 1.0, 5.0)
-    to_strap(g2_end, gain["g2"], g2_end[1] + 0.15)
-    to_strap(ig2_end, ig2, ig2_end[1] + 0.15)
-    d2_end, top_end = resistor("r2", col2 + 4.0, 28.0, turned=True)
-    to_strap(d2_end, gain["d2"], 33.0, 1.0)
-    stack(1, 3, *top_end)
-    rect(METAL[3], top_end[0], 0, top_end[2], top_end[3])
-    label(3, "r2_top", (top_end[0] + top_end[2]) / 2, 0.3)
+    # R2 at the bottom of the right column: d2 strap on one side, r2_top down to the edge
+    d2 = gain["d2"]
+    x = grid(d2[2] + 0.5 + 3.0 + 0.43)
+    d2_end, top_end = resistor("r2", x, 2.4, turned=True)
+    resistor_ends("R2", d2_end, top_end)
+    sheet(land(d2_end, "left", d2_end[0] - d2[2] - 0.5, 3), d2)
+    pad = land(top_end, "right", 5.0, 3)     # 5 um keeps 4 mA under 1 mA/um
+    rect(METAL[3], pad[0], 0, pad[2], pad[3])
+    label(3, "r2_top", strap_x(pad), 0.3)
+    end("r2_top.port", 3, pad[0], 0, pad[2], 0.6)
+    load_x = grid(pad[2] + 2.0)
+
+    # Rg2 above R2
+    g2_end, ig2_end = resistor("rg2", col2 + 1.0, 16.0)
+    low_pad = land(g2_end, "down", 0.6, 4)
+    to_strap(low_pad, gain["g2"], low_pad[1] + 0.3)
+    high_pad = land(ig2_end, "up", 0.6, 4)
+    to_strap(high_pad, ig2, high_pad[3] - 0.3)
+    # Metal4 doubles the d2 strap for the stack's 3 mA from R2, in three
+    # pieces between the Rg2 links that cross it on Metal4
+    for y1, y2 in ((d2[1], low_pad[1] - 0.6), (low_pad[1] + 1.2, high_pad[3] - 1.2), (high_pad[3] + 0.6, d2[3])):
+        stack(3, 4, d2[0], y1, d2[2], y2)
 
     # Cc1 bottom plate to cc1_out, Cc2 to cc2_in and g4
     x1 = grid(cc1[2] - 7.0)
@@ -582,34 +730,46 @@ def main(path):
     label(6, "cc2_in", cc2[0] + 2.5, 0.5)
     g4 = out["g4"]
     x1 = grid(cc2[2] - 7.0)
-    rect(METAL[5], x1, low - 11.0, x1 + 3.0, low)
-    stack(4, 5, x1, low - 11.0, x1 + 3.0, low - 9.5)
-    rect(METAL[4], x1, low - 11.0, g4[2], low - 9.5)
-    extend(g4, low - 9.5)
-    cuts(4, g4[0], low - 11.0, g4[2], low - 9.5)
+    # Cc2 to the follower's gate on Metal4 and Metal5 side by side, because
+    # series resistance here damps the L7 resonance of the gate
+    rect(METAL[5], x1, low - 12.0, x1 + 4.0, low)
+    stack(4, 5, x1, low - 12.0, x1 + 4.0, low - 9.5)
+    rect(METAL[4], x1, low - 12.0, g4[2], low - 9.5)
+    rect(METAL[5], x1, low - 11.0, g4[2], low - 7.0)
+    extend(g4, low - 7.0)
+    stack(3, 5, g4[0], low - 12.0, g4[2], low - 7.0)
     g4_end, vdd_end = resistor("rg4", col3 + 1.0, 3.0)
-    to_strap(g4_end, g4, g4_end[1] + 0.15)
+    to_strap(land(g4_end, "down", 0.6, 4), g4, g4_end[1] - 0.3)
+    rg4_pad = land(vdd_end, "up", 0.6, 4)
+    to_strap(rg4_pad, vdd, rg4_pad[3] - 0.3)
 
     # s4 to Cout, rf_out
     s4 = out["s4"]
     extend(s4, low - 3.5)
-    plate_stack(s4[0] + 0.5, low - 5.0)
-    rect(METAL[6], s4[0] - 1.0, low - 6.5, s4[0] + 2.0, low + 4.0)
+    # Metal4 doubles the s4 strap between the sink's and the follower's lines
+    stack(3, 4, s4[0], out_rows[0]["s4"][0], s4[2], out_rows[1]["s4"][1])
+    # s4 reaches Cout by a TopMetal1 jog under the band
+    stack(3, 6, s4[0], low - 6.5, s4[2], low - 3.5)
     cout = mims["cout"]
+    rect(METAL[6], cout[2] - 7.0, low - 6.5, s4[2], low - 3.5)
+    rect(METAL[6], cout[2] - 7.0, low - 6.5, cout[2] - 4.0, low + 4.0)
     rect(METAL[5], cout[2], low + 20.0, width, low + 30.0)
     label(5, "rf_out", width - 0.5, low + 25.0)
 
-    # vdd
-    extend(vdd, vdd_end[3] + 2.0)
-    stack(1, 4, *vdd_end)
-    rect(METAL[4], vdd_end[0], vdd_end[1], vdd_end[2], vdd_end[3] + 2.0)
-    rect(METAL[4], vdd[0], vdd_end[3] + 1.0, width - 1.0, vdd_end[3] + 2.0)
-    cuts(4, vdd[0], vdd_end[3] + 1.0, vdd[2], vdd_end[3] + 2.0)
-    rect(METAL[4], width - 4.0, vdd_end[3] + 1.0, width - 1.0, high - 2.0)
-    stack(4, 6, width - 4.0, high - 5.0, width - 1.0, high - 2.0)
-    corner = mims["cd", 0, 0]
-    rect(METAL[6], width - 4.0, high - 5.0, width - 1.0, high + 6.0)
-    rect(METAL[6], corner[2] - 6.0, high + 3.0, width - 1.0, high + 6.0)
+    # vdd down the channel on TopMetal2, then on TopMetal1 under the vss_out
+    # strip to the follower's strap, above Rg4's pad
+    strip = (channel + 1.0, channel + 10.0)
+    # The feed keeps 1.9 um below the s4 jog to Cout on TopMetal1
+    y_feed = grid(max(out_box[3] + 1.0, rg4_pad[3] + 1.0))
+    feed_top = min(y_feed + 6.0, low - 8.4)
+    extend(vdd, feed_top)
+    stack(3, 6, vdd[0], y_feed, vdd[2], feed_top)
+    rect(METAL[6], strip[0], y_feed, vdd[2], feed_top)
+    cuts(7, strip[0], y_feed, strip[1], feed_top)
+    rect(METAL[7], strip[0], y_feed, strip[1], height - 8.0)
+    cd = mims["cd", 1, 0]
+    rect(METAL[6], cd[2] - 6.0, height - 18.0, strip[1], height - 8.0)
+    cuts(7, strip[0], height - 18.0, strip[1], height - 8.0)
     for row in range(2):
         a, b = mims["cd", row, 0], mims["cd", row, 1]
         rect(METAL[6], b[2] - 2.0, a[1] + 10.0, a[0] + 2.0, a[1] + 20.0)
@@ -618,25 +778,32 @@ def main(path):
     a = mims["cd", 1, 0]
     rect(METAL[6], a[0] + 10.0, a[3] - 2.0, a[0] + 20.0, height)
     label(6, "vdd", a[0] + 15.0, height - 0.5)
+    end("vdd.port", 6, a[0] + 10.0, height - 1.0, a[0] + 20.0, height)
 
-    # decap damping through gap C
-    vss_out, ibuf = out["vss_out"], out["ibuf"]
-    gap_c = grid(mims["cout"][0] - 3.6)
-    extend(vss_out, band_top + 1.0)
-    rect(METAL[4], vss_out[0], band_top + 0.2, gap_c + 0.5, band_top + 1.0)
-    cuts(4, vss_out[0], band_top + 0.2, vss_out[2], band_top + 1.0)
-    cuts(4, gap_c - 0.5, band_top + 0.2, gap_c + 0.5, band_top + 1.0)
-    rd_low, rd_high = resistor("rd", gap_c + 3.0, high - 5.0)
-    rect(METAL[3], gap_c - 0.5, band_top + 0.2, gap_c + 0.5, rd_low[3])
-    stack(1, 5, *rd_high)
-    rect(METAL[5], rd_high[0], rd_high[1], rd_high[2], high)
-    stack(1, 2, *rd_low)
-    rect(METAL[2], gap_c - 0.5, rd_low[1], rd_low[0] + 1.0, rd_low[3])
-    cuts(3, gap_c - 0.5, rd_low[1], gap_c + 0.5, rd_low[3])
+    # vss_out from the sink's line up the outer channel strip to Rd
+    y1, y2 = out_rows[0]["vss_out"]
+    sink = (out_rows[0]["left"] - 0.5, y1, out_rows[0]["right"] + 0.5, y2)
+    stack(2, 7, *sink)
+    outer = (channel + 15.0, channel + CHANNEL)
+    rect(METAL[7], sink[0], y1, outer[1], y1 + 28.0)
+    rect(METAL[7], outer[0], y1, outer[1], high + 44.0)
+    # The vss_out pin sits at the strip's top, where M5's source route reads
+    # a 35th of its diode's
+    label(7, "vss_out", outer[1] - 1.0, high + 43.0)
+    end("vss_out.port", 7, outer[1] - 2.0, high + 42.0, outer[1], high + 44.0)
+
+    # Rd between the Cd bottom plates and vss_out, under the two strips
+    x = grid(channel + 12.0)
+    dmid_end, low_end = resistor("rd", x, high, turned=True)
+    resistor_ends("Rd", dmid_end, low_end)
+    land(dmid_end, "left", dmid_end[0] - right + 0.6, 5)
+    end("dmid.plates", 5, right - 0.6, high - 0.6, right, mims["cd", 1, 0][3] + 0.6)
+    land(low_end, "right", 8.0, 7)
 
     # ibuf to Cb5 through gap B
+    ibuf = out["ibuf"]
     cb5 = mims["cb5"]
-    gap_b = grid(cc1[2] + 3.6)
+    gap_b = grid(cc1[2] + 2.0)     # clear of the ig2 strap below the gap
     extend(ibuf, band_top + 2.0)
     rect(METAL[4], gap_b - 0.5, band_top + 1.4, ibuf[2], band_top + 2.0)
     cuts(4, ibuf[0], band_top + 1.4, ibuf[2], band_top + 2.0)
@@ -656,39 +823,47 @@ def main(path):
     # L6 supply filter, Rf from vdd and Cf on the vss plates of Cg2 and Cb5
     cf = mims["cf"] = capacitor("cf", cb5[0], high + 32.0)
     rect(METAL[5], cg2[2] - 0.6, cf[1] - 0.6, cf[0] + 2.0, cf[3] + 0.6)
-    rect(METAL[6], cf[0] + 8.0, cf[3] - 4.0, cf[0] + 11.0, height)
-    label(6, "vdd_load", cf[0] + 9.5, height - 0.5)
+    rect(METAL[6], cf[0] + 8.0, cf[3] - 4.0, cf[0] + 11.0, cf[3] + 8.0)
     fy = grid(cf[3] + 10.0)
     load_end, supply_end = resistor("rf", grid(cf[2] - 8.0), fy, turned=True)
-    pad = (load_end[0] - 2.5, fy + 3.0, load_end[0] - 0.5, fy + 5.0)
-    rect(METAL[1], pad[0], pad[1], load_end[2], pad[3])
-    stack(1, 6, *pad)
-    rect(METAL[6], pad[0], cf[3] - 3.0, pad[2], pad[3])
-    pad = (supply_end[2] + 0.5, fy + 3.0, supply_end[2] + 2.5, fy + 5.0)
-    rect(METAL[1], supply_end[0], pad[1], pad[2], pad[3])
-    stack(1, 6, *pad)
+    resistor_ends("Rf", load_end, supply_end)
+    pad = land(load_end, "left", 12.0, 7)
+    rect(METAL[6], cf[0] + 8.0, cf[3] - 4.0, pad[2] - 1.2, cf[3] + 8.0)
+    rect(METAL[6], cf[0] + 8.0, cf[3] + 4.0, pad[2] - 1.2, pad[3])
+    # the supply pad keeps 2 um from the Cd bottom plates on Metal5
+    pad = land(supply_end, "right", 9.0, 6)
     rect(METAL[6], pad[0], pad[1], mims["cd", 1, 1][0] + 2.0, pad[3])
+
+    # vdd_load on TopMetal2 from Rf down to the bottom edge beside r2_top
+    load = ENDS["Rf.low"]["boxes"][0]
+    top_y = grid(load[3])
+    rect(METAL[7], load[0] - 12.0, fy - 4.0, load[0], top_y)
+    rect(METAL[7], load[0] - 12.0, high - 8.0 - VDD_LOAD, load_x + VDD_LOAD, high - 8.0)
+    rect(METAL[7], load[0] - 12.0, high - 8.0 - VDD_LOAD, load[0] - 12.0 + VDD_LOAD, fy)
+    rect(METAL[7], load_x, 0, load_x + VDD_LOAD, high - 8.0)
+    label(7, "vdd_load", load_x + VDD_LOAD / 2, 0.5)
+    end("vdd_load.port", 7, load_x, 0, load_x + VDD_LOAD, 1.0)
 
     # vss bus along the bottom tie strips
     # Every tie ring and local tie reaches the labelled vss in metal, because a
     # path through the substrate alone is open to LVS and resistive in use.
     rect(METAL[1], 0.0, 1.0, out_box[2], 1.6)
-    rect(METAL[1], tie_left + 0.05, 1.0, tie_left + TAP - 0.05, 5.0)
-
-    # vss up the left edge to the plates of Cg2 and Cb5
-    stack(1, 4, 0.0, 1.0, 0.8, 1.6)
-    rect(METAL[4], 0.0, 1.0, 0.8, high + 2.0)
-    stack(4, 5, 0.0, high - 0.6, 0.8, high + 2.0)
-    rect(METAL[5], 0.0, high - 0.6, 1.6, high + 2.0)
+    bus_end = grid(out_box[0] - 2.0)
+    stack(1, 5, bus_end - 8.0, 1.0, bus_end, 1.6)
+    rect(METAL[5], 0.0, 0.0, bus_end, 5.0)
+    stack(4, 5, 0.0, 0.0, VSS_STRIP, 5.0)
 
     # bottom-edge ports
-    for block, names in ((inp, ("itrim", "trim_en", "d1")), (gain, ("x", "g2", "d2", "ig2", "irep")), (out, ("ibuf", "vss_out"))):
+    for block, names in ((inp, ("itrim", "trim_en", "d1")), (gain, ("x", "g2", "d2", "ig2", "irep")), (out, ("ibuf",))):
         for name in names:
             down_to_edge(block[name], name)
-    label(1, "vss", 10.0, 1.3)
 
     print(f"lna_core: {width:.1f} x {height:.1f} um")
     layout.write(path)
+    names = {k: ("TopMetal" + str(k - 5) if k > 5 else f"Metal{k}") for k in range(1, 8)}
+    ends = {name: {"metal": names[entry["metal"]], "boxes": entry["boxes"]} for name, entry in sorted(ENDS.items())}
+    with open(os.path.splitext(path)[0] + ".ends.json", "w") as stream:
+        json.dump({"cell": "lna_core", "ends": ends}, stream, indent=1)
 
 
 if __name__ == "__main__":
