@@ -11,9 +11,9 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-CORNERS  := tt ss_cold ss_hot ff_cold
+CORNERS  := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all rtl layout test unit signoff sim review pad coil-dc code-tie trim-100 crossings iip3-sweep plots clean
+.PHONY: all rtl layout test unit signoff sim review review-rc pad coil-dc code-tie trim-100 crossings iip3-sweep plots clean
 
 all: rtl
 
@@ -95,7 +95,21 @@ review: rtl gate-level layout
 # Runs of the design review, each into its own folder under build/review
 REVIEW   := signoff/review.toml
 CROSSING := ss_cold_high,ff_hot_low,ss_fast_passives_hot,ss_fast_passives_cold,ff_slow_passives_cold,ff_slow_passives_hot
-ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold
+ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+# The same benches with the routes' resistance: a copy of the configuration
+# with parasitics = "rc" on lna_core, since the sign-off extracts capacitance
+# only. A missed row here is a finding to record, so each run goes on after
+# one.
+RC_CONFIG := $(BUILD)/review/uwb_lna_rc.toml
+review-rc: rtl gate-level layout
+	mkdir -p $(BUILD)/review
+	sed 's|^layout    = "build/gds/lna_core.gds"|&\nparasitics = "rc"|' $(ROOT)/$(CONFIG) > $(RC_CONFIG)
+	grep -q '^parasitics = "rc"' $(RC_CONFIG)
+	-cd $(ROOT) && $(SIGNOFF) sim $(RC_CONFIG) replica_ratio --corner $(ALL_CORNERS) --out $(BUILD)/review/rc_ratio
+	-cd $(ROOT) && $(SIGNOFF) sim $(RC_CONFIG) sparam noise --corner tt,ss_hot --out $(BUILD)/review/rc_small_signal
+	-cd $(ROOT) && $(SIGNOFF) sim $(RC_CONFIG) trim --samples 0 --corner tt,ss_cold,ff_cold --at temp=27 \
+	    --at vdd=1.08,1.32 --out $(BUILD)/review/rc_trim
 
 # Pad and route beyond the core at rf_in, 100 fF and up
 pad: rtl layout
