@@ -71,9 +71,15 @@ test: unit signoff
 unit: rtl gate-level
 	$(PYTHON) -m pytest -q $(ROOT)/tests
 
+# The two sign-offs share nothing but the drawn GDS, so the drawn core's runs
+# beside the whole one; its log follows, and either failing fails the target.
 signoff: rtl layout flow gate-level
-	cd $(ROOT) && $(SIGNOFF) run signoff/lna_core.toml
-	cd $(ROOT) && $(SIGNOFF) run $(CONFIG)
+	mkdir -p $(BUILD) && rm -f $(BUILD)/signoff_lna_core.status
+	cd $(ROOT) && { $(SIGNOFF) run signoff/lna_core.toml > $(BUILD)/signoff_lna_core.log 2>&1; \
+	    echo $$? > $(BUILD)/signoff_lna_core.status; } & \
+	cd $(ROOT) && $(SIGNOFF) run $(CONFIG); status=$$?; wait; \
+	cat $(BUILD)/signoff_lna_core.log; \
+	test -s $(BUILD)/signoff_lna_core.status && test $$(cat $(BUILD)/signoff_lna_core.status) -eq 0 && test $$status -eq 0
 
 # ----------------------------------------------------------------------------
 # Main job and design-review runs
