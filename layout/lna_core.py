@@ -221,10 +221,10 @@ def draw_unit(name, nets, x, lines, tap_top):
         terminal = f"{nets['tag']}.{'source' if k % 2 == 0 else 'drain'}"
         cx = x + sx
         if net == "vss":
-            # 0.6 um below the device keeps 0.25 mA inside 0.5 mA/um of Metal1
+            # 0.8 um below the device keeps M5D's 0.3 mA inside 0.5 mA/um of Metal1
             rect(METAL[1], cx - 0.08, base - 0.5, cx + 0.08, base + 0.1)
-            rect(METAL[1], cx - 0.3, tap_top - 0.1, cx + 0.3, base - 0.3)
-            end(terminal, 1, cx - 0.3, tap_top - 0.1, cx + 0.3, base - 0.3)
+            rect(METAL[1], cx - 0.4, tap_top - 0.1, cx + 0.4, base - 0.3)
+            end(terminal, 1, cx - 0.4, tap_top - 0.1, cx + 0.4, base - 0.3)
             continue
         y1, y2 = lines[net]
         if y2 < base:
@@ -432,12 +432,13 @@ GAIN_ROWS = [(units, GAIN_BELOW, GAIN_ABOVE)
 GAIN_STRAPS = {"xd": ("left", 0.6), "x": ("left", 6.0), "xr": ("left", 3.6),
                "g2": ("right", 1.0), "irep": ("right", 0.6), "ig2": ("right", 0.6), "d2": ("right", 6.0)}
 
-# The follower's 7 mA lines are 10 um wide, within the route budget of 1 mA/um
-# on Metal2 (half the kit's limit) at up to 8 mA with room for crowding.
+# The follower's lines are 12 um wide, within the route budget of 1 mA/um on
+# Metal2 (half the kit's limit) at its 7 mA at tt and its 10.4 mA at ff, 85 C
+# and 1.32 V, with room for crowding.
 # vss_out leaves through a stack over its line, not a strap.
-OUTPUT_ROWS = [([M5X, M5, M5, M5D, M5, M5, M5X], [("vss_out", 10.0)], [("ibuf", 0.5), ("s4", 10.0)]),
-               ([M4], [("s4", 10.0)], [("g4", 0.8), ("vdd", 10.0)])]
-OUTPUT_STRAPS = {"ibuf": ("left", 0.6), "s4": ("right", 8.0), "g4": ("right", 1.0), "vdd": ("right", 10.0)}
+OUTPUT_ROWS = [([M5X, M5, M5, M5D, M5, M5, M5X], [("vss_out", 12.0, 0.7)], [("ibuf", 0.5, 0.7), ("s4", 12.0, 0.7)]),
+               ([M4], [("s4", 12.0, 0.7)], [("g4", 0.8, 0.7), ("vdd", 13.5, 0.7)])]
+OUTPUT_STRAPS = {"ibuf": ("left", 0.6), "s4": ("right", 10.0), "g4": ("right", 1.0), "vdd": ("right", 12.0)}
 
 
 # ----------------------------------------------------------------------------
@@ -759,6 +760,8 @@ def main(path):
     # vdd down the channel on TopMetal2, then on TopMetal1 under the vss_out
     # strip to the follower's strap, above Rg4's pad
     strip = (channel + 1.0, channel + 10.0)
+    # Metal4 doubles the vdd strap above the Rg4 link to g4 that crosses it
+    stack(3, 4, vdd[0], out_rows[1]["vdd"][0], vdd[2], out_box[3])
     # The feed keeps 1.9 um below the s4 jog to Cout on TopMetal1
     y_feed = grid(max(out_box[3] + 1.0, rg4_pad[3] + 1.0))
     feed_top = min(y_feed + 6.0, low - 8.4)
@@ -847,7 +850,7 @@ def main(path):
     # vss bus along the bottom tie strips
     # Every tie ring and local tie reaches the labelled vss in metal, because a
     # path through the substrate alone is open to LVS and resistive in use.
-    rect(METAL[1], 0.0, 1.0, out_box[2], 1.6)
+    rect(METAL[1], 0.0, 0.2, out_box[2], 1.6)     # 1.4 um for M5D's 0.3 mA
     bus_end = grid(out_box[0] - 2.0)
     stack(1, 5, bus_end - 8.0, 1.0, bus_end, 1.6)
     rect(METAL[5], 0.0, 0.0, bus_end, 5.0)
