@@ -22,7 +22,7 @@ IMAGES = {
 }
 
 EXPECTED = {
-    "fuse_load_code": 5,
+    "fuse_load_code": 6,
     "fuse_load_done": 1,
     "search_code_0": 0,
     "search_code_1": 4,
@@ -34,7 +34,7 @@ EXPECTED = {
     "readout_code_2": 11,
     "readout_code_3": 15,
     "readout_code_4": 6,
-    "reset_code": 8,
+    "reset_code": 5,
     "reset_done": 0,
     "fuse_reload_code": 10,
     "fuse_reload_done": 1,

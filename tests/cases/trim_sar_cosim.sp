@@ -24,10 +24,11 @@ vrst  rst_n 0 pwl(0 0 20n 0 20.2n {vdd} 1500n {vdd} 1500.2n 0 1520n 0
 * Start pulses 300 ns apart, each seen by the edge at 110 + 300 k ns
 vstart start 0 pulse(0 {vdd} 105n 200p 200p 20n 300n 5)
 
-* Fuses 0101 with fuse_valid, none, then 1010 with fuse_valid
+* Fuses 0110 with fuse_valid, none, then 1010 with fuse_valid. Neither fuse
+* code is the blank code 0101, so each load is told apart from no load.
 vfv   fuse_valid 0 pwl(0 {vdd} 1490n {vdd} 1490.2n 0 1590n 0 1590.2n {vdd})
-vf0   fuse0 0 pwl(0 {vdd} 1580n {vdd} 1580.2n 0)
-vf1   fuse1 0 pwl(0 0 1580n 0 1580.2n {vdd})
+vf0   fuse0 0 0
+vf1   fuse1 0 {vdd}
 vf2   fuse2 0 pwl(0 {vdd} 1580n {vdd} 1580.2n 0)
 vf3   fuse3 0 pwl(0 0 1580n 0 1580.2n {vdd})
 
@@ -76,7 +77,7 @@ let unknown_outputs = unknown_outputs + (abs(f0 - vhalf) lt 0.6*vhalf) + (abs(f1
 let unknown_outputs = unknown_outputs + (abs(f2 - vhalf) lt 0.6*vhalf) + (abs(f3 - vhalf) lt 0.6*vhalf)
 let unknown_outputs = unknown_outputs + (abs(fdone - vhalf) lt 0.6*vhalf) + (abs(fen - vhalf) lt 0.6*vhalf)
 let unknown_outputs = unknown_outputs + (abs(fout - vhalf) lt 0.6*vhalf)
-let failures = failures + (fuse_load_code ne 5) + (fuse_load_done ne 1) + (fen gt vhalf)
+let failures = failures + (fuse_load_code ne 6) + (fuse_load_done ne 1) + (fen gt vhalf)
 echo "fuse_load_code = $&fuse_load_code"
 echo "fuse_load_done = $&fuse_load_done"
 
@@ -141,7 +142,7 @@ while k lt 5
 end
 echo "max_search_ns = $&max_search_ns"
 
-* Reset without fuses, then with fuses 1010
+* Reset without fuses (blank code 0101), then with fuses 1010
 meas tran r0 find v(code0) at=1560n
 meas tran r1 find v(code1) at=1560n
 meas tran r2 find v(code2) at=1560n
@@ -156,7 +157,7 @@ meas tran g3 find v(code3) at=1660n
 meas tran gdone find v(done) at=1660n
 let fuse_reload_code = (g0 gt vhalf) + 2*(g1 gt vhalf) + 4*(g2 gt vhalf) + 8*(g3 gt vhalf)
 let fuse_reload_done = gdone gt vhalf
-let failures = failures + (reset_code ne 8) + (reset_done ne 0)
+let failures = failures + (reset_code ne 5) + (reset_done ne 0)
 let failures = failures + (fuse_reload_code ne 10) + (fuse_reload_done ne 1)
 echo "reset_code = $&reset_code"
 echo "reset_done = $&reset_done"
