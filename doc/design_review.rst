@@ -3,7 +3,8 @@ Design review
 
 The architecture was reviewed before design by working concrete cases
 through it by hand. A second reading of the plan added R-11 and R-12, and a
-review of the landed schematic with short runs on a copy added R-13 to R-16.
+review of the landed schematic with short runs on a copy added R-13 to R-16,
+and a review of the drawn and signed-off core added R-17 to R-23.
 The table below gives each failing case, its severity, the fix taken and the
 test or run that covers it. Figures of DR-1 to R-12 are from the schematic
 runs named in the last column, and figures of R-13 on are from the extracted
@@ -58,7 +59,8 @@ core unless a row says otherwise.
      - The cubic term is fitted from -45 dBm upward only over the levels
        where the fit holds, with M1's least instantaneous VDS - VDSAT
        printed beside each level. The system tone is -40 dBm.
-     - ``make iip3-sweep`` at ss_cold on the extracted core: M1 keeps 71 mV
+     - ``make iip3-sweep`` at ss_cold on the extracted core (run on the
+       drawn core before the route redraw of R-18, not rerun): M1 keeps 71 mV
        at -45 dBm and reaches triode between -21 and -18 dBm, later than
        the case feared, because A1 is near 2.4 on the drawn core. The gain
        is 1 dB down at -19.2 dBm, and the fit holds from -45 to -24 dBm
@@ -180,9 +182,10 @@ core unless a row says otherwise.
      - Serious
      - Cs retuned on the extracted core to 0.15 pF, which centres the match
        for a pad beyond the core.
-     - ``make pad`` at every corner: with 100 fF S11 is at most -9.9 dB
-       and with 150 fF -9.0 dB (both ss_hot), with 200 fF -8.3 dB. The
-       datasheet gives 150 fF as the largest capacitance beyond the core.
+     - ``make pad`` at every corner. On the core before the route redraw
+       of R-18, 150 fF gave -9.0 dB at ss_hot. On the redrawn core (Cs
+       0.1 pF) 50 fF gives -8.77 dB at ss_hot and 100 fF -8.08 dB, so the
+       finding is open again in ``signoff/pending``.
    * - R-16
      - The replica copies R_L1 in rppd, so a coil whose DC resistance is
        below its 4 GHz loss leaves I_S high after trim.
@@ -196,10 +199,92 @@ core unless a row says otherwise.
        and -0.5% off target) at tt, ss_cold and ff_cold for a ratio of 1.0,
        3.27, 3.26 and 3.24 mA (9.1%, 8.7% and 8.1%) for 0.7, and 3.48, 3.47
        and 3.45 mA (16.0%, 15.6% and 15.0%) for 0.5.
+   * - R-17
+     - Start-up at ff, 85 C and 1.32 V: the ramp and forced-off copies gave
+       1.5136 and 1.5123 of 3 mA against 1.5, because the constant-gm
+       current rises with temperature and no corner held fast and hot at
+       1.32 V.
+     - Serious
+     - The locked corner ff_hot (ff, 1.32 V, 85 C, fast passives) runs every
+       row without a corner list of its own. A blank part powers up at code
+       0101 instead of 1000 (``BLANK_CODE`` of the trim logic and the start-up
+       bench), three trim steps lower, which lowers the start-up current at
+       every corner.
+     - ``startup`` row at five corners in CI (0.608 at ss_cold to 1.355 at ff_hot, 1.354 for the forced copy) and ``make
+       crossings`` (0.622 to 1.327 at the six crossings; the least distance to a bound is 0.122, at ss, -20 C and 1.32 V). The datasheet gives the supply power
+       and I_S after trim at ff_hot and ss_cold.
+   * - R-18
+     - Route resistance that capacitance-only extraction hides: R1S, R4R and
+       R1D landed on one cut a level and the replica's lines were 0.5 um, so
+       with the sign-off's resistance extraction on a copy I_S / (2 I_rep)
+       was 1.53 to 1.70 at tt, and S21 9.4 dB.
+     - Critical
+     - Every resistor end on a full row of cuts at every level. The routes
+       are drawn to the route table ``layout/lna_core.routes.toml``: the
+       replica's source and drain routes held against twice M1's within 1%
+       of R1S and R4R, M5's source return against a 35th of M5D's, single
+       routes under 2% of the resistor beside them, and the follower's and
+       the stack's paths to a 1% budget, with every line and cut junction
+       within half the kit's electromigration limits.
+     - The row ``route_budget`` of lna_core's sign-off (``route_check``
+       bench, 20 paths, no violation, worst ratio to budget 0.997)
+       and the unit tests of the route check. ``make review-rc`` (outside
+       CI): I_S / (2 I_rep) is 1.006 to 1.009 at tt, 1.020 to 1.027 at
+       ss_cold, 1.024 to 1.036 at ss_hot, 0.986 to 0.989 at ff_cold and
+       0.987 to 0.988 at ff_hot. The route check puts the replica's source
+       route 0.118 ohm and its drain route 0.102 ohm above twice M1's, which
+       shifts the ratio by about +0.17% (0.118 ohm against the replica's
+       17.1 ohm, its 2.6 ohm of route and its 1/gm near 50 ohm); the
+       extraction gives +0.25 to +0.32% against the capacitance-only netlist
+       at tt (1.0036 to 1.0059, ``signoff sim signoff/uwb_lna.toml
+       replica_ratio``), so the check tracks the extraction to about 0.1%.
+       The 2% holds at tt, ff_cold and ff_hot; at the slow corners the
+       excess is the rppd corner against the fixed coil resistance, as in
+       the capacitance-only netlist (1.018 to 1.026 at ss_cold, 1.022 to
+       1.033 at ss_hot, R-11), and it stays open. With the routes'
+       resistance S21 is 10.02 dB at tt and 10.04 dB at ss_hot and the
+       noise figure 6.40 and 6.57 dB, which miss their rows and stay open
+       (design failures, sections 5.5 and 5.6). The trim search meets its
+       row there (27 C, 1.08 and 1.32 V: at most 4.92%, at ss_cold and 1.32 V, against 6.23% capacitance only).
+   * - R-19
+     - With each ground lead at 0.4 nH and 0.2 ohm K is -0.10 at tt, -0.03 at
+       ff_cold and -0.15 at ss_hot.
+     - Critical
+     - Open: the loop is not yet found.
+     - Not yet covered; listed in ``signoff/pending``.
+   * - R-20
+     - The model's block gains are node ratios of the whole circuit, so their
+       product equals its S21 at a fit code by construction.
+     - Serious
+     - Open.
+     - Not yet covered; listed in ``signoff/pending``.
+   * - R-21
+     - M5 has 83 mV of VDS - VDSAT at ss_hot, so about -27 dBm in puts it in
+       triode, and no row holds it.
+     - Serious
+     - Open.
+     - Not yet covered; listed in ``signoff/pending``.
+   * - R-22
+     - L6's ports vdd_load and r2_top sat on opposite edges of the core,
+       about 305 um apart.
+     - Medium
+     - Both ports of every coil sit on one edge, side by side: rf_in and
+       vss_in on the left edge, d1 and x, cc1_out and g2, d2 and cc2_in, and
+       vdd_load and r2_top (2 um apart) on the lower edge.
+     - The port drawing of the datasheet (section 2) and the layout picture.
+   * - R-23
+     - The comparator's minus input is the iref pad, so 20 pF of tester pin
+       moves the trim at ff_cold, 27 C, 1.08 V from code 4 to 3; the
+       half-step bar RSMS is drawn below the kit's least rppd length.
+     - Serious
+     - Open.
+     - Not yet covered; listed in ``signoff/pending``.
 
 The runs below close the corners that the review left open. Each is a make
 target outside CI on the extracted core, and each gives its results in the
-table.
+table. ``make crossings``, ``make pad`` and ``make coil-dc`` ran again on
+the redrawn core of R-18; ``make trim-100`` and ``make code-tie`` ran on the
+core before that redraw and were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -214,14 +299,15 @@ table.
        85 C and 1.08 V, ss with fast passives at 85 C and at -20 C (1.08 V),
        ff with slow passives at -20 C (1.32 V) and at 85 C (1.08 V). The trim
        runs at 27 C, where the code is found.
-     - Every row holds at every crossing except the vg2 feed margin with ss
-       MOS, fast passives and 85 C (-25 mV), which stays open in
-       ``signoff/pending``. S21 is at least 13.3 dB, the ripple at most
-       1.5 dB, S11 at most -11.7 dB, K at least 1.38, mu at least 1.010, the
-       noise figure at most 5.28 dB, the start-up ratio 0.70 to 1.48, the
-       stack margin at least 96 mV and the trim error at most 5.9%. The
-       noise figure (5.54 dB) and the start-up ratio (1.502) missed at the
-       first run, which design failures 1.16 and 1.17 mended.
+     - On the redrawn core three rows miss at one crossing each, and stay
+       open in ``signoff/pending``: the vg2 feed margin with ss MOS, fast
+       passives and 85 C (-25 mV), the noise figure there (5.51 dB), and the
+       ripple with ff MOS, slow passives and -20 C (3.00 dB). S21 is at
+       least 12.37 dB, S11 at most -9.52 dB, K at least 1.13, mu at least
+       1.010, the start-up ratio 0.622 to 1.327, the stack margin at least
+       97 mV and the trim error at most 5.8%. On the core before the redraw
+       the noise figure (5.54 dB) and the start-up ratio (1.502) missed at
+       the first run, which design failures 1.16 and 1.17 mended.
    * - ``make trim-100``
      - The operating-point search, which ends on the same code as the
        clocked one (DR-6), over 100 mismatch samples at tt, ss and ff, 27 C,
@@ -233,7 +319,8 @@ table.
        +7.23% (ss, 1.32 V) against the 10% limit.
    * - ``make pad``
      - 50, 100, 150 and 200 fF beyond the core at rf_in, every corner.
-     - S11 at most -10.8, -9.9, -9.0 and -8.3 dB, each worst at ss_hot.
+     - S11 at most -8.77, -8.08, -7.48 and -6.93 dB, each worst at ss_hot
+       (redrawn core). See R-15.
    * - ``make coil-dc``
      - Coil DC resistance at 0.5, 0.7 and 1.0 of its loss, trimmed at 27 C.
      - See R-16.

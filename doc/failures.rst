@@ -134,6 +134,14 @@ the fix. Open items are also listed in ``signoff/pending``.
    11.0 um (1.481 there, 0.688 at ss_cold), which the trim takes up with at
    most one code.
 
+1.18 Start-up current above 1.5 with ff at 85 C and 1.32 V
+   Cause: the constant-gm current rises with temperature, and the reset
+   code 1000 put I_S at 1.514 of 3 mA there (ramp and forced-off copies),
+   a corner that neither the four sign-off corners nor the crossings held.
+   Fix: the fifth corner ff_hot in the lock, and a blank part powers up at
+   code 0101, three trim steps lower (ff_hot 1.355, ss_cold 0.608 in the
+   CI run).
+
 2 Bias and trim DAC
 -------------------
 
@@ -291,6 +299,13 @@ the fix. Open items are also listed in ``signoff/pending``.
    came out 99.8 um by 94.5 um, too small for the power ring. Fix: a core of
    105 um in a die of 145 um.
 
+4.18 The co-simulation case expected the old reset code
+   Cause: the blank code 0101 changed the logic and its Icarus testbench,
+   but the ngspice co-simulation case still held 1000 after a reset without
+   fuses, and its first fuse code was 0101, the blank code itself, so a
+   missed fuse load could not show. The fresh-clone CI run failed on it.
+   Fix: the case expects 0101 and loads the fuse code 0110 first.
+
 5 Layout
 --------
 
@@ -305,6 +320,79 @@ the fix. Open items are also listed in ``signoff/pending``.
    as open and which puts tens of ohms in the bias return. Fix: a Metal1
    bus along the bottom tie strips, and vss up the left edge to the plates
    of Cg2 and Cb5.
+
+5.3 Resistor ends on one cut a level
+   Cause: R1S, R4R and R1D landed on one Via1, one Via2 and one Via3 cut at
+   each end, on 0.5 um lines, about 43 ohm beside resistors of 12 to 17 ohm,
+   and the sign-off extracts capacitance only, so no bench saw it. With the
+   resistance extraction on a copy, I_S / (2 I_rep) was 1.53 to 1.70 at tt.
+   Fix: every resistor end on a full row of cuts at every level, routes
+   drawn to the route table of the layout and checked by the route check
+   (1.006 to 1.009 at tt with the routes' resistance, ``make review-rc``).
+
+5.4 Shorts and opens of the first redraw
+   Cause: the wider straps moved the columns under the capacitor band, so
+   the vdd feed crossed the vss_out strip on TopMetal2, the g1 and rf_in
+   stacks landed under C1 and Cg1, the s4 stack missed Cout, Rf's supply
+   pad reached the Cd plates on Metal5, the d1 route crossed the Rg1 links
+   on Metal4, the Cc2 route met the ig2 line, and the longer R4R met the tie
+   strip. LVS named each. Fix: TopMetal1 jogs from each strap to its
+   capacitor under the band, C1 placed over the x strap, the vdd feed on
+   TopMetal1 under the vss_out strip, the d1 route on Metal5, and the middle
+   column moved up.
+
+5.5 S21 of 10.3 dB with the routes' resistance
+   Cause: on the resistance-extracted core S21 stays about 2.5 dB below the
+   capacitance-only figure. Shrinking the extracted resistors of one net at
+   a time placed the loss on the Cc2 to g4 route (15 ohm, 1 dB), M2's source
+   bypass through x to C1 (0.8 dB), d1 to Cc1 (0.7 dB), M1's source to Cs
+   (0.5 dB) and the follower's source to Cout (0.4 dB). Three attempts, each
+   at tt in ``make review-rc``'s configuration:
+   (1) full cut rows, matched pairs and 4 um straps: 9.41 dB least in band,
+   10.99 dB at 4 GHz;
+   (2) 2.5 um signal lines, 8 um straps, strap-wide stacks into the plates,
+   wide Cc2 and Cc1 routes: 12.07 dB at 4 GHz but 8.94 dB least, and the
+   capacitance-only core fell to 11.3 dB at the upper band edge, so the
+   lines went back to 1.8 um and the straps to 6 um;
+   (3) L4, L6 and L7 retuned on the resistance-extracted core: at best
+   10.46 dB least (L4 2.0 nH), with the capacitance-only core then at S11
+   -8.2 dB and a ripple of 3.3 dB at the slow corners.
+   The built core (L4 2.2 nH, Cs 0.1 pF, follower routes for 11 mA) gives
+   10.02 dB at tt and 10.04 dB at ss_hot. The rest of the loss sits in the device fingers and the lines
+   inside the arrays, in series with the bypass and coupling capacitors, so
+   closing it needs larger stages or more current, not routes. It stays
+   open in ``signoff/pending`` with that figure.
+
+5.6 Noise figure of 6.3 dB with the routes' resistance
+   Cause: the route resistance in M1's source and gate paths adds thermal
+   noise ahead of the gain: 6.40 dB at tt and 6.57 dB at ss_hot against
+   5.5 dB in ``make review-rc``, where the capacitance-only core gives
+   4.88 and 5.02 dB. It was measured on the built core only and stays open.
+
+5.7 The match lost its room for a pad
+   Cause: the redrawn rf_in (1.8 um lines, a 6 um strap and a 10 um port
+   stub doubled on Metal4, for the route budget) and L4 at 2.2 nH moved the
+   input match, so S11 at ss_hot is -9.54 dB with nothing beyond rf_in and
+   -8.77 dB with 50 fF (``make pad``), where the earlier core held -9.0 dB
+   with 150 fF. Cs at 0.1 pF, down from 0.15 pF, recovered 0.45 dB of it.
+   Open in ``signoff/pending``: Cs and L1 are still to be retuned for the
+   drawn rf_in, with the benches that read R_L1 from L1.
+
+5.8 A planted fault nearly lost
+   Cause: with L6 moved onto d2 and R2 left hanging, the core before the
+   follower's routes were widened kept every S-parameter row (a ripple of
+   2.85 dB at ss_cold against 3 dB), because the built core's own ripple
+   there had risen to 2.60 dB. On the final core the slip gives 3.0013 dB
+   and is caught, by 1.3 mdB (CI run), so the gain stage's fault has almost
+   no margin; a wider-band detector of it is not yet built.
+
+5.9 CI over its time bound
+   Cause: the fresh-clone CI run of the redrawn core took 2949 s on 8
+   cores against 1800 s. The trim rows' 90 transients take about 127 s
+   each, and the fifth corner adds the RF, start-up, system and model
+   benches and two planted faults there. Running the drawn core's sign-off
+   beside the whole one took its 2.5 minutes off the critical path. Open in
+   ``signoff/pending``: no bench is thinned yet.
 
 6 Tools
 -------
