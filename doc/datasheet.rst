@@ -25,7 +25,7 @@ M2         30 units of 10u/0.2u          3.0 mA     VGS2 low enough for the vg2 
 M4         264u/0.13u                    7 mA       gain near 0.7 into 50 ohm
 M5         140u/0.3u                     7 mA       VDSAT near 0.2 V at 1.08 V
 M1R, M2R   10 and 15 units               1.5 mA     replica of half the stack width
-Cs         0.15 pF                                  centres the match for a pad beyond the core
+Cs         0.1 pF                                   centres the match for a pad beyond the core
 Rf, Cf     20 ohm, 4 pF                             supply filter of L6
 Cd         2 x 15 pF with 5 ohm                     damped supply decoupling
 =========  ============================  =========  ====================================
@@ -38,7 +38,7 @@ tuned on the extracted core.
 Coil   Value    Loss       Role
 =====  =======  =========  ===================================
 L1     3.4 nH   8.5 ohm    input resonance, DC path of M1
-L4     2.35 nH  5.9 ohm    first-stage load
+L4     2.2 nH   5.5 ohm    first-stage load
 L5     0.05 nH  0.1 ohm    route from Cc1 to the M2 gate
 L6     5.7 nH   14 ohm     damped resonant load with R2, from vdd_load
 L7     5.0 nH   13 ohm     series peaking into the follower
@@ -88,7 +88,7 @@ rst_n         in         asynchronous reset, active low
 start         in         starts a search on its rising edge
 cmp           in         comparator decision
 fuse_code     in         code held in the fuses
-fuse_valid    in         reset loads fuse_code instead of 1000
+fuse_valid    in         reset loads fuse_code instead of 0101
 code[3:0]     out        code to the DAC
 trim_en       out        replica enable
 done          out        search finished, or fuses loaded
@@ -98,10 +98,13 @@ code_out      out        found code in series, code[3] first, one bit a clock
 3 Electrical characteristics
 ----------------------------
 
-Every figure of this section comes from the CI run of this commit in a
-fresh clone (``bash .ci/run``), whose ``signoff run signoff/uwb_lna.toml``
-ends SIGNOFF PASS. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
--20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C), under the
+Every figure of this section comes from the fresh-clone CI run of commit
+6c69e16 (``bash .ci/run``), whose whole sign-off met every row and ended
+SIGNOFF FAIL only on a pending row for a planted fault that it caught, read
+from a second ``signoff run signoff/uwb_lna.toml`` in that clone with the
+row removed (the README gives why), which ends SIGNOFF PASS. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
+-20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V,
+85 C, fast passives), under the
 conditions of section 11. In the View column, core means lna_core from its
 extracted netlist with the other cells from their schematics, model means
 the real-number model fitted to the core, and RTL and netlist name the
@@ -113,67 +116,124 @@ that measures each.
 =========================================  ===============  ==========  ==========  ===========  ==========  =======
 Row                                        Limit            tt          Worst       Worst at     Bench       View
 =========================================  ===============  ==========  ==========  ===========  ==========  =======
-S21, least in band                         >= 12 dB         14.36 dB    13.47 dB    ss_cold      sparam      core
-S21 ripple in band                         <= 3 dB          0.78 dB     1.29 dB     ss_cold      sparam      core
-S11, greatest in band                      <= -9 dB         -12.11 dB   -11.92 dB   ss_hot       sparam      core
-S11 before trim (printed only)             none             -12.11 dB   -12.07 dB   ss_hot       sparam      core
-Stability factor K, 0.1 to 20 GHz          >= 1             1.91        1.72        ss_hot       sparam      core
-Noise figure, greatest in band             <= 5.5 dB        4.66 dB     4.81 dB     ss_hot       noise       core
-Start-up, I_S over 3 mA after ramp         0.5 to 1.5       1.005       0.688       ss_cold      startup     core
-Stack margin, VDS - VDSAT of M1 and M2     >= 50 mV         122 mV      75 mV       ss_cold      headroom    core
-Trim error, every sample (90 runs)         <= 10%           3.1%        6.6%        ff_cold (1)  trim        core
+S21, least in band                         >= 12 dB         13.31 dB    12.25 dB    ss_cold      sparam      core
+S21 ripple in band                         <= 3 dB          2.04 dB     2.75 dB     ss_cold      sparam      core
+S11, greatest in band                      <= -9 dB         -10.77 dB   -9.54 dB    ss_hot       sparam      core
+S11 before trim (printed only)             none             -11.10 dB   -10.43 dB   ss_hot       sparam      core
+Stability factor K, 0.1 to 20 GHz          >= 1             1.65        1.19        ff_hot       sparam      core
+Noise figure, greatest in band             <= 5.5 dB        4.88 dB     5.34 dB     ff_hot       noise       core
+Start-up, I_S over 3 mA after ramp         0.5 to 1.5       0.894       0.608       ss_cold      startup     core
+Stack margin, VDS - VDSAT of M1 and M2     >= 50 mV         123 mV      76 mV       ss_cold      headroom    core
+Trim error, every sample (90 runs)         <= 10%           4.2%        7.6%        ss_cold (1)  trim        core
 Supply power while amplifying              <= 18 mW         12.8 mW                 tt only      system      core
-Gain of a 4 GHz tone, whole circuit        >= 12 dB         14.40 dB    13.71 dB    ff_cold      system      core
+Gain of a 4 GHz tone, whole circuit        >= 12 dB         14.21 dB    13.35 dB    ff_cold      system      core
 Trim search time at 50 MHz                 <= 200 ns        115.1 ns    115.1 ns    every        system      core
-IIP3 at 4 GHz                              >= -12 dBm       -6.31 dBm   -8.81 dBm   ss_cold      model       model
-Model S21 against the whole circuit        <= 0.5 dB        0.03 dB     0.04 dB     ff_cold      model       model
+IIP3 at 4 GHz                              >= -12 dBm       -7.55 dBm   -10.02 dBm  ss_cold      model       model
+Model S21 against the whole circuit        <= 0.5 dB        0.05 dB     0.06 dB     ff_cold      model       model
 Logic bench failures                       0                0                                    logic       RTL
 Trim codes checked                         >= 16            16                                   logic       RTL
 Unknown outputs after reset                0                0                                    logic       RTL
-Setup slack, slow and fast                 >= 0 ns          3.217 ns                slow         flow        netlist
+Setup slack, slow and fast                 >= 0 ns          3.198 ns                slow         flow        netlist
 Hold slack, slow and fast                  >= 0 ns          0.159 ns                fast         flow        netlist
 Routing and rule violations                0                0                                    flow        netlist
-Noise figure, stretch                      <= 4.5 dB        4.66 dB,                tt only      noise       core
+Noise figure, stretch                      <= 4.5 dB        4.88 dB,                tt only      noise       core
                                                             missed
-S11, stretch                               <= -12 dB        -12.11 dB,              tt only      sparam      core
-                                                            met
+S11, stretch                               <= -12 dB        -10.77 dB,              tt only      sparam      core
+                                                            missed
 =========================================  ===============  ==========  ==========  ===========  ==========  =======
 
-(1) At 27 C and 1.08 V, where the code is found and judged. The trim rows
+(1) At 27 C and 1.32 V, where the code is found and judged. The trim rows
 take ten mismatch samples at each of tt, ss_cold and ff_cold and each of
 1.08, 1.2 and 1.32 V. The tt column gives the worst sample at tt.
 
-The stretch goal on the noise figure is missed at tt by 0.16 dB and the one
-on S11 is met. The project adds the rows given in the table below.
+Both stretch goals are missed at tt, the noise figure by 0.38 dB and S11
+by 1.23 dB. The project adds the rows given in the table below.
 
 =========================================  ===============  ==========  ==========  ===========  ==========  =======
 Row                                        Limit            tt          Worst       Worst at     Bench       View
 =========================================  ===============  ==========  ==========  ===========  ==========  =======
-Trim error, mean and three sigma           within 10%       3.9%        -8.4%       ff_cold (1)  trim        core
-Start-up from the zero-current state       0.5 to 1.5       1.005       0.688       ss_cold      startup     core
-Edwards-Sinsky mu, 0.1 to 20 GHz           > 1              1.015       1.012       ff_cold      sparam      core
+Trim error, mean and three sigma           within 10%       6.3%        9.3%        ss_cold (1)  trim        core
+Start-up from the zero-current state       0.5 to 1.5       0.894       0.608       ss_cold      startup     core
+Edwards-Sinsky mu, 0.1 to 20 GHz           > 1              1.015       1.010       ff_hot       sparam      core
 vg2 feed margin, every code                >= 0 mV          235 mV      15 mV       ss_hot       headroom    core
 Logic bench failures on the routed logic   0                0                                    flow        netlist
 Latch-up and wide-metal violations         0                0                                    rules       drawn
 Input-stage current of the core alone      2.7 to 3.3 mA    2.99 mA     2.97 mA     ff_cold      core_bias   core
+Route paths and pairs over their budget    0                0 (0.997)                            routes      drawn
 =========================================  ===============  ==========  ==========  ===========  ==========  =======
 
-The last two rows come from the ``layout_rules`` (rules) and
-``lna_core_bias`` (core_bias) benches of ``signoff run
-signoff/lna_core.toml`` in the same run, which ends SIGNOFF PASS with DRC and LVS of the drawn core. The
+The last three rows come from the ``layout_rules`` (rules),
+``lna_core_bias`` (core_bias) and ``route_check`` (routes, worst ratio to
+its budget in brackets) benches of ``signoff run signoff/lna_core.toml`` in
+the same CI run, which ends SIGNOFF PASS with DRC and LVS of the drawn core. The
 planted faults of the table below are each caught in a copy of the project.
 
 =====================  ==============================================  =================================
 Fault                  Slip                                            Caught by
 =====================  ==============================================  =================================
 startup_kicker_gate    start-up kicker gate tied to vdd                startup, I_S of 0 at every corner
-gain_stage_l6_port     L6 on d2 instead of r2_top, R2 left hanging     S21 ripple of 3.60 dB at ff_cold
+gain_stage_l6_port     L6 on d2 instead of r2_top, R2 left hanging     S21 ripple of 3.0013 dB at ss_cold
 sar_wrong_bit          a high decision clears the bit above the trial  logic bench, 408 failures
 layout_row_ties        tie strips between the array rows left out      latch-up rule of the drawn core
 =====================  ==============================================  =================================
 
-The fault in the gain stage also moves the model. At tt its S21 rises from
-14.76 dB to 15.24 dB, which the whole circuit follows (15.20 dB).
+The fault in the gain stage is caught by 1.3 mdB on the redrawn core
+(design failures, section 5.8). On the core before the route redraw it also
+moved the model: at tt its S21 rose from 14.76 dB to 15.24 dB, which the
+whole circuit followed (15.20 dB); that run was not repeated.
+
+The power row holds at tt only, as the specification sets it. The supply
+power and I_S after trim at every corner, from the system bench of the same
+CI run (trimmed at 27 C on the tester, then at the corner's temperature and
+supply), are given in the table below.
+
+==========================  ======  =======  ======  =======  ======
+Figure                      tt      ss_cold  ss_hot  ff_cold  ff_hot
+==========================  ======  =======  ======  =======  ======
+Supply power (mW)           12.8    8.4      12.8    13.1     20.0
+I_S after trim (mA)         3.02    2.47     4.01    2.36     3.91
+Trim code                   8       13       13      4        4
+==========================  ======  =======  ======  =======  ======
+
+The constant-gm current rises with temperature, so a part trimmed at 27 C
+runs about a third high at 85 C, which the route budgets of section 10
+carry.
+
+The sign-off extracts lna_core's capacitance only, as the kit notes advise.
+``make review-rc`` runs a copy of the configuration with the routes'
+resistance extracted as well (``parasitics = "rc"`` on lna_core); its
+figures, from its run on this core, are given in the table below beside the
+capacitance-only ones of the CI run.
+
+==================================  ===========  ==========================  ===========================
+Figure                              Limit        Capacitance only (CI run)   With route resistance
+==================================  ===========  ==========================  ===========================
+S21, least in band, tt              >= 12 dB     13.31 dB                    10.02 dB, missed
+S21, least in band, ss_hot          >= 12 dB     13.26 dB                    10.04 dB, missed
+S21 ripple, tt and ss_hot           <= 3 dB      2.04 and 2.56 dB            2.15 and 2.55 dB
+S11, greatest, tt and ss_hot        <= -9 dB     -10.77 and -9.54 dB         -10.51 and -10.43 dB
+K, least, tt and ss_hot             > 1          1.65 and 1.50               3.07 and 3.05
+Noise figure, tt and ss_hot         <= 5.5 dB    4.88 and 5.02 dB            6.40 and 6.57 dB, missed
+I_S / (2 I_rep) over the codes      within 2%    0.981 to 1.033 (3)          0.986 to 1.036 (2)
+Trim error, 27 C, 1.08 and 1.32 V   <= 10%       6.2% (3)                    4.9% (ss_cold, 1.32 V)
+==================================  ===========  ==========================  ===========================
+
+(2) 1.006 to 1.009 at tt, 1.020 to 1.027 at ss_cold, 1.024 to 1.036 at
+ss_hot, 0.986 to 0.989 at ff_cold and 0.987 to 0.988 at ff_hot. The ratio
+holds within 2% at tt, ff_cold and ff_hot; at the slow corners the rppd
+corner against the fixed coil resistance moves it as in the
+capacitance-only netlist.
+
+(3) Not a CI row: ``signoff sim signoff/uwb_lna.toml replica_ratio`` at
+every corner and ``trim --samples 0`` at 27 C, 1.08 and 1.32 V on tt,
+ss_cold and ff_cold, the conditions of ``make review-rc``. The ratio there is
+1.004 to 1.006 at tt, 1.018 to 1.026 at ss_cold, 1.022 to 1.033 at ss_hot,
+0.982 to 0.986 at ff_cold and 0.981 to 0.983 at ff_hot.
+
+The rows that miss with the routes' resistance stay open in
+``signoff/pending``: the rest of the loss sits in the device fingers and
+lines of the arrays, in series with the bypass and coupling capacitors
+(design failures, sections 5.5 and 5.6).
 
 4 Curves
 --------
@@ -194,7 +254,9 @@ The gain, the third harmonic and M1's least instantaneous VDS - VDSAT of a
 single 4 GHz tone at ss_cold are shown below against the available input
 power (extracted core, ``make iip3-sweep``). The gain is 1 dB down at
 -19.2 dBm, where M1 has just left saturation, and the cubic fit over
--45 to -24 dBm gives IIP3 = -8.9 dBm.
+-45 to -24 dBm gives IIP3 = -8.9 dBm. This sweep (about 20 CPU minutes) ran
+on the drawn core before the route redraw of section 10 and was not rerun
+on the present one; the IIP3 row of section 3 comes from the CI run.
 
 .. image:: img/tone_sweep_ss_cold.png
 
@@ -223,8 +285,8 @@ extracted core.
 =====================================  ============  =====================================
 Term                                   Size          Run
 =====================================  ============  =====================================
-Quantisation, nearest code             -1.5 to 2.0%  ``trim_step`` at tt (``make review``)
-rppd corner against the coil loss      -1.8 to 3.3%  ``replica_ratio``, every corner
+Quantisation, nearest code             -1.7 to 1.6%  ``trim_step`` at tt (``make plots``)
+rppd corner against the coil loss      -1.9 to 3.3%  ``replica_ratio``, every corner
 Supply 1.08 to 1.32 V after trim       2.0 to 2.5%   ``make trim-100``, difference of means
 Random, one sigma                      1.1 to 1.4%   ``make trim-100``, 100 samples a point
 =====================================  ============  =====================================
@@ -233,7 +295,10 @@ The rppd term moves the comparator threshold with the resistor corner, so the
 trimmed current sits high at ss (mean error up to 3.8% at 1.32 V) and low at
 ff (down to -3.0% at 1.08 V). The worst of the 900 samples of ``make
 trim-100`` is 6.4% (ss, 27 C, 1.32 V), and mean plus and minus three sigma
-stays within -7.0% and +7.2%.
+stays within -7.0% and +7.2%. The ``make trim-100`` figures are from the core
+before the route redraw of section 10 and were not rerun; on the redrawn
+core the CI run's ten samples give up to 6.3% and +8.8% at mean plus three
+sigma (ss_cold, 1.32 V).
 
 6 Search logic and code readout
 -------------------------------
@@ -255,7 +320,10 @@ readout       4      0000           code readout, rotating
 ============  =====  =============  ===================================================
 
 Until the first search, code follows fuse_code while fuse_valid is high
-(with done high) and is 1000 otherwise. The clock edge that samples start
+(with done high) and is 0101 otherwise. The result register resets to
+1000, the first trial of a search; a blank part is held three steps lower,
+so its stack current stays inside the start-up window at ff, 85 C and
+1.32 V. The clock edge that samples start
 high begins a search. The first cycle lets the replica settle, and each of
 the next four decides one bit from cmp, which the comparator gives on the
 falling edge. done rises on the fifth edge after the one that sampled start,
@@ -275,7 +343,7 @@ on code_out.
 The code is found once at 27 C on the tester and written to the fuses:
 
 1. Power the macro at 1.2 V with rst_n low and fuse_valid low, so the code
-   is 1000. Wait at least 5 us for the bias to settle.
+   is 0101. Wait at least 5 us for the bias to settle.
 2. Sink I_REF = 1.5 mA from iref. The target stack current is 2 x I_REF.
 3. Release rst_n, clock clk at 50 MHz, and raise start ahead of a rising
    edge. done rises five clock cycles later (115 ns after the start edge).
@@ -341,8 +409,9 @@ tone starts, and the levels are read after 32 ns, so the cubic term reads
 about 4% small and IIP3 about 0.15 dB high.
 
 The model's figures against the whole circuit at the trimmed code are
-given in the table below (``model`` bench in the CI run of section 3,
-extracted core).
+given in the table below (``model`` bench in the CI run of the core before
+the route redraw of section 10, extracted core; not refreshed for the
+redrawn core, whose model rows section 3 gives).
 
 ==========================  ==========  ==========  ==========  ==========
 Figure at 4 GHz             tt          ss_cold     ss_hot      ff_cold
@@ -374,7 +443,8 @@ OpenROAD flow (ORFS, platform ihp-sg13g2, sg13g2_stdcell) by
 early and late, and the flow repairs and times the slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) libraries together. The flow's own LVS is left out,
 because it checks nothing on this platform. The routed block is given in
-the table below (CI run of section 3).
+the table below (CI run of section 3; the run time is that of the earlier
+run).
 
 =================================  ==================================
 Figure                             Value
@@ -382,7 +452,7 @@ Figure                             Value
 Cells                              102, of which 17 flip-flops
 Cell area                          1,582 um2 (15% of the core)
 Die and core                       145 um and 105 um square
-Setup slack, slow corner           3.217 ns
+Setup slack, slow corner           3.198 ns
 Hold slack, fast corner            0.159 ns
 Routing and rule violations        0
 Logic bench on the routed netlist  0 failures, 16 codes
@@ -406,16 +476,41 @@ runs the routed netlist against the transistors, as section 7 describes.
 10 Area and layout
 ------------------
 
-The core measures 267.1 um by 286.2 um, and the CI run of ``signoff run
-signoff/lna_core.toml`` gives lna_core.area_um2 = 76,449 um2. The
+The core measures 322.3 um by 294.1 um, and the CI run of ``signoff run
+signoff/lna_core.toml`` gives lna_core.area_um2 = 97,456 um2. The
 MIM capacitors take most of it: the supply decoupling (upper right), Cg2,
 Cb5 and Cf (upper left), and the row of Cs, Cg1, C1, Cc1, Cc2 and Cout.
 The transistor arrays sit along the lower edge, from left to right the input
 array (M1, M1R and M1D), the gain array (M2, M2R and M2D) and the output
 array (M5, M5D and M4). Each matched set is common-centroid with dummies at
-the ends of every row, and substrate ties run between the rows. The coil
-ports sit on the lower edge, rf_in and vss_in on the left, rf_out on the
-right and vdd and vdd_load on the upper edge.
+the ends of every row, and substrate ties run between the rows. Both ports
+of every coil sit on one edge, side by side, as the table below gives (label
+positions in um from the lower left corner). rf_out and vss_out are on the
+right edge, vdd on the upper edge and vss on the left edge.
+
+====  =====================  =======================  =====  ============
+Coil  Port and position      Port and position        Edge   Apart
+====  =====================  =======================  =====  ============
+L1    rf_in, y 65.3-75.3     vss_in, y 76.8           left   side by side
+L4    d1, x 75.7-81.7        x, x 116.8-122.8         lower  35 um
+L5    cc1_out, x 190.2       g2, x 193.3-194.3        lower  3 um
+L6    r2_top, x 208.9-214.2  vdd_load, x 216.2-236.2  lower  2 um
+L7    d2, x 197.3-203.3      cc2_in, x 205.2          lower  2 um
+====  =====================  =======================  =====  ============
+
+The routes are drawn to a resistance budget held by the ``route_check``
+bench of lna_core's sign-off (``layout/lna_core.routes.toml``, 20 paths):
+the replica's source and drain routes against twice M1's within 1% of R1S
+and R4R, M5's source return against a 35th of M5D's within 0.14 ohm (1% of
+the sink current), routes beside R1D, R2, Rf and Rd under 2% of them, and
+the stack's and the follower's paths within 1% of a gain or a bias. The
+electromigration budget is half the DC current density that the kit's
+platform LEF gives (sg13g2_tech.lef, DCCURRENTDENSITY AVERAGE): 0.5 mA/um
+on Metal1, 1 mA/um on Metal2 to Metal5, 7.5 and 8 mA/um on TopMetal1 and
+TopMetal2, 0.2 mA a cut of Via1 to Via4, 0.7 mA a TopVia1 and 5 mA a
+TopVia2, for the largest current in use at 85 C (4 mA in the stack, 8 mA
+in the follower). The CI run gives no violation, at worst 0.997 of
+a budget.
 
 .. image:: img/lna_core_layout.png
 
@@ -431,40 +526,45 @@ Coils L1, L4 to L7               lumped, series loss of a Q of 10 at 4 GHz
 Coil DC resistance               equal to the series loss (see below)
 Supply lead                      1 nH and 0.3 ohm from the source to vdd
 Ground leads                     0.2 nH and 0.1 ohm for each of vss, vss_in, vss_out
-Capacitance beyond rf_in         0 to 150 fF for S11 at -9 dB or below
+Capacitance beyond rf_in         none on the redrawn core (see below)
 ===============================  =================================================
 
 The replica copies the L1 loss in rppd, so the trim sets I_S right only for
 a coil whose DC resistance equals its 4 GHz series loss. A coil at 0.7 of
-the loss leaves I_S up to 9.1% high after trim, and one at 0.5 up to 16.0%
-high (``make coil-dc``). With 100 fF beyond the core S11 stays at -9.9 dB or
-below and with 150 fF at -9.0 dB, while 200 fF reaches -8.3 dB at ss_hot
-(``make pad``).
+the loss leaves I_S up to 12.5% high after trim, and one at 0.5 up to 19.7%
+high (``make coil-dc``, ss_cold). On the redrawn core S11 is -9.54 dB at
+ss_hot with nothing beyond rf_in, and 50 fF beyond it already gives
+-8.77 dB there (100, 150 and 200 fF give -8.08, -7.48 and -6.93 dB, ``make
+pad``), so the match holds only for a pad and route of a few fF until Cs and
+L1 are retuned for the drawn rf_in; the finding is open in
+``signoff/pending``.
 
 12 Crossings of the ranges
 --------------------------
 
-The six crossings that the four corners leave out were run with
+The six crossings that the five corners leave out were run with
 ``make crossings`` on the extracted core: ss at -20 C and 1.32 V, ff at
 85 C and 1.08 V, ss with fast passives at 85 C and at -20 C (1.08 V), and ff
 with slow passives at -20 C (1.32 V) and at 85 C (1.08 V). The trim runs at
 27 C, where the code is found. The least margin of each row over the six
 crossings is given in the table below.
 
-=====================================  ==============  ===========================
-Row                                    Worst           Crossing
-=====================================  ==============  ===========================
-S21, least in band                     13.3 dB         ss, fast passives, -20 C
-S21 ripple                             1.5 dB          ff, slow passives, -20 C
-S11, greatest in band                  -11.7 dB        ff, slow passives, 85 C
-K, least                               1.38            ss, fast passives, 85 C
-Noise figure, greatest in band         5.28 dB         ss, fast passives, 85 C
-Start-up ratio                         1.48            ff, 85 C, 1.08 V
-Stack margin                           96 mV           ss, -20 C, 1.32 V
-Trim error at 27 C                     5.9%            ss, fast passives
-vg2 feed margin                        -25 mV          ss, fast passives, 85 C
-=====================================  ==============  ===========================
+==============================  ===============  ========================
+Row                             Worst            Crossing
+==============================  ===============  ========================
+S21, least in band              12.37 dB         ff, slow passives, -20 C
+S21 ripple                      3.00 dB, missed  ff, slow passives, -20 C
+S11, greatest in band           -9.52 dB         ff, slow passives, 85 C
+K, least                        1.13             ss, fast passives, 85 C
+Noise figure, greatest in band  5.51 dB, missed  ss, fast passives, 85 C
+Start-up ratio, low             0.622            ss, -20 C, 1.32 V
+Start-up ratio, high            1.327            ff, 85 C, 1.08 V
+Stack margin                    97 mV            ss, -20 C, 1.32 V
+Trim error at 27 C              5.8%             ss, fast passives
+vg2 feed margin                 -25 mV, missed   ss, fast passives, 85 C
+==============================  ===============  ========================
 
-Every row holds except the vg2 feed margin, which stays open in
-``signoff/pending``. There the feed pMOS leaves saturation by 25 mV while
-every other row holds.
+Three rows miss at one crossing each on the redrawn core and stay open in
+``signoff/pending``: the vg2 feed margin (the feed pMOS leaves saturation
+by 25 mV), the noise figure by 0.01 dB and the ripple by 0.005 dB. The
+start-up ratio keeps at least 0.122 from either bound of its window.

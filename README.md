@@ -30,15 +30,20 @@ datasheet, `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the CI run of this commit in a fresh clone
-(`bash .ci/run`, which runs `make test`, 1654 s on 8 cores), whose whole
-sign-off run `signoff run signoff/uwb_lna.toml` ends SIGNOFF PASS. lna_core
+The figures below come from the fresh-clone CI run of commit 6c69e16
+(`bash .ci/run`, which runs `make test`, 2949 s on 8 cores). Its whole
+sign-off met every row and caught every planted fault, and ended SIGNOFF
+FAIL only on the pending row of the gain-stage fault, which that run caught
+(a ripple of 3.0013 dB against 3 dB); the next commit removes the row. A
+faults-only run in the same clone then overwrote the report, so the table
+was read from a second `signoff run signoff/uwb_lna.toml` in that clone with
+the row removed, which ends SIGNOFF PASS. lna_core
 is simulated from its extracted netlist (capacitance), and bias_gen,
 trim_dac and trim_comparator from their schematics with wire loads, which is
 why signoff labels the rows "on the schematic". The RF benches feed the
 macro through the package leads of the datasheet. The corners are tt (1.2 V,
-27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V,
--20 C).
+27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V,
+-20 C) and ff_hot (1.32 V, 85 C, fast passives).
 
 The table below gives each row of the specification with its limit, the
 value at tt and the worst value over the corners (and over the mismatch
@@ -46,28 +51,28 @@ samples where the row has them).
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
-| S21, least in band | at least 12 dB | 14.36 dB | 13.47 dB | ss_cold |
-| S21 ripple in band | at most 3 dB | 0.78 dB | 1.29 dB | ss_cold |
-| S11, greatest in band | at most -9 dB | -12.11 dB | -11.92 dB | ss_hot |
-| S11 before trim (printed) | none | -12.11 dB | -12.07 dB | |
-| Stability factor K, 0.1 to 20 GHz | above 1 | 1.91 | 1.72 | ss_hot |
-| Noise figure, greatest in band | at most 5.5 dB | 4.66 dB | 4.81 dB | ss_hot |
-| Start-up, I_S over 3 mA (ramp and forced-off) | 0.5 to 1.5 | 1.005 | 0.688 | ss_cold |
-| Stack margin, VDS - VDSAT of M1 and M2 | at least 50 mV | 122 mV | 75 mV | ss_cold |
-| Trim error, every sample (10 a point) | at most 10% | 3.1% | 6.6% | ff_cold, 27 C, 1.08 V |
+| S21, least in band | at least 12 dB | 13.31 dB | 12.25 dB | ss_cold |
+| S21 ripple in band | at most 3 dB | 2.04 dB | 2.75 dB | ss_cold |
+| S11, greatest in band | at most -9 dB | -10.77 dB | -9.54 dB | ss_hot |
+| S11 before trim (printed) | none | -11.10 dB | -10.43 dB | |
+| Stability factor K, 0.1 to 20 GHz | above 1 | 1.65 | 1.19 | ff_hot |
+| Noise figure, greatest in band | at most 5.5 dB | 4.88 dB | 5.34 dB | ff_hot |
+| Start-up, I_S over 3 mA (ramp and forced-off) | 0.5 to 1.5 | 0.894 | 0.608 | ss_cold |
+| Stack margin, VDS - VDSAT of M1 and M2 | at least 50 mV | 123 mV | 76 mV | ss_cold |
+| Trim error, every sample (10 a point) | at most 10% | 4.2% | 7.6% | ss_cold, 27 C, 1.32 V |
 | Supply power while amplifying | at most 18 mW | 12.8 mW | | tt only |
-| Gain of a 4 GHz tone, whole circuit | at least 12 dB | 14.40 dB | 13.71 dB | ff_cold |
+| Gain of a 4 GHz tone, whole circuit | at least 12 dB | 14.21 dB | 13.35 dB | ff_cold |
 | Trim search time at 50 MHz | at most 200 ns | 115 ns | 115 ns | every corner |
-| IIP3 at 4 GHz (model, cubic term from a transistor sweep) | at least -12 dBm | -6.31 dBm | -8.81 dBm | ss_cold |
-| Model S21 against transistors at 4 GHz | within 0.5 dB | 0.03 dB | 0.04 dB | ff_cold |
+| IIP3 at 4 GHz (model, cubic term from a transistor sweep) | at least -12 dBm | -7.55 dBm | -10.02 dBm | ss_cold |
+| Model S21 against transistors at 4 GHz | within 0.5 dB | 0.05 dB | 0.06 dB | ff_cold |
 | Logic bench failures, every code against the model | 0 | 0 | | RTL |
 | Trim codes checked by the logic bench | at least 16 | 16 | | RTL |
 | Unknown outputs after reset | 0 | 0 | | RTL |
-| Setup slack of the routed logic, slow and fast | at least 0 ns | 3.217 ns | | slow |
+| Setup slack of the routed logic, slow and fast | at least 0 ns | 3.198 ns | | slow |
 | Hold slack of the routed logic, slow and fast | at least 0 ns | 0.159 ns | | fast |
 | Routing and rule violations of the logic | 0 | 0 | | |
-| Noise figure, stretch | at most 4.5 dB | 4.66 dB, missed | | tt only |
-| S11, stretch | at most -12 dB | -12.11 dB, met | | tt only |
+| Noise figure, stretch | at most 4.5 dB | 4.88 dB, missed | | tt only |
+| S11, stretch | at most -12 dB | -10.77 dB, missed | | tt only |
 
 The project adds rows of its own, given in the table below from the same
 run. The trim row holds mean plus and minus three sigma of the signed trim
@@ -76,23 +81,33 @@ sigma and not only for the worst of ten samples.
 
 | Own row | Limit | Worst | Worst at |
 |---|---|---|---|
-| Trim error, mean and three sigma of ten samples | within 10% | -8.4% | ff_cold, 27 C, 1.08 V |
-| Start-up from the zero-current state, supply up | 0.5 to 1.5 | 0.688 | ss_cold |
-| Edwards-Sinsky mu, 0.1 to 20 GHz | above 1 | 1.012 | ff_cold |
+| Trim error, mean and three sigma of ten samples | within 10% | 9.3% | ss_cold, 27 C, 1.32 V |
+| Start-up from the zero-current state, supply up | 0.5 to 1.5 | 0.608 | ss_cold |
+| Edwards-Sinsky mu, 0.1 to 20 GHz | above 1 | 1.010 | ff_hot |
 | vg2 feed margin, VDS - VDSAT at every code | at least 0 mV | 15 mV | ss_hot |
 | LU.b and wide-metal spacing violations (drawn core) | at most 0 | 0 | |
 | Input-stage current of the core alone | 2.7 to 3.3 mA | 2.97 mA | ff_cold |
+| Route paths and pairs over their budget (drawn core) | at most 0 | 0 (worst 0.997 of a budget) | |
 | Logic bench failures on the routed netlist | 0 | 0 | |
 
 The drawn core passes the kit's DRC and LVS in `signoff run
-signoff/lna_core.toml`, which ends SIGNOFF PASS and catches the planted
-layout fault. Its area is 76,449 um2. The whole sign-off also catches the
-planted faults of the bias start-up, the gain stage and the search logic.
-The runs of the design review outside CI (crossings of the ranges, 100 trim
-samples, a pad beyond rf_in, coil DC resistance, the long tone sweep) are
-given in the datasheet and the design review. The two open findings of those
-runs, the coil DC resistance and the vg2 feed at one crossing of the ranges,
-are listed with their reasons in `signoff/pending`, which CI prints.
+signoff/lna_core.toml`, which ends SIGNOFF PASS, holds the route check
+(20 route paths and pairs, no violation, worst at 0.997 of its budget) and
+catches the planted layout fault. Its area is 97,456 um2, and both ports of
+every coil sit on one edge. The whole sign-off catches the planted faults
+of the bias start-up, the gain stage (by 1.3 mdB of ripple, design
+failures, section 5.8) and the search logic.
+
+The sign-off extracts lna_core's capacitance only. `make review-rc` runs the
+same benches with the routes' resistance extracted as well: the replica
+ratio holds within 2% at tt (1.006 to 1.009), ff_cold and ff_hot and within
+3.6% at the slow corners, as the capacitance-only netlist does, the trim
+error stays within 4.9%, but S21 falls to 10.02 dB at tt and the noise
+figure rises to 6.40 dB, which stay open. The runs of the design review
+outside CI (crossings of the ranges, 100 trim samples, a pad beyond rf_in,
+coil DC resistance, the long tone sweep) are given in the datasheet and the
+design review. Every open finding, with its figure and reason, is listed in
+`signoff/pending`, which CI prints.
 
 ## Tools
 
@@ -103,7 +118,8 @@ SIGNOFF OPEN, and any other last line (SIGNOFF FAIL, SIGNOFF PARTIAL or
 SIGNOFF ERROR) is not a sign-off either. The other tools are ngspice 45 with
 XSPICE d_cosim, Icarus Verilog, Yosys, OpenROAD with the stock
 OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python
-3 with NumPy, pytest and the KLayout module, and the IHP SG13G2 kit under
+3 with NumPy, SciPy (the route check's sparse solve), pytest and the
+KLayout module, and the IHP SG13G2 kit under
 `$PDK_ROOT`. The datasheet plots need matplotlib (`make plots`).
 
 ## Use
@@ -125,22 +141,28 @@ drawn core (`signoff run signoff/lna_core.toml`) and the whole sign-off
 
     make test
 
-`make review` runs the design-review benches at every corner, and
-`make plots` remakes the datasheet curves and the layout picture. The runs
+`make review` runs the design-review benches at every corner, `make
+review-rc` runs the replica ratio at every corner, S-parameters and noise
+at tt and ss_hot and the trim search at 27 C on a copy of the configuration
+that extracts lna_core's route resistance as well (the sign-off extracts
+capacitance only), and `make plots` remakes the datasheet curves and the
+layout picture. The runs
 of the design review outside CI are `make pad` (capacitance beyond the core
 at rf_in), `make coil-dc` (coil DC resistance below its loss), `make
 code-tie` (sense difference at every code), `make trim-100` (100 mismatch
-samples of the trim) and `make crossings` (the crossings of the ranges) and `make iip3-sweep` (a
-single 4 GHz tone at ss_cold from -45 to -15 dBm, about 20 CPU minutes). CI (`.ci/run`) installs what it
-uses, runs `make test` and prints `signoff/pending`. Its run in a fresh clone
-took 28 min on 8 cores.
+samples of the trim), `make crossings` (the crossings of the ranges) and
+`make iip3-sweep` (a single 4 GHz tone at ss_cold from -45 to -15 dBm, about
+20 CPU minutes). CI (`.ci/run`) installs what it
+uses, runs `make test` and prints `signoff/pending`. Its last run in a fresh
+clone took 49 min (2949 s) on 8 cores, over the bound of 30 minutes, which
+stays open in `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a file, the analog top `uwb_lna_analog` |
-| layout | the layout script of `lna_core` |
+| layout | the layout script of `lna_core` and its route table |
 | rtl | trim search logic, its co-simulation wrapper and the real-number model |
 | flow | ORFS configuration, constraints and run script of `trim_sar` |
 | benches | ngspice decks of the sign-off rows and their post steps |
