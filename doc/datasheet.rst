@@ -297,7 +297,7 @@ ff (down to -3.0% at 1.08 V). The worst of the 900 samples of ``make
 trim-100`` is 6.4% (ss, 27 C, 1.32 V), and mean plus and minus three sigma
 stays within -7.0% and +7.2%. The ``make trim-100`` figures are from the core
 before the route redraw of section 10 and were not rerun; on the redrawn
-core the CI run's ten samples give up to 6.3% and +8.8% at mean plus three
+core the CI run's ten samples give up to 7.6% and +9.3% at mean plus three
 sigma (ss_cold, 1.32 V).
 
 6 Search logic and code readout
