@@ -49,7 +49,7 @@ RES = {
 # units in parallel, which LVS adds up by area.
 # name      side (um)  units
 CAP = {
-    "cg1":  (40.0,     1),
+    "cg1":  (56.57,    2),
     "cs":   (8.0,      1),
     "c1":   (60.0,     1),
     "cc1":  (38.9,     1),
