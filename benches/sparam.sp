@@ -44,7 +44,20 @@ set iref_search = 1.5e-3
 
 * Trimmed, port 1 driven
 ac lin 176 3.1e9 4.85e9
-wrdata band_forward.dat v(p1) v(rf_out) v(rf_in) v(xdut.d1)
+wrdata band_forward.dat v(p1) v(rf_out) v(rf_in) v(xdut.d1) v(xdut.xcore.xinput_g1) v(vss_in)
+
+* L5 shorted, to show its peaking
+let l5_value = @l.xdut.xl5.l1[inductance]
+let r5_value = @r.xdut.xl5.r1[resistance]
+set l5_value = "$&l5_value"
+set r5_value = "$&r5_value"
+alter @l.xdut.xl5.l1[inductance] = 1e-15
+alter @r.xdut.xl5.r1[resistance] = 1e-6
+ac lin 176 3.1e9 4.85e9
+wrdata band_l5_shorted.dat v(p1) v(rf_out) v(rf_in) v(xdut.d1)
+alter @l.xdut.xl5.l1[inductance] = $l5_value
+alter @r.xdut.xl5.r1[resistance] = $r5_value
+
 ac dec 40 1e8 20e9
 wrdata forward.dat v(p1) v(rf_out) v(rf_in) v(xdut.d1)
 

@@ -56,9 +56,16 @@ def write_ports(folder, s11, s21, s12, s22, band_freq=BAND_FREQ):
     """
     for prefix, freq in (("", FREQ), ("band_", band_freq)):
         a, b, c, d = (np.broadcast_to(s(freq), freq.shape) for s in (s11, s21, s12, s22))
-        write_complex(folder / f"{prefix}forward.dat", "frequency", freq,
-                      {"v(p1)": (1 + a) / 2 + 0j, "v(rf_out)": b / 2 + 0j,
-                       "v(rf_in)": (1 + a) / 2 + 0j, "v(xdut.d1)": (1 + a) / 2 + 0j})
+        vectors = {"v(p1)": (1 + a) / 2 + 0j, "v(rf_out)": b / 2 + 0j,
+                   "v(rf_in)": (1 + a) / 2 + 0j, "v(xdut.d1)": (1 + a) / 2 + 0j}
+        if prefix:
+            # vss_in at a tenth of rf_in, g1 a twentieth of the way from it
+            vss_in = vectors["v(rf_in)"] / 10
+            write_complex(folder / "band_l5_shorted.dat", "frequency", freq,
+                          {**vectors, "v(rf_out)": b / 4 + 0j})
+            vectors.update({"v(xdut.xcore.xinput_g1)": vss_in + (vectors["v(rf_in)"] - vss_in) / 20,
+                            "v(vss_in)": vss_in})
+        write_complex(folder / f"{prefix}forward.dat", "frequency", freq, vectors)
         write_complex(folder / f"{prefix}reverse.dat", "frequency", freq,
                       {"v(p1)": c / 2 + 0j, "v(rf_out)": (1 + d) / 2 + 0j})
     a, b = s11(band_freq), s21(band_freq)
@@ -85,6 +92,10 @@ def test_sparam_series_resistor(tmp_path, capsys):
     assert values["k_min"] == pytest.approx(1.0, abs=1e-6)
     assert values["mu_min"] == pytest.approx(1.0, abs=1e-6)
     assert values["rin_4g_ohm"] == pytest.approx(50 + 50 * 4 + 50, rel=1e-3)
+    assert values["g1_ratio_4g"] == pytest.approx(0.05, abs=1e-6)
+    assert values["vss_in_ratio_4g"] == pytest.approx(0.1, abs=1e-6)
+    assert values["s21_4g85_l5_shorted_db"] == pytest.approx(s21_high - 20 * math.log10(2), abs=1e-3)
+    assert values["s21_4g85_db"] == pytest.approx(s21_high, abs=1e-3)
 
 
 def test_sparam_forward_and_reverse_not_swapped(tmp_path, capsys):

@@ -15,9 +15,12 @@ BAND = (3.1e9, 4.85e9)
 STABILITY = (0.1e9, 20e9)
 
 
-def s_parameters(forward, reverse):
+GROUNDS = ["v(xdut.xcore.xinput_g1)", "v(vss_in)"]
+
+
+def s_parameters(forward, reverse, extra=()):
     """Two-port S-parameters from port voltages with a 1 V source behind 50 ohm."""
-    freq, driven = rf.read_wrdata(forward, ["v(p1)", "v(rf_out)", "v(rf_in)", "v(xdut.d1)"])
+    freq, driven = rf.read_wrdata(forward, ["v(p1)", "v(rf_out)", "v(rf_in)", "v(xdut.d1)", *extra])
     freq_reverse, reversed_ = rf.read_wrdata(reverse, ["v(p1)", "v(rf_out)"])
     if len(freq) != len(freq_reverse) or (abs(freq - freq_reverse) > 1e-6 * freq).any():
         raise ValueError("forward and reverse runs have different frequencies")
@@ -29,7 +32,7 @@ def s_parameters(forward, reverse):
 
 
 def main(folder):
-    band = s_parameters(folder / "band_forward.dat", folder / "band_reverse.dat")
+    band = s_parameters(folder / "band_forward.dat", folder / "band_reverse.dat", GROUNDS)
     freq, s11, s21, s12, s22, driven = band
     s21_band = rf.db20(rf.in_band(freq, s21, *BAND, edges=True))
     s11_band = rf.db20(rf.in_band(freq, s11, *BAND, edges=True))
@@ -61,6 +64,26 @@ def main(folder):
     input_impedance = 50 * driven["v(p1)"] / (1 - driven["v(p1)"])
     print(f"a1_4g = {rf.value_at(freq, first_stage_gain, 4e9):.3f}")
     print(f"rin_4g_ohm = {rf.value_at(freq, input_impedance.real, 4e9):.2f}")
+
+    # M1's gate and the input ground at 4 GHz
+    # g1 is taken against vss_in, where Cg1 returns, and vss_in against the
+    # bench ground, where its lead ends.
+    vss_in = driven["v(vss_in)"]
+    gate_ratio = abs((driven["v(xdut.xcore.xinput_g1)"] - vss_in) / (driven["v(rf_in)"] - vss_in))
+    print(f"g1_ratio_4g = {rf.value_at(freq, gate_ratio, 4e9):.4f}")
+    print(f"vss_in_ratio_4g = {rf.value_at(freq, abs(vss_in / driven['v(rf_in)']), 4e9):.4f}")
+
+    # L5's peaking
+    # The same trimmed run with L5 shorted, at the upper band edge and 4 GHz.
+    shorted_freq, shorted = rf.read_wrdata(folder / "band_l5_shorted.dat",
+                                           ["v(p1)", "v(rf_out)", "v(rf_in)", "v(xdut.d1)"])
+    if len(shorted_freq) != len(freq) or (abs(shorted_freq - freq) > 1e-6 * freq).any():
+        raise ValueError("the run with L5 shorted has other frequencies")
+    s21_shorted = rf.db20(2 * shorted["v(rf_out)"])
+    print(f"s21_4g85_db = {rf.value_at(freq, rf.db20(s21), BAND[1]):.4f}")
+    print(f"s21_4g85_l5_shorted_db = {rf.value_at(freq, s21_shorted, BAND[1]):.4f}")
+    print(f"s21_min_l5_shorted_db = {rf.worst(rf.in_band(freq, s21_shorted, *BAND, edges=True), 'min'):.4f}")
+    print(f"a1_4g_l5_shorted = {rf.value_at(freq, abs(shorted['v(xdut.d1)'] / shorted['v(rf_in)']), 4e9):.3f}")
 
 
 if __name__ == "__main__":
