@@ -13,8 +13,7 @@
 
 * RF model
 * M1, M2, M4 and M5 take rfmode=1, the kit's RF model with gate, bulk and
-* junction resistance. The extraction drops the parameter, so the review run
-* with route resistance sets it again on those devices.
+* junction resistance, and M5D with M5 so the sink mirror stays on one model.
 
 xinput  vss vss_in rf_in d1 x itrim input_stage
 xgain   vdd vss vss_in d1 x cc1_out g2 ig2 r2_top vdd_load d2 gain_stage
