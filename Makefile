@@ -13,7 +13,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 CORNERS  := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all rtl layout test unit signoff sim review review-rc pad coil-dc code-tie trim-100 crossings iip3-sweep plots clean
+.PHONY: all rtl layout test unit signoff sim review review-rc rf-routes rf-sensitivity pad coil-dc code-tie trim-100 crossings iip3-sweep plots clean
 
 all: rtl
 
@@ -105,17 +105,63 @@ ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 # The same benches with the routes' resistance: a copy of the configuration
 # with parasitics = "rc" on lna_core, since the sign-off extracts capacitance
-# only. A missed row here is a finding to record, so each run goes on after
-# one.
-RC_CONFIG := $(BUILD)/review/uwb_lna_rc.toml
-review-rc: rtl gate-level layout
+# only. Magic drops the kit's rfmode, so the RF benches and the replica ratio
+# run on a copy of that netlist with rfmode=1 on M1, M2, M4 and M5, which a
+# second copy of the configuration names in place of the layout. A missed
+# row here is a finding to record, so each run goes on after one.
+RC_CONFIG       := $(BUILD)/review/uwb_lna_rc.toml
+RF_CONFIG       := $(BUILD)/review/uwb_lna_rf.toml
+RC_NETLIST      := build/review/lna_core_rc.spice
+RF_NETLIST      := build/review/lna_core_rf.spice
+RC_CORNERS      ?= $(ALL_CORNERS)
+RC_TRIM_CORNERS ?= tt,ss_cold,ff_cold
+SIM_JOBS        ?= 2
+
+rf-routes: rtl gate-level layout
 	mkdir -p $(BUILD)/review
 	sed 's|^layout    = "build/gds/lna_core.gds"|&\nparasitics = "rc"|' $(ROOT)/$(CONFIG) > $(RC_CONFIG)
 	grep -q '^parasitics = "rc"' $(RC_CONFIG)
-	-cd $(ROOT) && $(SIGNOFF) sim $(RC_CONFIG) replica_ratio --corner $(ALL_CORNERS) --out $(BUILD)/review/rc_ratio
-	-cd $(ROOT) && $(SIGNOFF) sim $(RC_CONFIG) sparam noise --corner tt,ss_hot --out $(BUILD)/review/rc_small_signal
-	-cd $(ROOT) && $(SIGNOFF) sim $(RC_CONFIG) trim --samples 0 --corner tt,ss_cold,ff_cold --at temp=27 \
-	    --at vdd=1.08,1.32 --out $(BUILD)/review/rc_trim
+	cd $(ROOT) && $(SIGNOFF) extract $(RC_CONFIG) lna_core
+	cp $(BUILD)/extracted/lna_core.spice $(ROOT)/$(RC_NETLIST)
+	cd $(ROOT) && $(PYTHON) tools/rf_netlist.py $(RC_NETLIST) --rfmode $(RF_NETLIST) --report \
+	    > $(BUILD)/review/rf_routes.txt
+	cat $(BUILD)/review/rf_routes.txt
+	sed 's|^layout    = "build/gds/lna_core.gds"|netlist   = "$(RF_NETLIST)"|' $(ROOT)/$(CONFIG) > $(RF_CONFIG)
+	grep -q '^netlist   = "$(RF_NETLIST)"' $(RF_CONFIG)
+
+review-rc: rf-routes
+	-cd $(ROOT) && $(SIGNOFF) sim $(RF_CONFIG) sparam --corner $(RC_CORNERS) -j $(SIM_JOBS) \
+	    --out $(BUILD)/review/rc_sparam
+	-cd $(ROOT) && $(SIGNOFF) sim $(RF_CONFIG) noise --corner $(RC_CORNERS) -j $(SIM_JOBS) \
+	    --out $(BUILD)/review/rc_noise
+	-cd $(ROOT) && $(SIGNOFF) sim $(RF_CONFIG) replica_ratio --corner $(RC_CORNERS) -j $(SIM_JOBS) \
+	    --out $(BUILD)/review/rc_ratio
+	-cd $(ROOT) && $(SIGNOFF) sim $(RC_CONFIG) trim --samples 0 --corner $(RC_TRIM_CORNERS) --at temp=27 \
+	    --at vdd=1.08,1.32 -j $(SIM_JOBS) --out $(BUILD)/review/rc_trim
+
+# S-parameters and noise at tt on the rfmode copy with the route resistance
+# of all of lna_core, then of each RF route's net alone, cut to 1%. The
+# first case keeps every resistor as extracted.
+SENSITIVITY := build/review/rf_sensitivity
+RF_ROUTES   := g1 g2 g4 d1 x rf_in s4 d2
+
+rf-sensitivity: rf-routes
+	mkdir -p $(ROOT)/$(SENSITIVITY)
+	cd $(ROOT) && printf '%-10s %10s %11s\n' case nf_max_db s21_min_db > $(SENSITIVITY)/summary.txt
+	cd $(ROOT) && for case in none all $(RF_ROUTES); do \
+	    netlist=$(SENSITIVITY)/lna_core_$$case.spice; \
+	    if [ $$case = none ]; then cp $(RF_NETLIST) $$netlist; \
+	    else $(PYTHON) tools/rf_netlist.py $(RC_NETLIST) --rfmode $$netlist --scale $$case=0.01 || exit 1; fi; \
+	    sed 's|^layout    = "build/gds/lna_core.gds"|netlist   = "'$$netlist'"|' $(CONFIG) \
+	        > $(SENSITIVITY)/uwb_lna_$$case.toml; \
+	    $(SIGNOFF) sim $(SENSITIVITY)/uwb_lna_$$case.toml sparam noise --corner tt -j $(SIM_JOBS) \
+	        --out $(SENSITIVITY)/$$case > $(SENSITIVITY)/$$case.log 2>&1; \
+	    awk -F, -v name=$$case '$$1 == "nf_max" { nf = $$3 } $$1 == "s21_min" { s21 = $$3 } \
+	        END { if (nf == "" || s21 == "") exit 1; printf "%-10s %10s %11s\n", name, nf, s21 }' \
+	        $(SENSITIVITY)/$$case/spec/values.csv >> $(SENSITIVITY)/summary.txt \
+	        || { echo "rf-sensitivity: no figures for $$case, see $(SENSITIVITY)/$$case.log"; exit 1; }; \
+	done
+	cat $(ROOT)/$(SENSITIVITY)/summary.txt
 
 # Pad and route beyond the core at rf_in, 100 fF and up
 pad: rtl layout

@@ -201,8 +201,12 @@ carry.
 
 The sign-off extracts lna_core's capacitance only, as the kit notes advise.
 ``make review-rc`` runs a copy of the configuration with the routes'
-resistance extracted as well (``parasitics = "rc"`` on lna_core); its
-figures, from its run on this core, are given in the table below beside the
+resistance extracted as well (``parasitics = "rc"`` on lna_core). Magic's
+extraction drops the kit's ``rfmode`` parameter, so the review now simulates
+S-parameters, noise and the replica ratio on a copy of that netlist with
+``rfmode=1`` on every finger of M1, M2, M4 and M5, which gives 6.46 dB of
+noise figure and 11.76 dB of S21 at tt. The table below gives the figures of
+its earlier run on this core without the RF model, beside the
 capacitance-only ones of the CI run.
 
 ==================================  ===========  ==========================  ===========================

@@ -142,11 +142,16 @@ drawn core (`signoff run signoff/lna_core.toml`) and the whole sign-off
     make test
 
 `make review` runs the design-review benches at every corner, `make
-review-rc` runs the replica ratio at every corner, S-parameters and noise
-at tt and ss_hot and the trim search at 27 C on a copy of the configuration
-that extracts lna_core's route resistance as well (the sign-off extracts
-capacitance only), and `make plots` remakes the datasheet curves and the
-layout picture. The runs
+review-rc` runs S-parameters, noise and the replica ratio at every corner
+and the trim search at 27 C with lna_core's route resistance extracted as
+well (the sign-off extracts capacitance only), and `make plots` remakes the
+datasheet curves and the layout picture. Magic drops the kit's `rfmode`
+parameter, so `make rf-routes` (a step of review-rc) writes a copy of the
+resistance-extracted core with `rfmode=1` on every finger of M1, M2, M4 and
+M5, which review-rc simulates, and prints each RF route's resistance
+(`tools/rf_netlist.py`). `make rf-sensitivity` runs S-parameters and noise
+at tt on that copy with the resistance of every route, then of each RF
+route alone, cut to 1%. The runs
 of the design review outside CI are `make pad` (capacitance beyond the core
 at rf_in), `make coil-dc` (coil DC resistance below its loss), `make
 code-tie` (sense difference at every code), `make trim-100` (100 mismatch
@@ -166,7 +171,7 @@ stays open in `signoff/pending`.
 | rtl | trim search logic, its co-simulation wrapper and the real-number model |
 | flow | ORFS configuration, constraints and run script of `trim_sar` |
 | benches | ngspice decks of the sign-off rows and their post steps |
-| tools | measurement library of the benches, layout rule script, datasheet plots |
+| tools | measurement library of the benches, layout rule script, RF copy and route resistance of the extracted core, datasheet plots |
 | signoff | configuration, the locked rows, the pending list |
 | tests | unit tests, block decks (`tests/cases`), logic testbenches (`tests/logic`), planted faults |
 | doc | datasheet, design review, design failures |
