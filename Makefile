@@ -105,9 +105,10 @@ ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 # The same benches with the routes' resistance: a copy of the configuration
 # with parasitics = "rc" on lna_core, since the sign-off extracts capacitance
-# only. Magic drops the kit's rfmode, so the RF benches and the replica ratio
-# run on a copy of that netlist with rfmode=1 on M1, M2, M4 and M5, which a
-# second copy of the configuration names in place of the layout. A missed
+# only. The RF benches and the replica ratio run on a copy of that netlist
+# with rfmode=1 set on every finger of M1, M2, M4 and M5, so the review does
+# not rest on the extraction carrying it, and a second copy of the
+# configuration names that copy in place of the layout. A missed
 # row here is a finding to record, so each run goes on after one.
 RC_CONFIG       := $(BUILD)/review/uwb_lna_rc.toml
 RF_CONFIG       := $(BUILD)/review/uwb_lna_rf.toml

@@ -145,11 +145,12 @@ drawn core (`signoff run signoff/lna_core.toml`) and the whole sign-off
 review-rc` runs S-parameters, noise and the replica ratio at every corner
 and the trim search at 27 C with lna_core's route resistance extracted as
 well (the sign-off extracts capacitance only), and `make plots` remakes the
-datasheet curves and the layout picture. Magic drops the kit's `rfmode`
-parameter, so `make rf-routes` (a step of review-rc) writes a copy of the
-resistance-extracted core with `rfmode=1` on every finger of M1, M2, M4 and
-M5, which review-rc simulates, and prints each RF route's resistance
-(`tools/rf_netlist.py`). `make rf-sensitivity` runs S-parameters and noise
+datasheet curves and the layout picture. The sign-off's extraction carries
+the kit's `rfmode` from the schematic onto the extracted fingers, and `make
+rf-routes` (a step of review-rc) writes a copy of the resistance-extracted
+core with `rfmode=1` set again on every finger of M1, M2, M4 and M5, whose
+counts it checks, which review-rc simulates, and prints each RF route's
+resistance (`tools/rf_netlist.py`). `make rf-sensitivity` runs S-parameters and noise
 at tt on that copy with the resistance of every route, then of each RF
 route alone, cut to 1%. The runs
 of the design review outside CI are `make pad` (capacitance beyond the core
