@@ -306,6 +306,19 @@ the fix. Open items are also listed in ``signoff/pending``.
    missed fuse load could not show. The fresh-clone CI run failed on it.
    Fix: the case expects 0101 and loads the fuse code 0110 first.
 
+4.19 A looser time step moved the search decisions
+   Cause: with XSPICE devices present ngspice cuts trtol to 1, and the trim
+   bench took about 16400 Newton iterations, three quarters of them in the
+   130 ns search. Gear at trtol 7 cut them to about 9100 but moved the
+   comparator input at the bit decisions by up to 0.49 mV at ss from a gear
+   run at reltol 2e-5, where the last decision at ss has a margin of about
+   0.2 mV. Fix: the trapezoidal rule at trtol 7 (xtrtol, which ngspice reads
+   as a whole number) with chgtol 1e-13, which puts the charge floor of the
+   truncation check back at the stock 1e-17 C. The bench takes about 4000
+   iterations and stays within 0.03 mV of that run at tt, ss and ff, where
+   the old setting was 0.12 mV off. The wait before the search is 2 us, by
+   which every bias node is within 0.1 uV of its final value.
+
 5 Layout
 --------
 
