@@ -394,6 +394,24 @@ the fix. Open items are also listed in ``signoff/pending``.
    beside the whole one took its 2.5 minutes off the critical path. Open in
    ``signoff/pending``: no bench is thinned yet.
 
+5.10 Gate lines fed through one cut a row
+   Cause: each gate row of M1, M2 and M4 met a 0.6 to 1 um Metal3 strap at
+   one end through one to four Via2 cuts, on 0.5 to 0.8 um lines, and Cg1
+   and Cc2 sat 20 to 80 um away. The route check gave 11.2 ohm from Cg1 to
+   M1's gates, 3.5 ohm from the g2 port to M2's and 9.4 ohm from Cc2 to
+   M4's, with 1 mA over the budget of the single cuts. The script also drew
+   one of the two Cg1 units, which LVS refused.
+   Fix: a TopMetal1 gate bus over each array, on a Metal2 to TopMetal1
+   stack at every unit column of every gate line, rising straight into
+   Cg1's plates, down to the g2 port beside cc1_out, and to a Metal5 tab of
+   Cc2's bottom plate (0.28, 0.20 and 0.52 ohm), and both Cg1 units, one
+   above the other. On the way, a plate over a whole array failed Slt.c.TM1
+   (over 30 um wide), so each bus is cut into strips under 28 um and a
+   column under a gap is left out. The two strips of the follower's bus,
+   joined on one side only, left g4 at 1.87 ohm until the riser spanned
+   both, and the g2 bus down to the edge shorted cc1_out, which now runs
+   down Cc1's right edge.
+
 6 Tools
 -------
 

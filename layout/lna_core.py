@@ -210,6 +210,8 @@ def draw_unit(name, nets, x, lines, tap_top):
     for cx in pads:
         rect(CONT, cx - 0.08, gate_top + 0.08, cx + 0.08, gate_top + 0.24)
         rect(METAL[1], cx - 0.145, gate_top + 0.015, cx + 0.145, gate_top + 0.305)
+        if nets is not None:
+            end(f"{nets['tag']}.gate", 1, cx - 0.145, gate_top + 0.015, cx + 0.145, gate_top + 0.305)
     if nets is None:
         for k, sx in enumerate(strips):
             rect(METAL[1], x + sx - 0.08, tap_top - 0.1, x + sx + 0.08, base + 0.1)
@@ -300,6 +302,7 @@ def array(x0, y0, rows, straps):
 
     for (units, frame, lines), tap_top, pitch in zip(placed, taps, pitches):
         start = left + (span - pitch * len(units)) / 2
+        frame["columns"] = [start + (col + 0.5) * pitch for col in range(len(units))]
         for col, (name, nets) in enumerate(units):
             width = mos(name)[1]
             x = grid(start + col * pitch + (pitch - width) / 2)
@@ -318,7 +321,7 @@ def array(x0, y0, rows, straps):
             rect(METAL[2], x1, y1, x2, y2)
     frames = [frame for _, frame, _ in placed]
     for frame in frames:
-        frame["left"], frame["right"] = left, right
+        frame["left"], frame["right"], frame["top"] = left, right, top_edge
     return boxes, (at["left"], y0, at["right"], top_edge), frames
 
 
@@ -358,6 +361,34 @@ def library_cell(name):
 def side(name):
     """The edge of one unit: the plate's area split over the units."""
     return grid(CAP[name][0] / math.sqrt(CAP[name][1]))
+
+
+def gate_bus(frames, net, columns=None, width=2.6):
+    """A TopMetal1 plate over an array, on stacks down to every line of net.
+
+    Each line is fed at every column, so no gate line carries its current
+    further than half a unit pitch. The plate is cut into strips under 30 um
+    wide (Slt.c.TM1), and a column under a gap between strips is left out.
+    Returns the plate's outline.
+    """
+    box = (frames[0]["left"] - 0.5, frames[0][net][0] - 1.0, frames[0]["right"] + 0.5, frames[0]["top"])
+    count = math.ceil((box[2] - box[0]) / 28.0)
+    pitch = (box[2] - box[0] + 2.0) / count
+    strips = [(grid(box[0] + k * pitch), grid(box[0] + (k + 1) * pitch - 2.0)) for k in range(count)]
+    for x1, x2 in strips:
+        rect(METAL[6], x1, box[1], x2, box[3])
+    reach = width / 2
+    for frame in frames:
+        if net not in frame:
+            continue
+        y1, y2 = frame[net]
+        for x in columns or frame["columns"]:
+            if not any(x1 + reach <= x <= x2 - reach for x1, x2 in strips):
+                continue
+            stack(2, 5, x - width / 2, y1, x + width / 2, y2)
+            # the plate above encloses the TopVia1 cuts, so they may fill the line's height
+            cuts(6, x - width / 2, y1 - 0.32, x + width / 2, y2 + 0.32)
+    return box
 
 
 def plate_stack(x, y, size=3.0):
@@ -417,7 +448,7 @@ MATCHED = {"rf_in", "s1r", "d1", "d1r", "x", "xr"}
 # because it runs out to R1D in the left column.
 INPUT_BELOW = [("rf_in", 1.8, 1.2), ("s1r", 0.9)]
 INPUT_BELOW_D = INPUT_BELOW + [("s1d", 3.0)]
-INPUT_ABOVE = [("d1", 1.8, 1.2), ("g1", 0.5), ("g1r", 0.5), ("itrim", 0.5), ("d1r", 0.9)]
+INPUT_ABOVE = [("d1", 1.8, 1.2), ("g1", 1.0), ("g1r", 0.5), ("itrim", 0.5), ("d1r", 0.9)]
 INPUT_ROWS = [(units, INPUT_BELOW_D if row == 1 else INPUT_BELOW, INPUT_ABOVE)
               for row, units in enumerate(centroid(INPUT_PATTERN, {"A": M1, "B": M1R, "D": M1D, "X": M1X}, INPUT_UNITS))]
 INPUT_ROWS.append(([MSW, MPD], [("itrim", 0.5)], [("trim_en", 0.5), ("trim_en_b", 0.5), ("g1r", 0.5)]))
@@ -426,7 +457,7 @@ INPUT_STRAPS = {"rf_in": ("left", 6.0), "s1r": ("left", 3.0),
                 "itrim": ("right", 0.6), "d1": ("right", 6.0), "d1r": ("right", 3.6)}
 
 GAIN_BELOW = [("d2", 1.5, 1.2), ("irep", 0.5)]
-GAIN_ABOVE = [("g2", 0.8, 1.2), ("ig2", 0.5, 1.2), ("x", 1.8), ("xr", 0.9), ("xd", 0.5)]
+GAIN_ABOVE = [("g2", 1.0, 1.2), ("ig2", 0.5, 1.2), ("x", 1.8), ("xr", 0.9), ("xd", 0.5)]
 GAIN_ROWS = [(units, GAIN_BELOW, GAIN_ABOVE)
              for units in centroid(GAIN_PATTERN, {"A": M2, "B": M2R, "D": M2D, "X": M2X}, GAIN_UNITS)]
 GAIN_STRAPS = {"xd": ("left", 0.6), "x": ("left", 6.0), "xr": ("left", 3.6),
@@ -437,7 +468,7 @@ GAIN_STRAPS = {"xd": ("left", 0.6), "x": ("left", 6.0), "xr": ("left", 3.6),
 # and 1.32 V, with room for crowding.
 # vss_out leaves through a stack over its line, not a strap.
 OUTPUT_ROWS = [([M5X, M5, M5, M5D, M5, M5, M5X], [("vss_out", 12.0, 0.7)], [("ibuf", 0.5, 0.7), ("s4", 12.0, 0.7)]),
-               ([M4], [("s4", 12.0, 0.7)], [("g4", 0.8, 0.7), ("vdd", 13.5, 0.7)])]
+               ([M4], [("s4", 12.0, 0.7)], [("g4", 2.0, 0.7), ("vdd", 13.5, 0.7)])]
 OUTPUT_STRAPS = {"ibuf": ("left", 0.6), "s4": ("right", 10.0), "g4": ("right", 1.0), "vdd": ("right", 12.0)}
 
 
@@ -544,10 +575,14 @@ def main(path):
             x = max(x, grid(strap_x(gain["x"]) - side("c1") / 2))
         mims[name] = capacitor(name, x, low)
         x = grid(x + max(side(name), CS_SLOT if name == "cs" else 0.0) + MIM_GAP)
+    # second Cg1 unit above the first, top plates joined on TopMetal1
+    cg1 = mims["cg1"]
+    mims["cg1", 1] = capacitor("cg1", cg1[0], cg1[3] + MIM_GAP)
+    rect(METAL[6], cg1[0] + 10.0, cg1[3] - 4.0, cg1[0] + 20.0, mims["cg1", 1][1] + 4.0)
     # vss_in plates: Cs and Cg1 on one sheet, C1 on its own, joined by a
     # 10 um bridge, since Metal5 wider than 30 um needs slits
     tall = max(side(n) for n in ("cs", "cg1", "c1"))
-    rect(METAL[5], 0, low - 0.6, mims["cg1"][2] + 0.6, low + tall + 0.6)
+    rect(METAL[5], 0, low - 0.6, mims["cg1"][2] + 0.6, mims["cg1", 1][3] + 0.6)
     rect(METAL[5], mims["cg1"][2], low - 0.6, mims["c1"][0], low + 10.0)
     rect(METAL[5], mims["c1"][0] - 0.6, low - 0.6, mims["c1"][2] + 0.6, low + tall + 0.6)
     for name in ("cc1", "cc2", "cout"):
@@ -557,7 +592,14 @@ def main(path):
     right = x - MIM_GAP + 0.6
     channel = right
     width = grid(max(channel + CHANNEL, col3 + 4.0))
-    high = grid(low + max(side(n) for n in mims) + 8.0)
+    high = grid(max(mims["cg1", 1][3], low + max(side(n) for n in ("c1", "cc1", "cc2", "cout"))) + 8.0)
+
+    # RF ends on the plates at the devices' side
+    for name, metal, plates in (("Cg1.plate", 6, (mims["cg1"], mims["cg1", 1])), ("Cs.plate", 6, (mims["cs"],)),
+                                ("C1.plate", 6, (mims["c1"],)), ("Cc1.d1", 6, (mims["cc1"],)),
+                                ("Cout.s4", 6, (mims["cout"],)), ("Cc2.g4", 5, (mims["cc2"],))):
+        for plate in plates:
+            end(name, metal, *plate)
     s = side("cd1")
     for row in range(2):
         for col in range(2):
@@ -617,17 +659,17 @@ def main(path):
     rect(METAL[5], 0, top + 5.0, 4.0, low)
     label(5, "vss_in", 0.5, top + 12.5)
 
-    # g1, Rg1 and itrim
+    # g1 bus over the input array, straight up into Cg1
     g1 = inp["g1"]
-    extend(g1, low - 4.0)
-    # g1 reaches Cg1 by a TopMetal1 jog under the band, clear of C1
-    plate_stack(strap_x(g1), low - 5.0)
-    cg1 = mims["cg1"]
-    rect(METAL[6], cg1[2] - 7.0, low - 6.5, g1[2] + 1.0, low - 3.5)
-    rect(METAL[6], cg1[2] - 7.0, low - 6.5, cg1[2] - 4.0, low + 4.0)
+    bus = gate_bus(inp_rows, "g1")
+    # the riser keeps 1.64 um (TM1.b) from the rf_in jog
+    rect(METAL[6], bus[0] + 1.0, bus[3] - 1.0, min(bus[2], cg1[2]), low + 4.0)
+
+    # Rg1 and itrim
     g1_end, itrim_end = resistor("rg1", col1, band_top + 2.4, turned=True)
     yr = band_top + 2.65
     to_strap(land(g1_end, "left", 0.6, 4), g1, yr)
+    extend(g1, yr + 1.0)
     extend(inp["itrim"], yr + 2.3)
     pad = land(itrim_end, "right", 0.6, 4)
     to_strap(pad, inp["itrim"], yr + 2.0)
@@ -709,6 +751,12 @@ def main(path):
     end("r2_top.port", 3, pad[0], 0, pad[2], 0.6)
     load_x = grid(pad[2] + 2.0)
 
+    # g2 bus over the gain array, down to its port beside cc1_out
+    bus = gate_bus(gain_rows, "g2")
+    rect(METAL[6], bus[0], 0, bus[2], bus[1] + 1.0)
+    label(6, "g2", bus[2] - 5.0, 0.5)
+    end("g2.port", 6, bus[2] - 10.0, 0, bus[2], 1.0)
+
     # Rg2 above R2
     g2_end, ig2_end = resistor("rg2", col2 + 1.0, 16.0)
     low_pad = land(g2_end, "down", 0.6, 4)
@@ -721,7 +769,8 @@ def main(path):
         stack(3, 4, d2[0], y1, d2[2], y2)
 
     # Cc1 bottom plate to cc1_out, Cc2 to cc2_in and g4
-    x1 = grid(cc1[2] - 7.0)
+    # cc1_out runs down clear of the g2 bus, beside its port
+    x1 = grid(cc1[2] - 1.5)
     rect(METAL[5], x1, low - 8.0, x1 + 3.0, low)
     stack(5, 6, x1, low - 8.0, x1 + 3.0, low - 5.0)
     rect(METAL[6], x1, 0, x1 + 3.0, low - 5.0)
@@ -730,15 +779,18 @@ def main(path):
     rect(METAL[6], cc2[0] + 1.0, 0, cc2[0] + 4.0, low + 4.0)
     label(6, "cc2_in", cc2[0] + 2.5, 0.5)
     g4 = out["g4"]
-    x1 = grid(cc2[2] - 7.0)
-    # Cc2 to the follower's gate on Metal4 and Metal5 side by side, because
-    # series resistance here damps the L7 resonance of the gate
-    rect(METAL[5], x1, low - 12.0, x1 + 4.0, low)
-    stack(4, 5, x1, low - 12.0, x1 + 4.0, low - 9.5)
-    rect(METAL[4], x1, low - 12.0, g4[2], low - 9.5)
-    rect(METAL[5], x1, low - 11.0, g4[2], low - 7.0)
-    extend(g4, low - 7.0)
-    stack(3, 5, g4[0], low - 12.0, g4[2], low - 7.0)
+    # g4 bus over the follower, on TopMetal1 to a Metal5 tab of the Cc2
+    # bottom plate, because series resistance here damps the L7 resonance
+    centre = out_rows[1]["columns"][0]
+    bus = gate_bus(out_rows[1:], "g4", [centre - 6.0, centre + 6.0], 9.0)
+    tab = (grid(cc2[2] - 14.0), low - 12.0, cc2[2], low + 1.0)
+    rect(METAL[5], *tab)
+    cuts(6, tab[0], tab[1], tab[2], low - 2.5)
+    rect(METAL[6], tab[0], tab[1], tab[2], low - 2.5)
+    # the riser joins both strips and keeps clear of the s4 jog to Cout
+    riser = grid(mims["cout"][2] - 9.0)
+    rect(METAL[6], tab[0], tab[1], riser, tab[1] + 9.5)
+    rect(METAL[6], bus[0], bus[3] - 1.0, riser, tab[1] + 9.5)
     g4_end, vdd_end = resistor("rg4", col3 + 1.0, 3.0)
     to_strap(land(g4_end, "down", 0.6, 4), g4, g4_end[1] - 0.3)
     rg4_pad = land(vdd_end, "up", 0.6, 4)
@@ -857,7 +909,7 @@ def main(path):
     stack(4, 5, 0.0, 0.0, VSS_STRIP, 5.0)
 
     # bottom-edge ports
-    for block, names in ((inp, ("itrim", "trim_en", "d1")), (gain, ("x", "g2", "d2", "ig2", "irep")), (out, ("ibuf",))):
+    for block, names in ((inp, ("itrim", "trim_en", "d1")), (gain, ("x", "d2", "ig2", "irep")), (out, ("ibuf",))):
         for name in names:
             down_to_edge(block[name], name)
 
