@@ -651,11 +651,12 @@ def main(path):
     label(3, "rf_in", 0.5, top + 6.0)
     end("rf_in.port", 3, 0.0, top + 1.0, 0.6, top + 11.0)
     extend(rf_in, low - 4.0)
-    # rf_in reaches Cs by a TopMetal1 jog under the band, clear of Cg1
-    stack(3, 6, rf_in[0], low - 6.5, rf_in[2], low - 3.5)
+    # rf_in reaches Cs on a stack above the port and its Metal4, so M1's
+    # source route to the port, which the replica matches, is not changed
+    stack(3, 6, rf_in[0], low - 7.0, rf_in[2], low - 2.0)
     cs = mims["cs"]
-    rect(METAL[6], cs[0] + 4.0, low - 6.5, rf_in[2] + 0.5, low - 3.5)
-    rect(METAL[6], cs[0] + 4.0, low - 6.5, cs[0] + 7.0, low + 4.0)
+    rect(METAL[6], cs[0], low - 7.0, rf_in[2], low - 2.0)
+    rect(METAL[6], cs[0] + 1.0, low - 2.0, cs[2] - 1.0, low + 4.0)
     rect(METAL[5], 0, top + 5.0, 4.0, low)
     label(5, "vss_in", 0.5, top + 12.5)
 
@@ -711,19 +712,27 @@ def main(path):
     stack(3, 5, vdd[0], iy + 3.5, vdd[2], iy + 4.06)
 
     # x to C1, d1 to Cc1
-    # strap-wide stacks into the plates: a 3 um stack alone was 0.6 ohm
-    stack(3, 6, gain["x"][0], low - 6.5, gain["x"][2], low - 2.5)
-    extend(gain["x"], low - 4.0)
-    rect(METAL[6], gain["x"][0] - 0.5, low - 6.5, gain["x"][2] + 0.5, low + 4.0)
+    # The straps are stacked only above their top rows, so the routes to
+    # the ports, which the replica matches, are not changed.
+    x = gain["x"]
+    extend(x, low - 2.5)
+    # the stack on the x strap keeps off the itrim link on Metal4
+    stack(3, 6, x[0], gain_rows[-1]["x"][1] + 0.5, x[2], yr + 1.2)
+    stack(3, 6, x[0], yr + 2.8, x[2], low - 2.5)
+    rect(METAL[6], x[0], yr + 1.0, x[2], yr + 3.0)
+    rect(METAL[6], x[0] - 0.5, low - 6.5, x[2] + 0.5, low + 4.0)
     d1 = inp["d1"]
-    extend(d1, low - 7.0)
+    extend(d1, low - 0.5)
     cc1 = mims["cc1"]
-    # 4 um of Metal5, clear of the ig2 line on Metal4 and the plate stacks;
-    # the stack on the strap keeps above the Rg1 links on Metal4
-    stack(3, 5, d1[0], low - 8.8, d1[2], low - 7.0)
-    rect(METAL[5], d1[0], low - 14.0, cc1[0] + 6.5, low - 7.0)
-    stack(5, 6, cc1[0] + 3.5, low - 14.0, cc1[0] + 6.5, low - 3.5)
-    rect(METAL[6], cc1[0] + 3.5, low - 8.0, cc1[0] + 6.5, low + 4.0)
+    # the stack on the d1 strap keeps off the Rg1 and itrim links on Metal4
+    # and below the vss_in bridge on Metal5
+    stack(3, 6, d1[0], inp_rows[-2]["d1"][1] + 0.5, d1[2], yr - 0.8)
+    stack(3, 7, d1[0], yr + 2.8, d1[2], low - 2.0)
+    rect(METAL[6], d1[0], yr - 1.0, d1[2], yr + 3.0)
+    # TopMetal2 over C1 into Cc1's plate
+    rect(METAL[7], d1[0], yr + 2.8, cc1[0] + 12.0, low - 2.0)
+    rect(METAL[7], cc1[0], yr + 2.8, cc1[0] + 12.0, low + 12.0)
+    cuts(7, cc1[0] + 1.0, low + 1.0, cc1[0] + 11.0, low + 11.0)
 
     # ig2 up to Cg2
     ig2 = gain["ig2"]
