@@ -363,7 +363,7 @@ def side(name):
     return grid(CAP[name][0] / math.sqrt(CAP[name][1]))
 
 
-def gate_bus(frames, net, columns=None, width=2.6):
+def gate_bus(frames, net, columns=None, width=2.6, top=None):
     """A TopMetal1 plate over an array, on stacks down to every line of net.
 
     Each line is fed at every column, so no gate line carries its current
@@ -371,7 +371,7 @@ def gate_bus(frames, net, columns=None, width=2.6):
     wide (Slt.c.TM1), and a column under a gap between strips is left out.
     Returns the plate's outline.
     """
-    box = (frames[0]["left"] - 0.5, frames[0][net][0] - 1.0, frames[0]["right"] + 0.5, frames[0]["top"])
+    box = (frames[0]["left"] - 0.5, frames[0][net][0] - 1.0, frames[0]["right"] + 0.5, top or frames[0]["top"])
     count = math.ceil((box[2] - box[0]) / 28.0)
     pitch = (box[2] - box[0] + 2.0) / count
     strips = [(grid(box[0] + k * pitch), grid(box[0] + (k + 1) * pitch - 2.0)) for k in range(count)]
@@ -815,6 +815,18 @@ def main(path):
     cout = mims["cout"]
     rect(METAL[6], cout[2] - 7.0, low - 6.5, s4[2], low - 3.5)
     rect(METAL[6], cout[2] - 7.0, low - 6.5, cout[2] - 4.0, low + 4.0)
+    # s4 bus over both source lines, below the g4 bus, and on TopMetal2
+    # over the g4 riser straight into Cout
+    # The follower's stacks start above the inverter's vdd line on Metal5,
+    # which crosses the s4 line there.
+    centre = out_rows[1]["columns"][0]
+    follower = dict(out_rows[1], s4=(grid(iy + 4.5), out_rows[1]["s4"][1]))
+    bus = gate_bus([out_rows[0], follower], "s4", [centre + 4.0 * k for k in range(-5, 6)], 3.0, follower["s4"][1] + 2.0)
+    riser = (grid(centre - 13.0), grid(centre + 7.0))
+    rect(METAL[7], riser[0], follower["s4"][0], riser[1], low + 12.0)
+    for x1, x2 in ((riser[0], centre - 1.0), (centre + 1.0, riser[1])):
+        cuts(7, x1, follower["s4"][0], x2, bus[3])
+    cuts(7, riser[0], low + 1.0, riser[1], low + 12.0)
     rect(METAL[5], cout[2], low + 20.0, width, low + 30.0)
     label(5, "rf_out", width - 0.5, low + 25.0)
 
