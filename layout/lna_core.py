@@ -319,6 +319,8 @@ def array(x0, y0, rows, straps):
                 else:
                     cuts(3, sx1, y1, sx2, y2)
             rect(METAL[2], x1, y1, x2, y2)
+            if net in DOUBLED:
+                stack(2, 4, left - 0.5, y1, right + 0.5, y2)
     frames = [frame for _, frame, _ in placed]
     for frame in frames:
         frame["left"], frame["right"], frame["top"] = left, right, top_edge
@@ -437,6 +439,10 @@ def centroid(pattern, units, counts):
 # resistance are twice M1's per unit of current.
 MATCHED = {"rf_in", "s1r", "d1", "d1r", "x", "xr"}
 
+# Metal3 and Metal4 double these lines over the array's span. A main line
+# and its replica drop by the same fraction, so the pairs hold.
+DOUBLED = MATCHED | {"d2"}
+
 # The signal lines rf_in, d1 and x are 1.8 um wide, d2 1.5 um, and their
 # straps 6 um: an outer row of M1 carries 8 of its 20 units' current, up to
 # 1.6 mA at 85 C, within the route budget of 1 mA/um on Metal2. Wider lines
@@ -454,13 +460,13 @@ INPUT_ROWS = [(units, INPUT_BELOW_D if row == 1 else INPUT_BELOW, INPUT_ABOVE)
 INPUT_ROWS.append(([MSW, MPD], [("itrim", 0.5)], [("trim_en", 0.5), ("trim_en_b", 0.5), ("g1r", 0.5)]))
 INPUT_STRAPS = {"rf_in": ("left", 6.0), "s1r": ("left", 3.0),
                 "g1": ("right", 0.6), "g1r": ("right", 0.6), "trim_en": ("right", 0.6), "trim_en_b": ("right", 0.6),
-                "itrim": ("right", 0.6), "d1": ("right", 6.0), "d1r": ("right", 3.6)}
+                "itrim": ("right", 0.6), "d1": ("right", 6.0), "d1r": ("right", 3.0)}
 
 GAIN_BELOW = [("d2", 1.5, 1.2), ("irep", 0.5)]
 GAIN_ABOVE = [("g2", 1.0, 1.2), ("ig2", 0.5, 1.2), ("x", 1.8), ("xr", 0.9), ("xd", 0.5)]
 GAIN_ROWS = [(units, GAIN_BELOW, GAIN_ABOVE)
              for units in centroid(GAIN_PATTERN, {"A": M2, "B": M2R, "D": M2D, "X": M2X}, GAIN_UNITS)]
-GAIN_STRAPS = {"xd": ("left", 0.6), "x": ("left", 6.0), "xr": ("left", 3.6),
+GAIN_STRAPS = {"xd": ("left", 0.6), "x": ("left", 6.0), "xr": ("left", 3.0),
                "g2": ("right", 1.0), "irep": ("right", 0.6), "ig2": ("right", 0.6), "d2": ("right", 6.0)}
 
 # The follower's lines are 12 um wide, within the route budget of 1 mA/um on
