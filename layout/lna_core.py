@@ -85,6 +85,7 @@ CS_SLOT = 12.0      # room kept for Cs in the capacitor row
 SLOT_GAP = 0.8      # between units of an array
 MIM_GAP = 2.0       # between capacitor plates, for TM1.b
 TAP = 0.6           # substrate tie strip
+GATE_BAR = 0.66     # gate poly above a unit, two contacts high
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -206,12 +207,13 @@ def draw_unit(name, nets, x, lines, tap_top):
     place(cell, x, base)
     gate_top = base + height + 0.18
     pads = [x + strips[k] for k in range(1 if name in DRAIN_DOWN else 0, len(strips), 2)]
-    rect(GATPOLY, min(x + fingers[0][0], pads[0] - 0.15), gate_top, max(x + fingers[-1][1], pads[-1] + 0.15), gate_top + 0.32)
+    rect(GATPOLY, min(x + fingers[0][0], pads[0] - 0.15), gate_top, max(x + fingers[-1][1], pads[-1] + 0.15), gate_top + GATE_BAR)
     for cx in pads:
-        rect(CONT, cx - 0.08, gate_top + 0.08, cx + 0.08, gate_top + 0.24)
-        rect(METAL[1], cx - 0.145, gate_top + 0.015, cx + 0.145, gate_top + 0.305)
+        for y in (0.08, 0.42):
+            rect(CONT, cx - 0.08, gate_top + y, cx + 0.08, gate_top + y + 0.16)
+        rect(METAL[1], cx - 0.145, gate_top + 0.015, cx + 0.145, gate_top + GATE_BAR - 0.015)
         if nets is not None:
-            end(f"{nets['tag']}.gate", 1, cx - 0.145, gate_top + 0.015, cx + 0.145, gate_top + 0.305)
+            end(f"{nets['tag']}.gate", 1, cx - 0.145, gate_top + 0.015, cx + 0.145, gate_top + GATE_BAR - 0.015)
     if nets is None:
         for k, sx in enumerate(strips):
             rect(METAL[1], x + sx - 0.08, tap_top - 0.1, x + sx + 0.08, base + 0.1)
@@ -269,7 +271,7 @@ def array(x0, y0, rows, straps):
             y += width + (space[0] if space else GAP)
         frame["y"] = y = y + 0.5
         height = max(mos(name)[2] for name, _ in units)
-        y += height + 0.18 + 0.32 + GAP + 0.1
+        y += height + 0.18 + GATE_BAR + GAP + 0.1
         for net, width, *space in above:
             frame[net] = (y, y + width)
             y += width + (space[0] if space else GAP)
