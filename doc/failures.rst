@@ -404,13 +404,25 @@ the fix. Open items are also listed in ``signoff/pending``.
    Fix: a TopMetal1 gate bus over each array, on a Metal2 to TopMetal1
    stack at every unit column of every gate line, rising straight into
    Cg1's plates, down to the g2 port beside cc1_out, and to a Metal5 tab of
-   Cc2's bottom plate (0.28, 0.20 and 0.52 ohm), and both Cg1 units, one
+   Cc2's bottom plate (0.28, 0.20 and 0.49 ohm), and both Cg1 units, one
    above the other. On the way, a plate over a whole array failed Slt.c.TM1
    (over 30 um wide), so each bus is cut into strips under 28 um and a
    column under a gap is left out. The two strips of the follower's bus,
    joined on one side only, left g4 at 1.87 ohm until the riser spanned
-   both, and the g2 bus down to the edge shorted cc1_out, which now runs
-   down Cc1's right edge.
+   both, the g2 bus down to the edge shorted cc1_out, which now runs down
+   on TopMetal2, and the s4 bus met the inverter's vdd line on Metal5.
+
+5.11 Doubled lines and taller gate bars cost gain
+   Cause: Metal3 and Metal4 over the source and drain lines of M1, M2 and
+   their replicas cut the d1, x and rf_in routes by 0.14 to 0.2 ohm, and a
+   second contact on every gate pad needed a gate bar 0.34 um taller. Both
+   lowered S21 at tt on both netlists, the lines by 0.6 dB (they run under
+   the gate buses) and the taller bars by 0.3 dB (the drain stubs cross
+   more gate poly). Neither moved the noise figure with the routes'
+   resistance by more than 0.1 dB.
+   Fix: the lines stay on Metal2 and the gate pads on one contact. Metal4
+   doubles only the matched straps beside the arrays, with the replica
+   straps widened to 4.2 um to hold the drain pair.
 
 6 Tools
 -------

@@ -85,7 +85,6 @@ CS_SLOT = 12.0      # room kept for Cs in the capacitor row
 SLOT_GAP = 0.8      # between units of an array
 MIM_GAP = 2.0       # between capacitor plates, for TM1.b
 TAP = 0.6           # substrate tie strip
-GATE_BAR = 0.66     # gate poly above a unit, two contacts high
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -207,13 +206,12 @@ def draw_unit(name, nets, x, lines, tap_top):
     place(cell, x, base)
     gate_top = base + height + 0.18
     pads = [x + strips[k] for k in range(1 if name in DRAIN_DOWN else 0, len(strips), 2)]
-    rect(GATPOLY, min(x + fingers[0][0], pads[0] - 0.15), gate_top, max(x + fingers[-1][1], pads[-1] + 0.15), gate_top + GATE_BAR)
+    rect(GATPOLY, min(x + fingers[0][0], pads[0] - 0.15), gate_top, max(x + fingers[-1][1], pads[-1] + 0.15), gate_top + 0.32)
     for cx in pads:
-        for y in (0.08, 0.42):
-            rect(CONT, cx - 0.08, gate_top + y, cx + 0.08, gate_top + y + 0.16)
-        rect(METAL[1], cx - 0.145, gate_top + 0.015, cx + 0.145, gate_top + GATE_BAR - 0.015)
+        rect(CONT, cx - 0.08, gate_top + 0.08, cx + 0.08, gate_top + 0.24)
+        rect(METAL[1], cx - 0.145, gate_top + 0.015, cx + 0.145, gate_top + 0.305)
         if nets is not None:
-            end(f"{nets['tag']}.gate", 1, cx - 0.145, gate_top + 0.015, cx + 0.145, gate_top + GATE_BAR - 0.015)
+            end(f"{nets['tag']}.gate", 1, cx - 0.145, gate_top + 0.015, cx + 0.145, gate_top + 0.305)
     if nets is None:
         for k, sx in enumerate(strips):
             rect(METAL[1], x + sx - 0.08, tap_top - 0.1, x + sx + 0.08, base + 0.1)
@@ -271,7 +269,7 @@ def array(x0, y0, rows, straps):
             y += width + (space[0] if space else GAP)
         frame["y"] = y = y + 0.5
         height = max(mos(name)[2] for name, _ in units)
-        y += height + 0.18 + GATE_BAR + GAP + 0.1
+        y += height + 0.18 + 0.32 + GAP + 0.1
         for net, width, *space in above:
             frame[net] = (y, y + width)
             y += width + (space[0] if space else GAP)
@@ -321,8 +319,6 @@ def array(x0, y0, rows, straps):
                 else:
                     cuts(3, sx1, y1, sx2, y2)
             rect(METAL[2], x1, y1, x2, y2)
-            if net in DOUBLED:
-                stack(2, 4, left - 0.5, y1, right + 0.5, y2)
     frames = [frame for _, frame, _ in placed]
     for frame in frames:
         frame["left"], frame["right"], frame["top"] = left, right, top_edge
@@ -441,10 +437,6 @@ def centroid(pattern, units, counts):
 # resistance are twice M1's per unit of current.
 MATCHED = {"rf_in", "s1r", "d1", "d1r", "x", "xr"}
 
-# Metal3 and Metal4 double these lines over the array's span. A main line
-# and its replica drop by the same fraction, so the pairs hold.
-DOUBLED = MATCHED | {"d2"}
-
 # The signal lines rf_in, d1 and x are 1.8 um wide, d2 1.5 um, and their
 # straps 6 um: an outer row of M1 carries 8 of its 20 units' current, up to
 # 1.6 mA at 85 C, within the route budget of 1 mA/um on Metal2. Wider lines
@@ -462,13 +454,13 @@ INPUT_ROWS = [(units, INPUT_BELOW_D if row == 1 else INPUT_BELOW, INPUT_ABOVE)
 INPUT_ROWS.append(([MSW, MPD], [("itrim", 0.5)], [("trim_en", 0.5), ("trim_en_b", 0.5), ("g1r", 0.5)]))
 INPUT_STRAPS = {"rf_in": ("left", 6.0), "s1r": ("left", 3.0),
                 "g1": ("right", 0.6), "g1r": ("right", 0.6), "trim_en": ("right", 0.6), "trim_en_b": ("right", 0.6),
-                "itrim": ("right", 0.6), "d1": ("right", 6.0), "d1r": ("right", 3.0)}
+                "itrim": ("right", 0.6), "d1": ("right", 6.0), "d1r": ("right", 4.2)}
 
 GAIN_BELOW = [("d2", 1.5, 1.2), ("irep", 0.5)]
 GAIN_ABOVE = [("g2", 1.0, 1.2), ("ig2", 0.5, 1.2), ("x", 1.8), ("xr", 0.9), ("xd", 0.5)]
 GAIN_ROWS = [(units, GAIN_BELOW, GAIN_ABOVE)
              for units in centroid(GAIN_PATTERN, {"A": M2, "B": M2R, "D": M2D, "X": M2X}, GAIN_UNITS)]
-GAIN_STRAPS = {"xd": ("left", 0.6), "x": ("left", 6.0), "xr": ("left", 3.0),
+GAIN_STRAPS = {"xd": ("left", 0.6), "x": ("left", 6.0), "xr": ("left", 4.2),
                "g2": ("right", 1.0), "irep": ("right", 0.6), "ig2": ("right", 0.6), "d2": ("right", 6.0)}
 
 # The follower's lines are 12 um wide, within the route budget of 1 mA/um on
@@ -488,6 +480,18 @@ def column(start, rows, straps):
     """Place an array whose left extent starts at x = start; returns straps, outline, line frames."""
     left, span, right = reach(rows, straps)
     return array(grid(start + left), 1.0, rows, straps)
+
+
+def pieces(y1, y2, gaps):
+    """The parts of y1 to y2 outside the gaps."""
+    parts = []
+    for low, high in sorted(gaps):
+        if low > y1:
+            parts.append((y1, min(low, y2)))
+        y1 = max(y1, high)
+    if y2 > y1:
+        parts.append((y1, y2))
+    return [(a, b) for a, b in parts if b - a > 0.6]
 
 
 def strap_x(box):
@@ -719,6 +723,16 @@ def main(path):
     rect(METAL[5], ix + 0.2, iy + 3.5, vdd[2], iy + 4.06)
     stack(3, 5, vdd[0], iy + 3.5, vdd[2], iy + 4.06)
 
+    # Metal4 doubles each matched strap and its replica's up to the top row,
+    # between the links that cross or land on them on Metal4
+    links = [(29.7, 31.3), (iy + 1.1, iy + 3.5)]
+    for box, rows, net, gaps in ((inp["rf_in"], inp_rows, "rf_in", []), (inp["s1r"], inp_rows, "s1r", []),
+                                 (inp["d1"], inp_rows, "d1", links), (inp["d1r"], inp_rows, "d1r", links),
+                                 (gain["x"], gain_rows, "x", [(26.4, 27.6)] + links[:1]),
+                                 (gain["xr"], gain_rows, "xr", [(26.4, 27.6)] + links[:1])):
+        for y1, y2 in pieces(box[1], max(row[net][1] for row in rows if net in row) + 0.2, gaps):
+            stack(3, 4, box[0], y1, box[2], y2)
+
     # x to C1, d1 to Cc1
     # The straps are stacked only above their top rows, so the routes to
     # the ports, which the replica matches, are not changed.
@@ -784,22 +798,29 @@ def main(path):
     # pieces between the Rg2 links that cross it on Metal4
     for y1, y2 in ((d2[1], low_pad[1] - 0.6), (low_pad[1] + 1.2, high_pad[3] - 1.2), (high_pad[3] + 0.6, d2[3])):
         stack(3, 4, d2[0], y1, d2[2], y2)
+    # TopMetal1 over the d2 strap, on stacks clear of the vss bus and the
+    # inverter's vdd line on Metal5
+    rect(METAL[6], d2[0], d2[1], d2[2], d2[3])
+    for y1, y2 in pieces(d2[1], d2[3], [(low_pad[1] - 0.6, low_pad[1] + 1.2), (high_pad[3] - 1.2, high_pad[3] + 0.6),
+                                         (iy + 3.1, iy + 4.5), (0.0, 5.6)]):
+        stack(4, 6, d2[0], y1, d2[2], y2)
 
     # Cc1 bottom plate to cc1_out, Cc2 to cc2_in and g4
-    # cc1_out runs down clear of the g2 bus, beside its port
-    x1 = grid(cc1[2] - 1.5)
+    # cc1_out runs down on TopMetal2, over the g2 bus and beside its port
+    x1 = grid(cc1[2] - 3.0)
     rect(METAL[5], x1, low - 8.0, x1 + 3.0, low)
-    stack(5, 6, x1, low - 8.0, x1 + 3.0, low - 5.0)
-    rect(METAL[6], x1, 0, x1 + 3.0, low - 5.0)
-    label(6, "cc1_out", x1 + 1.5, 0.5)
+    stack(5, 7, x1, low - 8.0, x1 + 3.0, low - 5.0)
+    rect(METAL[7], x1, 0, x1 + 3.0, low - 5.0)
+    label(7, "cc1_out", x1 + 1.5, 0.5)
     cc2 = mims["cc2"]
-    rect(METAL[6], cc2[0] + 1.0, 0, cc2[0] + 4.0, low + 4.0)
-    label(6, "cc2_in", cc2[0] + 2.5, 0.5)
+    # cc2_in keeps 1.64 um (TM1.b) from the TopMetal1 over the d2 strap
+    rect(METAL[6], cc2[0] + 6.0, 0, cc2[0] + 9.0, low + 4.0)
+    label(6, "cc2_in", cc2[0] + 7.5, 0.5)
     g4 = out["g4"]
     # g4 bus over the follower, on TopMetal1 to a Metal5 tab of the Cc2
     # bottom plate, because series resistance here damps the L7 resonance
     centre = out_rows[1]["columns"][0]
-    bus = gate_bus(out_rows[1:], "g4", [centre - 6.0, centre + 6.0], 9.0)
+    bus = gate_bus(out_rows[1:], "g4", [centre - 6.5, centre + 6.5], 10.6)
     tab = (grid(cc2[2] - 14.0), low - 12.0, cc2[2], low + 1.0)
     rect(METAL[5], *tab)
     cuts(6, tab[0], tab[1], tab[2], low - 2.5)
