@@ -410,19 +410,22 @@ the fix. Open items are also listed in ``signoff/pending``.
    column under a gap is left out. The two strips of the follower's bus,
    joined on one side only, left g4 at 1.87 ohm until the riser spanned
    both, the g2 bus down to the edge shorted cc1_out, which now runs down
-   on TopMetal2, and the s4 bus met the inverter's vdd line on Metal5.
+   Cc1's right edge, and the s4 bus met the inverter's vdd line on Metal5.
 
-5.11 Doubled lines and taller gate bars cost gain
-   Cause: Metal3 and Metal4 over the source and drain lines of M1, M2 and
-   their replicas cut the d1, x and rf_in routes by 0.14 to 0.2 ohm, and a
-   second contact on every gate pad needed a gate bar 0.34 um taller. Both
-   lowered S21 at tt on both netlists, the lines by 0.6 dB (they run under
-   the gate buses) and the taller bars by 0.3 dB (the drain stubs cross
-   more gate poly). Neither moved the noise figure with the routes'
-   resistance by more than 0.1 dB.
-   Fix: the lines stay on Metal2 and the gate pads on one contact. Metal4
-   doubles only the matched straps beside the arrays, with the replica
-   straps widened to 4.2 um to hold the drain pair.
+5.11 Wider metal and taller gate bars cost gain
+   Cause: with the gate buses in place, four more steps each cut a route
+   but lowered S21 at tt on both netlists. Metal3 and Metal4 over the source
+   and drain lines of M1, M2 and their replicas, under the gate buses, cut
+   d1, x and rf_in by 0.14 to 0.2 ohm and S21 by 0.6 dB. A second contact
+   on every gate pad needed a gate bar 0.34 um taller, which the drain
+   stubs cross, for 0.3 dB. Metal4 over the matched straps cut those
+   routes by another 0.1 ohm for 0.2 dB, with the ripple of the
+   capacitance-only core at 3.05 dB. TopMetal1 over the d2 strap took d2
+   from 0.96 to 0.92 ohm for 0.1 dB with the routes' resistance. None moved
+   the noise figure with the routes' resistance by more than 0.1 dB.
+   Fix: none of the four is kept. The lines stay on Metal2 and the gate
+   pads on one contact, and the matched straps keep the widths that hold
+   the replica pairs.
 
 6 Tools
 -------

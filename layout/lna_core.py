@@ -366,7 +366,7 @@ def side(name):
 def gate_bus(frames, net, columns=None, width=2.6, top=None):
     """A TopMetal1 plate over an array, on stacks down to every line of net.
 
-    Each line is fed at every column, so no gate line carries its current
+    Each line is fed at every column, so no line carries its current
     further than half a unit pitch. The plate is cut into strips under 30 um
     wide (Slt.c.TM1), and a column under a gap between strips is left out.
     Returns the plate's outline.
@@ -454,13 +454,13 @@ INPUT_ROWS = [(units, INPUT_BELOW_D if row == 1 else INPUT_BELOW, INPUT_ABOVE)
 INPUT_ROWS.append(([MSW, MPD], [("itrim", 0.5)], [("trim_en", 0.5), ("trim_en_b", 0.5), ("g1r", 0.5)]))
 INPUT_STRAPS = {"rf_in": ("left", 6.0), "s1r": ("left", 3.0),
                 "g1": ("right", 0.6), "g1r": ("right", 0.6), "trim_en": ("right", 0.6), "trim_en_b": ("right", 0.6),
-                "itrim": ("right", 0.6), "d1": ("right", 6.0), "d1r": ("right", 4.2)}
+                "itrim": ("right", 0.6), "d1": ("right", 6.0), "d1r": ("right", 3.6)}
 
 GAIN_BELOW = [("d2", 1.5, 1.2), ("irep", 0.5)]
 GAIN_ABOVE = [("g2", 1.0, 1.2), ("ig2", 0.5, 1.2), ("x", 1.8), ("xr", 0.9), ("xd", 0.5)]
 GAIN_ROWS = [(units, GAIN_BELOW, GAIN_ABOVE)
              for units in centroid(GAIN_PATTERN, {"A": M2, "B": M2R, "D": M2D, "X": M2X}, GAIN_UNITS)]
-GAIN_STRAPS = {"xd": ("left", 0.6), "x": ("left", 6.0), "xr": ("left", 4.2),
+GAIN_STRAPS = {"xd": ("left", 0.6), "x": ("left", 6.0), "xr": ("left", 3.6),
                "g2": ("right", 1.0), "irep": ("right", 0.6), "ig2": ("right", 0.6), "d2": ("right", 6.0)}
 
 # The follower's lines are 12 um wide, within the route budget of 1 mA/um on
@@ -480,18 +480,6 @@ def column(start, rows, straps):
     """Place an array whose left extent starts at x = start; returns straps, outline, line frames."""
     left, span, right = reach(rows, straps)
     return array(grid(start + left), 1.0, rows, straps)
-
-
-def pieces(y1, y2, gaps):
-    """The parts of y1 to y2 outside the gaps."""
-    parts = []
-    for low, high in sorted(gaps):
-        if low > y1:
-            parts.append((y1, min(low, y2)))
-        y1 = max(y1, high)
-    if y2 > y1:
-        parts.append((y1, y2))
-    return [(a, b) for a, b in parts if b - a > 0.6]
 
 
 def strap_x(box):
@@ -723,16 +711,6 @@ def main(path):
     rect(METAL[5], ix + 0.2, iy + 3.5, vdd[2], iy + 4.06)
     stack(3, 5, vdd[0], iy + 3.5, vdd[2], iy + 4.06)
 
-    # Metal4 doubles each matched strap and its replica's up to the top row,
-    # between the links that cross or land on them on Metal4
-    links = [(29.7, 31.3), (iy + 1.1, iy + 3.5)]
-    for box, rows, net, gaps in ((inp["rf_in"], inp_rows, "rf_in", []), (inp["s1r"], inp_rows, "s1r", []),
-                                 (inp["d1"], inp_rows, "d1", links), (inp["d1r"], inp_rows, "d1r", links),
-                                 (gain["x"], gain_rows, "x", [(26.4, 27.6)] + links[:1]),
-                                 (gain["xr"], gain_rows, "xr", [(26.4, 27.6)] + links[:1])):
-        for y1, y2 in pieces(box[1], max(row[net][1] for row in rows if net in row) + 0.2, gaps):
-            stack(3, 4, box[0], y1, box[2], y2)
-
     # x to C1, d1 to Cc1
     # The straps are stacked only above their top rows, so the routes to
     # the ports, which the replica matches, are not changed.
@@ -798,24 +776,17 @@ def main(path):
     # pieces between the Rg2 links that cross it on Metal4
     for y1, y2 in ((d2[1], low_pad[1] - 0.6), (low_pad[1] + 1.2, high_pad[3] - 1.2), (high_pad[3] + 0.6, d2[3])):
         stack(3, 4, d2[0], y1, d2[2], y2)
-    # TopMetal1 over the d2 strap, on stacks clear of the vss bus and the
-    # inverter's vdd line on Metal5
-    rect(METAL[6], d2[0], d2[1], d2[2], d2[3])
-    for y1, y2 in pieces(d2[1], d2[3], [(low_pad[1] - 0.6, low_pad[1] + 1.2), (high_pad[3] - 1.2, high_pad[3] + 0.6),
-                                         (iy + 3.1, iy + 4.5), (0.0, 5.6)]):
-        stack(4, 6, d2[0], y1, d2[2], y2)
 
     # Cc1 bottom plate to cc1_out, Cc2 to cc2_in and g4
-    # cc1_out runs down on TopMetal2, over the g2 bus and beside its port
-    x1 = grid(cc1[2] - 3.0)
+    # cc1_out runs down clear of the g2 bus, beside its port
+    x1 = grid(cc1[2] - 1.5)
     rect(METAL[5], x1, low - 8.0, x1 + 3.0, low)
-    stack(5, 7, x1, low - 8.0, x1 + 3.0, low - 5.0)
-    rect(METAL[7], x1, 0, x1 + 3.0, low - 5.0)
-    label(7, "cc1_out", x1 + 1.5, 0.5)
+    stack(5, 6, x1, low - 8.0, x1 + 3.0, low - 5.0)
+    rect(METAL[6], x1, 0, x1 + 3.0, low - 5.0)
+    label(6, "cc1_out", x1 + 1.5, 0.5)
     cc2 = mims["cc2"]
-    # cc2_in keeps 1.64 um (TM1.b) from the TopMetal1 over the d2 strap
-    rect(METAL[6], cc2[0] + 6.0, 0, cc2[0] + 9.0, low + 4.0)
-    label(6, "cc2_in", cc2[0] + 7.5, 0.5)
+    rect(METAL[6], cc2[0] + 1.0, 0, cc2[0] + 4.0, low + 4.0)
+    label(6, "cc2_in", cc2[0] + 2.5, 0.5)
     g4 = out["g4"]
     # g4 bus over the follower, on TopMetal1 to a Metal5 tab of the Cc2
     # bottom plate, because series resistance here damps the L7 resonance
