@@ -407,6 +407,39 @@ the fix. Open items are also listed in ``signoff/pending``.
    beside the whole one took its 2.5 minutes off the critical path. Open in
    ``signoff/pending``: no bench is thinned yet.
 
+5.10 Gate lines fed through one cut a row
+   Cause: each gate row of M1, M2 and M4 met a 0.6 to 1 um Metal3 strap at
+   one end through one to four Via2 cuts, on 0.5 to 0.8 um lines, and Cg1
+   and Cc2 sat 20 to 80 um away. The route check gave 11.2 ohm from Cg1 to
+   M1's gates, 3.5 ohm from the g2 port to M2's and 9.4 ohm from Cc2 to
+   M4's, with 1 mA over the budget of the single cuts. The script also drew
+   one of the two Cg1 units, which LVS refused.
+   Fix: a TopMetal1 gate bus over each array, on a Metal2 to TopMetal1
+   stack at every unit column of every gate line, rising straight into
+   Cg1's plates, down to the g2 port beside cc1_out, and to a Metal5 tab of
+   Cc2's bottom plate (0.28, 0.20 and 0.49 ohm), and both Cg1 units, one
+   above the other. On the way, a plate over a whole array failed Slt.c.TM1
+   (over 30 um wide), so each bus is cut into strips under 28 um and a
+   column under a gap is left out. The two strips of the follower's bus,
+   joined on one side only, left g4 at 1.87 ohm until the riser spanned
+   both, the g2 bus down to the edge shorted cc1_out, which now runs down
+   Cc1's right edge, and the s4 bus met the inverter's vdd line on Metal5.
+
+5.11 Wider metal and taller gate bars cost gain
+   Cause: with the gate buses in place, four more steps each cut a route
+   but lowered S21 at tt on both netlists. Metal3 and Metal4 over the source
+   and drain lines of M1, M2 and their replicas, under the gate buses, cut
+   d1, x and rf_in by 0.14 to 0.2 ohm and S21 by 0.6 dB. A second contact
+   on every gate pad needed a gate bar 0.34 um taller, which the drain
+   stubs cross, for 0.3 dB. Metal4 over the matched straps cut those
+   routes by another 0.1 ohm for 0.2 dB, with the ripple of the
+   capacitance-only core at 3.05 dB. TopMetal1 over the d2 strap took d2
+   from 0.96 to 0.92 ohm for 0.1 dB with the routes' resistance. None moved
+   the noise figure with the routes' resistance by more than 0.1 dB.
+   Fix: none of the four is kept. The lines stay on Metal2 and the gate
+   pads on one contact, and the matched straps keep the widths that hold
+   the replica pairs.
+
 6 Tools
 -------
 
