@@ -43,6 +43,7 @@ RES = {
     "rx":   (1.0,    12.5),
     "rd":   (40.0,   0.5),
     "rf":   (10.0,   0.5),
+    "rs4":  (34.0,   0.5),
 }
 
 # MIM.g caps one plate at 5625 um2, so larger capacitors are drawn as equal
@@ -788,18 +789,25 @@ def main(path):
     rect(METAL[6], cc2[0] + 1.0, 0, cc2[0] + 4.0, low + 4.0)
     label(6, "cc2_in", cc2[0] + 2.5, 0.5)
     g4 = out["g4"]
-    # g4 bus over the follower, on TopMetal1 to a Metal5 tab of the Cc2
-    # bottom plate, because series resistance here damps the L7 resonance
     centre = out_rows[1]["columns"][0]
     bus = gate_bus(out_rows[1:], "g4", [centre - 6.5, centre + 6.5], 10.6)
-    tab = (grid(cc2[2] - 14.0), low - 12.0, cc2[2], low + 1.0)
-    rect(METAL[5], *tab)
-    cuts(6, tab[0], tab[1], tab[2], low - 2.5)
-    rect(METAL[6], tab[0], tab[1], tab[2], low - 2.5)
+
+    # Rs4 under Cc2, between its bottom plate and the g4 bus
+    # The stopper lies across the gap below Cc2, so both ends are full
+    # contact rows of its width. It starts clear of the cc2_in line on
+    # TopMetal1 and above the ibuf link on Metal4.
+    x = grid(cc2[0] + 6.5)
+    y = grid(low - 8.6)
+    bus_end, plate_end = resistor("rs4", x, y)
+    resistor_ends("Rs4", plate_end, bus_end)
+    pad = land(plate_end, "up", 2.0, 5)
+    rect(METAL[5], pad[0], pad[1], min(pad[2], cc2[2]), low + 1.0)
+    pad = land(bus_end, "down", 2.6, 5)
+    cuts(6, *pad)
     # the riser joins both strips and keeps clear of the s4 jog to Cout
     riser = grid(mims["cout"][2] - 9.0)
-    rect(METAL[6], tab[0], tab[1], riser, tab[1] + 9.5)
-    rect(METAL[6], bus[0], bus[3] - 1.0, riser, tab[1] + 9.5)
+    rect(METAL[6], pad[0], pad[1], riser, low - 2.5)
+    rect(METAL[6], bus[0], bus[3] - 1.0, riser, low - 2.5)
     g4_end, vdd_end = resistor("rg4", col3 + 1.0, 3.0)
     to_strap(land(g4_end, "down", 0.6, 4), g4, g4_end[1] - 0.3)
     rg4_pad = land(vdd_end, "up", 0.6, 4)
