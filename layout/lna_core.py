@@ -314,11 +314,7 @@ def array(x0, y0, rows, straps):
             if net in boxes:
                 sx1, _, sx2, _ = boxes[net]
                 x1, x2 = min(x1, sx1), max(x2, sx2)
-                if net in MATCHED:
-                    middle = (y1 + y2) / 2
-                    cuts(3, sx1, middle - 0.145, sx2, middle + 0.145)
-                else:
-                    cuts(3, sx1, y1, sx2, y2)
+                cuts(3, sx1, y1, sx2, y2)
             rect(METAL[2], x1, y1, x2, y2)
     frames = [frame for _, frame, _ in placed]
     for frame in frames:
@@ -433,11 +429,6 @@ def centroid(pattern, units, counts):
     return [[units[key] for key in row] for row in pattern]
 
 
-# Each main line and its replica line meet their straps on one row of cuts,
-# and the replica's straps are half as wide, so its cut count and strap
-# resistance are twice M1's per unit of current.
-MATCHED = {"rf_in", "s1r", "d1", "d1r", "x", "xr"}
-
 # The signal lines rf_in, d1 and x are 1.8 um wide, d2 1.5 um, and their
 # straps 6 um: an outer row of M1 carries 8 of its 20 units' current, up to
 # 1.6 mA at 85 C, within the route budget of 1 mA/um on Metal2. Wider lines
@@ -455,13 +446,13 @@ INPUT_ROWS = [(units, INPUT_BELOW_D if row == 1 else INPUT_BELOW, INPUT_ABOVE)
 INPUT_ROWS.append(([MSW, MPD], [("itrim", 0.5)], [("trim_en", 0.5), ("trim_en_b", 0.5), ("g1r", 0.5)]))
 INPUT_STRAPS = {"rf_in": ("left", 6.0), "s1r": ("left", 3.0),
                 "g1": ("right", 0.6), "g1r": ("right", 0.6), "trim_en": ("right", 0.6), "trim_en_b": ("right", 0.6),
-                "itrim": ("right", 0.6), "d1": ("right", 6.0), "d1r": ("right", 3.6)}
+                "itrim": ("right", 0.6), "d1": ("right", 6.0), "d1r": ("right", 4.6)}
 
 GAIN_BELOW = [("d2", 1.5, 1.2), ("irep", 0.5)]
 GAIN_ABOVE = [("g2", 1.0, 1.2), ("ig2", 0.5, 1.2), ("x", 1.8), ("xr", 0.9), ("xd", 0.5)]
 GAIN_ROWS = [(units, GAIN_BELOW, GAIN_ABOVE)
              for units in centroid(GAIN_PATTERN, {"A": M2, "B": M2R, "D": M2D, "X": M2X}, GAIN_UNITS)]
-GAIN_STRAPS = {"xd": ("left", 0.6), "x": ("left", 6.0), "xr": ("left", 3.6),
+GAIN_STRAPS = {"xd": ("left", 0.6), "x": ("left", 6.0), "xr": ("left", 4.6),
                "g2": ("right", 1.0), "irep": ("right", 0.6), "ig2": ("right", 0.6), "d2": ("right", 6.0)}
 
 # The follower's lines are 12 um wide, within the route budget of 1 mA/um on
@@ -627,10 +618,10 @@ def main(path):
     pad = land(near, "right", s1r[0] - 0.4 - near[2], 3)
     sheet(pad, s1r)
     land(far, "left", far[0], 4)
-    # The vss pin sits 10 um down the strip from R1S, where the replica's
+    # The vss pin sits 1 um down the strip from R1S, where the replica's
     # source route reads twice M1's from its sources to the rf_in pin
-    label(4, "vss", 1.5, y - 9.7)
-    end("vss.port", 4, 0.0, y - 10.2, VSS_STRIP, y - 9.2)
+    label(4, "vss", 1.5, y - 1.0)
+    end("vss.port", 4, 0.0, y - 1.5, VSS_STRIP, y - 0.5)
 
     # R1D on the middle row's s1d line, far end on the vss strip
     y1, y2 = inp_rows[1]["s1d"]
@@ -711,6 +702,16 @@ def main(path):
     vdd = out["vdd"]
     rect(METAL[5], ix + 0.2, iy + 3.5, vdd[2], iy + 4.06)
     stack(3, 5, vdd[0], iy + 3.5, vdd[2], iy + 4.06)
+
+    # Metal4 doubles the replica's drain straps between the Metal4 links
+    # that cross them, which holds the drain pair with every line on full
+    # rows of cuts
+    for strap, crossings in ((inp["d1r"], ((29.5, 31.5), (iy + 1.385, iy + 3.2))),
+                             (gain["xr"], ((26.7, 27.3), (29.5, 31.5)))):
+        y1 = strap[1]
+        for low_edge, high_edge in crossings + ((strap[3] + 0.4, None),):
+            stack(3, 4, strap[0], y1, strap[2], low_edge - 0.4)
+            y1 = high_edge and high_edge + 0.4
 
     # x to C1, d1 to Cc1
     # The straps are stacked only above their top rows, so the routes to
