@@ -166,6 +166,26 @@ def stack(low, high, x1, y1, x2, y2):
             cuts(k, x1, y1, x2, y2)
 
 
+def broken_stack(box, y1, y2, high, held=()):
+    """Metal3 to high over a strap from y1 to y2, each metal left out of the
+    bands (metal, low, high) that other nets' links hold, with every cut
+    where two metals meet."""
+    spans = {}
+    for k in range(3, high + 1):
+        edges = [y1]
+        for metal, low, top in sorted(band for band in held if band[0] == k):
+            edges += [low, top]
+        edges.append(y2)
+        spans[k] = [(a, b) for a, b in zip(edges[::2], edges[1::2]) if b > a]
+        for a, b in spans[k]:
+            rect(METAL[k], box[0], a, box[2], b)
+        if k > 3:
+            for a, b in spans[k - 1]:
+                for c, d in spans[k]:
+                    if min(b, d) > max(a, c):
+                        cuts(k, box[0], max(a, c), box[2], min(b, d))
+
+
 def tap_strip(x1, y1, x2, y2):
     """A substrate tie (vss) over a box, one PCell."""
     width, height = grid(x2 - x1), grid(y2 - y1)
@@ -434,22 +454,24 @@ def centroid(pattern, units, counts):
 # 1.6 mA at 85 C, within the route budget of 1 mA/um on Metal2. Wider lines
 # cut the extracted route resistance but added enough capacitance on d1, x
 # and rf_in to cost the capacitance-only core 2 dB of S21 at the band edges.
-# The replica lines are half as wide, for half the current, and its straps a
-# little over half, which the route check's drain pair sets.
+# The replica's lines and straps are sized by the route check's pairs, not
+# by their current: every line meets its strap on full rows of cuts, the
+# main straps rise to TopMetal2, and the replica's route must still read
+# twice M1's.
 # Only the middle row holds M1D, so only it has an s1d line. It is wide
 # because it runs out to R1D in the left column.
-INPUT_BELOW = [("rf_in", 1.8, 1.2), ("s1r", 0.9)]
+INPUT_BELOW = [("rf_in", 1.8, 1.2), ("s1r", 1.4)]
 INPUT_BELOW_D = INPUT_BELOW + [("s1d", 3.0)]
-INPUT_ABOVE = [("d1", 1.8, 1.2), ("g1", 1.0), ("g1r", 0.5), ("itrim", 0.5), ("d1r", 0.9)]
+INPUT_ABOVE = [("d1", 1.8, 1.2), ("g1", 1.0), ("g1r", 0.5), ("itrim", 0.5), ("d1r", 1.2)]
 INPUT_ROWS = [(units, INPUT_BELOW_D if row == 1 else INPUT_BELOW, INPUT_ABOVE)
               for row, units in enumerate(centroid(INPUT_PATTERN, {"A": M1, "B": M1R, "D": M1D, "X": M1X}, INPUT_UNITS))]
 INPUT_ROWS.append(([MSW, MPD], [("itrim", 0.5)], [("trim_en", 0.5), ("trim_en_b", 0.5), ("g1r", 0.5)]))
-INPUT_STRAPS = {"rf_in": ("left", 6.0), "s1r": ("left", 3.0),
+INPUT_STRAPS = {"rf_in": ("left", 6.0), "s1r": ("left", 6.0),
                 "g1": ("right", 0.6), "g1r": ("right", 0.6), "trim_en": ("right", 0.6), "trim_en_b": ("right", 0.6),
                 "itrim": ("right", 0.6), "d1": ("right", 6.0), "d1r": ("right", 4.6)}
 
 GAIN_BELOW = [("d2", 1.5, 1.2), ("irep", 0.5)]
-GAIN_ABOVE = [("g2", 1.0, 1.2), ("ig2", 0.5, 1.2), ("x", 1.8), ("xr", 0.9), ("xd", 0.5)]
+GAIN_ABOVE = [("g2", 1.0, 1.2), ("ig2", 0.5, 1.2), ("x", 1.8), ("xr", 1.2), ("xd", 0.5)]
 GAIN_ROWS = [(units, GAIN_BELOW, GAIN_ABOVE)
              for units in centroid(GAIN_PATTERN, {"A": M2, "B": M2R, "D": M2D, "X": M2X}, GAIN_UNITS)]
 GAIN_STRAPS = {"xd": ("left", 0.6), "x": ("left", 6.0), "xr": ("left", 4.6),
@@ -643,14 +665,26 @@ def main(path):
     label(3, "rf_in", 0.5, top + 6.0)
     end("rf_in.port", 3, 0.0, top + 1.0, 0.6, top + 11.0)
     extend(rf_in, low - 4.0)
-    # rf_in reaches Cs on a stack above the port and its Metal4, so M1's
-    # source route to the port, which the replica matches, is not changed
+    # rf_in reaches Cs on a stack above the port and its Metal4
     stack(3, 6, rf_in[0], low - 7.0, rf_in[2], low - 2.0)
     cs = mims["cs"]
     rect(METAL[6], cs[0], low - 7.0, rf_in[2], low - 2.0)
     rect(METAL[6], cs[0] + 1.0, low - 2.0, cs[2] - 1.0, low + 4.0)
     rect(METAL[5], 0, top + 5.0, 4.0, low)
     label(5, "vss_in", 0.5, top + 12.5)
+
+    # rf_in strap up to TopMetal2, s1r strap up to Metal5
+    # The stack runs from above the vss bus on Metal5 to the Cs stack, with
+    # cuts only where the stub's and the Cs stack's own cuts are not, since
+    # two grids of cuts over one box break the via rules. The replica's strap
+    # is stacked to Metal5, so its source route still reads twice M1's.
+    for k in range(4, 8):
+        rect(METAL[k], rf_in[0], 5.6, rf_in[2], low - 2.0)
+    cuts(4, rf_in[0], 5.6, rf_in[2], top - 4.4)
+    for k in (5, 6):
+        cuts(k, rf_in[0], 5.6, rf_in[2], low - 7.4)
+    cuts(7, rf_in[0], 5.6, rf_in[2], low - 2.0)
+    stack(3, 5, s1r[0], 5.6, s1r[2], s1r[3])
 
     # g1 bus over the input array, straight up into Cg1
     g1 = inp["g1"]
@@ -713,9 +747,23 @@ def main(path):
             stack(3, 4, strap[0], y1, strap[2], low_edge - 0.4)
             y1 = high_edge and high_edge + 0.4
 
+    # d1 and x straps up to TopMetal2 inside the band
+    # Each keeps its Metal4 and Metal5 off the links that cross it, and the
+    # x strap's TopMetal2 stops 2.5 um under the d1 line to Cc1.
+    # Both meet the stacks above the top rows and R1's links, which land on
+    # both straps at 30.5 with cuts of their own, on metal alone, for the
+    # same reason as on rf_in.
+    d1, x = inp["d1"], gain["x"]
+    for strap, start, end_y, held in ((d1, inp_rows[-2]["d1"][1] + 0.5, yr + 2.8, ((4, 29.5, 31.5), (4, iy + 1.0, iy + 3.6))),
+                                      (x, gain_rows[-1]["x"][1] + 0.5, yr + 0.3, ((4, 26.3, 27.7), (4, 29.5, 31.5), (5, iy + 3.1, iy + 4.46)))):
+        broken_stack(strap, 5.6, start - 0.4, 7, held)
+        rect(METAL[4], strap[0], 29.5, strap[2], 31.5)
+        for k in (4, 5, 6):
+            rect(METAL[k], strap[0], start - 0.9, strap[2], start + 0.5)
+        rect(METAL[7], strap[0], 5.6, strap[2], end_y)
+        cuts(7, strap[0], start, strap[2], min(end_y, yr - 0.8))
+
     # x to C1, d1 to Cc1
-    # The straps are stacked only above their top rows, so the routes to
-    # the ports, which the replica matches, are not changed.
     x = gain["x"]
     extend(x, low - 2.5)
     # the stack on the x strap keeps off the itrim link on Metal4
