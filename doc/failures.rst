@@ -440,6 +440,28 @@ the fix. Open items are also listed in ``signoff/pending``.
    pads on one contact, and the matched straps keep the widths that hold
    the replica pairs.
 
+5.12 Cuts drawn twice over the stacked straps
+   Cause: the stacks that take the rf_in, d1 and x straps up to TopMetal2
+   were first drawn over the rf_in port stub, the Cs stack, the stacks above
+   the top rows and R1's links on Metal4, which hold cuts of their own. The
+   two grids of cuts merged into cuts of the wrong size and space, which
+   KLayout's deck reported as V3.a, V3.b, V4.a, V4.b, TV1.a and TV1.b.
+   Fix: each new stack leaves out its cuts where another stack has them and
+   joins it on metal alone.
+
+5.13 Replica pairs lost after the line work
+   Cause: full rows of cuts where each line meets its strap, and the main
+   straps stacked to TopMetal2, cut M1's source route from 1.25 to 0.65 ohm
+   and the d1 and x routes to their ports from 1.10 and 1.08 ohm to 0.75 and
+   0.72 ohm. The replica, still on 0.9 um lines, then read 0.32 ohm over
+   twice M1's on the source pair and 0.61 ohm over on the drain pair,
+   against budgets of 0.17 and 0.11 ohm. Fix: the s1r line at 1.4 um and its
+   strap at 6 um, stacked to Metal5, the d1r and xr lines at 1.2 um on
+   4.6 um straps with Metal4 between the links that cross them, and the vss
+   pin 1 um below R1S. The pairs now differ by 0.12 and 0.01 ohm. Replica
+   lines of 1.3 um, on three rows of cuts, overshot the drain pair by
+   0.35 ohm.
+
 6 Tools
 -------
 
