@@ -144,7 +144,7 @@ review-rc: rf-routes
 # of all of lna_core, then of each RF route's net alone, cut to 1%. The
 # first case keeps every resistor as extracted.
 SENSITIVITY := build/review/rf_sensitivity
-RF_ROUTES   := g1 g2 g4 g4c d1 x rf_in s4 d2
+RF_ROUTES   := g1 g2 g4 d1 x rf_in s4 d2
 
 rf-sensitivity: rf-routes
 	mkdir -p $(ROOT)/$(SENSITIVITY)

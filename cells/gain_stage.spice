@@ -8,36 +8,36 @@
 * 300u/0.2u keeps VGS2 low enough at ss_hot for the vg2 feed to stay in
 * saturation with X near 0.35 V. At 200u the feed lost 55 mV of margin
 * there, and at 0.13u VGS2 needs about 0.13 V more.
-xm2_01 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_02 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_03 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_04 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_05 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_06 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_07 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_08 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_09 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_10 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_11 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_12 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_13 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_14 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_15 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_16 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_17 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_18 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_19 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_20 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_21 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_22 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_23 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_24 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_25 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_26 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_27 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_28 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_29 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
-xm2_30 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4 rfmode=1
+xm2_01 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_02 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_03 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_04 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_05 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_06 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_07 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_08 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_09 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_10 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_11 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_12 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_13 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_14 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_15 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_16 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_17 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_18 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_19 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_20 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_21 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_22 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_23 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_24 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_25 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_26 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_27 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_28 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_29 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm2_30 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
 
 * Node x to RF ground
 xc1 x vss_in cap_cmim w=60u l=60u    $ 5.4 pF, returns on the input ground so M2 stays off the bias ground

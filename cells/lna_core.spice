@@ -11,10 +11,6 @@
 * follower's load current then stays out of the leads under M1's gate and
 * bulk, where it closed a loop from the output back to the input.
 
-* RF model
-* M1, M2, M4 and M5 take rfmode=1, the kit's RF model with gate, bulk and
-* junction resistance, and M5D with M5 so the sink mirror stays on one model.
-
 xinput  vss vss_in rf_in d1 x itrim input_stage
 xgain   vdd vss vss_in d1 x cc1_out g2 ig2 r2_top vdd_load d2 gain_stage
 xbuffer vdd vss vss_out cc2_in ibuf rf_out output_buffer

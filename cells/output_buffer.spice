@@ -7,22 +7,16 @@
 * Follower
 * 264u/0.13u gives gm near 60 mS at 7 mA, so the gain into 50 ohm is near 0.7.
 * Its gate capacitance is tuned out by L7.
-xm4 vdd g4 s4 vss sg13_lv_nmos w=264u l=0.13u ng=48 rfmode=1
+xm4 vdd g4 s4 vss sg13_lv_nmos w=264u l=0.13u ng=48
 
 * Current sink
 * Mirrors M5D 35 to 1. The 0.3u length keeps VDSAT near 0.2 V, because s4
 * sits only about 0.3 V above vss at 1.08 V, slow and cold.
-xm5 s4 vb5 vss_out vss sg13_lv_nmos w=140u l=0.3u ng=28 rfmode=1
+xm5 s4 vb5 vss_out vss sg13_lv_nmos w=140u l=0.3u ng=28
 
 * AC-coupled gate, biased to vdd
 * A DC-coupled follower would leave the sink without headroom.
-xcc2 cc2_in g4c cap_cmim w=26u l=26u    $ 1 pF
-
-* Gate stopper
-* L7 and Cc2 give the follower an inductive gate drive above the band, which
-* turns its output resistance negative near 5 GHz, so K fell under 1 at ff_hot. Rs4
-* damps that resonance.
-xrs4 g4c g4 vss rppd w=34u l=0.5u      $ about 6 ohm
+xcc2 cc2_in g4 cap_cmim w=26u l=26u    $ 1 pF
 xrg4 vdd g4 vss rppd w=1u l=40u        $ about 10 kohm
 
 * Output coupling

@@ -43,14 +43,13 @@ RES = {
     "rx":   (1.0,    12.5),
     "rd":   (40.0,   0.5),
     "rf":   (10.0,   0.5),
-    "rs4":  (34.0,   0.5),
 }
 
 # MIM.g caps one plate at 5625 um2, so larger capacitors are drawn as equal
 # units in parallel, which LVS adds up by area.
 # name      side (um)  units
 CAP = {
-    "cg1":  (56.57,    2),
+    "cg1":  (40.0,     1),
     "cs":   (8.0,      1),
     "c1":   (60.0,     1),
     "cc1":  (38.9,     1),
@@ -166,26 +165,6 @@ def stack(low, high, x1, y1, x2, y2):
             cuts(k, x1, y1, x2, y2)
 
 
-def broken_stack(box, y1, y2, high, held=()):
-    """Metal3 to high over a strap from y1 to y2, each metal left out of the
-    bands (metal, low, high) that other nets' links hold, with every cut
-    where two metals meet."""
-    spans = {}
-    for k in range(3, high + 1):
-        edges = [y1]
-        for metal, low, top in sorted(band for band in held if band[0] == k):
-            edges += [low, top]
-        edges.append(y2)
-        spans[k] = [(a, b) for a, b in zip(edges[::2], edges[1::2]) if b > a]
-        for a, b in spans[k]:
-            rect(METAL[k], box[0], a, box[2], b)
-        if k > 3:
-            for a, b in spans[k - 1]:
-                for c, d in spans[k]:
-                    if min(b, d) > max(a, c):
-                        cuts(k, box[0], max(a, c), box[2], min(b, d))
-
-
 def tap_strip(x1, y1, x2, y2):
     """A substrate tie (vss) over a box, one PCell."""
     width, height = grid(x2 - x1), grid(y2 - y1)
@@ -231,8 +210,6 @@ def draw_unit(name, nets, x, lines, tap_top):
     for cx in pads:
         rect(CONT, cx - 0.08, gate_top + 0.08, cx + 0.08, gate_top + 0.24)
         rect(METAL[1], cx - 0.145, gate_top + 0.015, cx + 0.145, gate_top + 0.305)
-        if nets is not None:
-            end(f"{nets['tag']}.gate", 1, cx - 0.145, gate_top + 0.015, cx + 0.145, gate_top + 0.305)
     if nets is None:
         for k, sx in enumerate(strips):
             rect(METAL[1], x + sx - 0.08, tap_top - 0.1, x + sx + 0.08, base + 0.1)
@@ -323,7 +300,6 @@ def array(x0, y0, rows, straps):
 
     for (units, frame, lines), tap_top, pitch in zip(placed, taps, pitches):
         start = left + (span - pitch * len(units)) / 2
-        frame["columns"] = [start + (col + 0.5) * pitch for col in range(len(units))]
         for col, (name, nets) in enumerate(units):
             width = mos(name)[1]
             x = grid(start + col * pitch + (pitch - width) / 2)
@@ -334,11 +310,15 @@ def array(x0, y0, rows, straps):
             if net in boxes:
                 sx1, _, sx2, _ = boxes[net]
                 x1, x2 = min(x1, sx1), max(x2, sx2)
-                cuts(3, sx1, y1, sx2, y2)
+                if net in MATCHED:
+                    middle = (y1 + y2) / 2
+                    cuts(3, sx1, middle - 0.145, sx2, middle + 0.145)
+                else:
+                    cuts(3, sx1, y1, sx2, y2)
             rect(METAL[2], x1, y1, x2, y2)
     frames = [frame for _, frame, _ in placed]
     for frame in frames:
-        frame["left"], frame["right"], frame["top"] = left, right, top_edge
+        frame["left"], frame["right"] = left, right
     return boxes, (at["left"], y0, at["right"], top_edge), frames
 
 
@@ -378,34 +358,6 @@ def library_cell(name):
 def side(name):
     """The edge of one unit: the plate's area split over the units."""
     return grid(CAP[name][0] / math.sqrt(CAP[name][1]))
-
-
-def gate_bus(frames, net, columns=None, width=2.6, top=None):
-    """A TopMetal1 plate over an array, on stacks down to every line of net.
-
-    Each line is fed at every column, so no line carries its current
-    further than half a unit pitch. The plate is cut into strips under 30 um
-    wide (Slt.c.TM1), and a column under a gap between strips is left out.
-    Returns the plate's outline.
-    """
-    box = (frames[0]["left"] - 0.5, frames[0][net][0] - 1.0, frames[0]["right"] + 0.5, top or frames[0]["top"])
-    count = math.ceil((box[2] - box[0]) / 28.0)
-    pitch = (box[2] - box[0] + 2.0) / count
-    strips = [(grid(box[0] + k * pitch), grid(box[0] + (k + 1) * pitch - 2.0)) for k in range(count)]
-    for x1, x2 in strips:
-        rect(METAL[6], x1, box[1], x2, box[3])
-    reach = width / 2
-    for frame in frames:
-        if net not in frame:
-            continue
-        y1, y2 = frame[net]
-        for x in columns or frame["columns"]:
-            if not any(x1 + reach <= x <= x2 - reach for x1, x2 in strips):
-                continue
-            stack(2, 5, x - width / 2, y1, x + width / 2, y2)
-            # the plate above encloses the TopVia1 cuts, so they may fill the line's height
-            cuts(6, x - width / 2, y1 - 0.32, x + width / 2, y2 + 0.32)
-    return box
 
 
 def plate_stack(x, y, size=3.0):
@@ -449,32 +401,35 @@ def centroid(pattern, units, counts):
     return [[units[key] for key in row] for row in pattern]
 
 
+# Each main line and its replica line meet their straps on one row of cuts,
+# and the replica's straps are half as wide, so its cut count and strap
+# resistance are twice M1's per unit of current.
+MATCHED = {"rf_in", "s1r", "d1", "d1r", "x", "xr"}
+
 # The signal lines rf_in, d1 and x are 1.8 um wide, d2 1.5 um, and their
 # straps 6 um: an outer row of M1 carries 8 of its 20 units' current, up to
 # 1.6 mA at 85 C, within the route budget of 1 mA/um on Metal2. Wider lines
 # cut the extracted route resistance but added enough capacitance on d1, x
 # and rf_in to cost the capacitance-only core 2 dB of S21 at the band edges.
-# The replica's lines and straps are sized by the route check's pairs, not
-# by their current: every line meets its strap on full rows of cuts, the
-# main straps rise to TopMetal2, and the replica's route must still read
-# twice M1's.
+# The replica lines are half as wide, for half the current, and its straps a
+# little over half, which the route check's drain pair sets.
 # Only the middle row holds M1D, so only it has an s1d line. It is wide
 # because it runs out to R1D in the left column.
-INPUT_BELOW = [("rf_in", 1.8, 1.2), ("s1r", 1.4)]
+INPUT_BELOW = [("rf_in", 1.8, 1.2), ("s1r", 0.9)]
 INPUT_BELOW_D = INPUT_BELOW + [("s1d", 3.0)]
-INPUT_ABOVE = [("d1", 1.8, 1.2), ("g1", 1.0), ("g1r", 0.5), ("itrim", 0.5), ("d1r", 1.2)]
+INPUT_ABOVE = [("d1", 1.8, 1.2), ("g1", 0.5), ("g1r", 0.5), ("itrim", 0.5), ("d1r", 0.9)]
 INPUT_ROWS = [(units, INPUT_BELOW_D if row == 1 else INPUT_BELOW, INPUT_ABOVE)
               for row, units in enumerate(centroid(INPUT_PATTERN, {"A": M1, "B": M1R, "D": M1D, "X": M1X}, INPUT_UNITS))]
 INPUT_ROWS.append(([MSW, MPD], [("itrim", 0.5)], [("trim_en", 0.5), ("trim_en_b", 0.5), ("g1r", 0.5)]))
-INPUT_STRAPS = {"rf_in": ("left", 6.0), "s1r": ("left", 6.0),
+INPUT_STRAPS = {"rf_in": ("left", 6.0), "s1r": ("left", 3.0),
                 "g1": ("right", 0.6), "g1r": ("right", 0.6), "trim_en": ("right", 0.6), "trim_en_b": ("right", 0.6),
-                "itrim": ("right", 0.6), "d1": ("right", 6.0), "d1r": ("right", 4.6)}
+                "itrim": ("right", 0.6), "d1": ("right", 6.0), "d1r": ("right", 3.6)}
 
 GAIN_BELOW = [("d2", 1.5, 1.2), ("irep", 0.5)]
-GAIN_ABOVE = [("g2", 1.0, 1.2), ("ig2", 0.5, 1.2), ("x", 1.8), ("xr", 1.2), ("xd", 0.5)]
+GAIN_ABOVE = [("g2", 0.8, 1.2), ("ig2", 0.5, 1.2), ("x", 1.8), ("xr", 0.9), ("xd", 0.5)]
 GAIN_ROWS = [(units, GAIN_BELOW, GAIN_ABOVE)
              for units in centroid(GAIN_PATTERN, {"A": M2, "B": M2R, "D": M2D, "X": M2X}, GAIN_UNITS)]
-GAIN_STRAPS = {"xd": ("left", 0.6), "x": ("left", 6.0), "xr": ("left", 4.6),
+GAIN_STRAPS = {"xd": ("left", 0.6), "x": ("left", 6.0), "xr": ("left", 3.6),
                "g2": ("right", 1.0), "irep": ("right", 0.6), "ig2": ("right", 0.6), "d2": ("right", 6.0)}
 
 # The follower's lines are 12 um wide, within the route budget of 1 mA/um on
@@ -482,7 +437,7 @@ GAIN_STRAPS = {"xd": ("left", 0.6), "x": ("left", 6.0), "xr": ("left", 4.6),
 # and 1.32 V, with room for crowding.
 # vss_out leaves through a stack over its line, not a strap.
 OUTPUT_ROWS = [([M5X, M5, M5, M5D, M5, M5, M5X], [("vss_out", 12.0, 0.7)], [("ibuf", 0.5, 0.7), ("s4", 12.0, 0.7)]),
-               ([M4], [("s4", 12.0, 0.7)], [("g4", 2.0, 0.7), ("vdd", 13.5, 0.7)])]
+               ([M4], [("s4", 12.0, 0.7)], [("g4", 0.8, 0.7), ("vdd", 13.5, 0.7)])]
 OUTPUT_STRAPS = {"ibuf": ("left", 0.6), "s4": ("right", 10.0), "g4": ("right", 1.0), "vdd": ("right", 12.0)}
 
 
@@ -589,14 +544,10 @@ def main(path):
             x = max(x, grid(strap_x(gain["x"]) - side("c1") / 2))
         mims[name] = capacitor(name, x, low)
         x = grid(x + max(side(name), CS_SLOT if name == "cs" else 0.0) + MIM_GAP)
-    # second Cg1 unit above the first, top plates joined on TopMetal1
-    cg1 = mims["cg1"]
-    mims["cg1", 1] = capacitor("cg1", cg1[0], cg1[3] + MIM_GAP)
-    rect(METAL[6], cg1[0] + 10.0, cg1[3] - 4.0, cg1[0] + 20.0, mims["cg1", 1][1] + 4.0)
     # vss_in plates: Cs and Cg1 on one sheet, C1 on its own, joined by a
     # 10 um bridge, since Metal5 wider than 30 um needs slits
     tall = max(side(n) for n in ("cs", "cg1", "c1"))
-    rect(METAL[5], 0, low - 0.6, mims["cg1"][2] + 0.6, mims["cg1", 1][3] + 0.6)
+    rect(METAL[5], 0, low - 0.6, mims["cg1"][2] + 0.6, low + tall + 0.6)
     rect(METAL[5], mims["cg1"][2], low - 0.6, mims["c1"][0], low + 10.0)
     rect(METAL[5], mims["c1"][0] - 0.6, low - 0.6, mims["c1"][2] + 0.6, low + tall + 0.6)
     for name in ("cc1", "cc2", "cout"):
@@ -606,14 +557,7 @@ def main(path):
     right = x - MIM_GAP + 0.6
     channel = right
     width = grid(max(channel + CHANNEL, col3 + 4.0))
-    high = grid(max(mims["cg1", 1][3], low + max(side(n) for n in ("c1", "cc1", "cc2", "cout"))) + 8.0)
-
-    # RF ends on the plates at the devices' side
-    for name, metal, plates in (("Cg1.plate", 6, (mims["cg1"], mims["cg1", 1])), ("Cs.plate", 6, (mims["cs"],)),
-                                ("C1.plate", 6, (mims["c1"],)), ("Cc1.d1", 6, (mims["cc1"],)),
-                                ("Cout.s4", 6, (mims["cout"],)), ("Cc2.g4", 5, (mims["cc2"],))):
-        for plate in plates:
-            end(name, metal, *plate)
+    high = grid(low + max(side(n) for n in mims) + 8.0)
     s = side("cd1")
     for row in range(2):
         for col in range(2):
@@ -640,10 +584,10 @@ def main(path):
     pad = land(near, "right", s1r[0] - 0.4 - near[2], 3)
     sheet(pad, s1r)
     land(far, "left", far[0], 4)
-    # The vss pin sits 1 um down the strip from R1S, where the replica's
+    # The vss pin sits 10 um down the strip from R1S, where the replica's
     # source route reads twice M1's from its sources to the rf_in pin
-    label(4, "vss", 1.5, y - 1.0)
-    end("vss.port", 4, 0.0, y - 1.5, VSS_STRIP, y - 0.5)
+    label(4, "vss", 1.5, y - 9.7)
+    end("vss.port", 4, 0.0, y - 10.2, VSS_STRIP, y - 9.2)
 
     # R1D on the middle row's s1d line, far end on the vss strip
     y1, y2 = inp_rows[1]["s1d"]
@@ -665,38 +609,25 @@ def main(path):
     label(3, "rf_in", 0.5, top + 6.0)
     end("rf_in.port", 3, 0.0, top + 1.0, 0.6, top + 11.0)
     extend(rf_in, low - 4.0)
-    # rf_in reaches Cs on a stack above the port and its Metal4
-    stack(3, 6, rf_in[0], low - 7.0, rf_in[2], low - 2.0)
+    # rf_in reaches Cs by a TopMetal1 jog under the band, clear of Cg1
+    stack(3, 6, rf_in[0], low - 6.5, rf_in[2], low - 3.5)
     cs = mims["cs"]
-    rect(METAL[6], cs[0], low - 7.0, rf_in[2], low - 2.0)
-    rect(METAL[6], cs[0] + 1.0, low - 2.0, cs[2] - 1.0, low + 4.0)
+    rect(METAL[6], cs[0] + 4.0, low - 6.5, rf_in[2] + 0.5, low - 3.5)
+    rect(METAL[6], cs[0] + 4.0, low - 6.5, cs[0] + 7.0, low + 4.0)
     rect(METAL[5], 0, top + 5.0, 4.0, low)
     label(5, "vss_in", 0.5, top + 12.5)
 
-    # rf_in strap up to TopMetal2, s1r strap up to Metal5
-    # The stack runs from above the vss bus on Metal5 to the Cs stack, with
-    # cuts only where the stub's and the Cs stack's own cuts are not, since
-    # two grids of cuts over one box break the via rules. The replica's strap
-    # is stacked to Metal5, so its source route still reads twice M1's.
-    for k in range(4, 8):
-        rect(METAL[k], rf_in[0], 5.6, rf_in[2], low - 2.0)
-    cuts(4, rf_in[0], 5.6, rf_in[2], top - 4.4)
-    for k in (5, 6):
-        cuts(k, rf_in[0], 5.6, rf_in[2], low - 7.4)
-    cuts(7, rf_in[0], 5.6, rf_in[2], low - 2.0)
-    stack(3, 5, s1r[0], 5.6, s1r[2], s1r[3])
-
-    # g1 bus over the input array, straight up into Cg1
+    # g1, Rg1 and itrim
     g1 = inp["g1"]
-    bus = gate_bus(inp_rows, "g1")
-    # the riser keeps 1.64 um (TM1.b) from the rf_in jog
-    rect(METAL[6], bus[0] + 1.0, bus[3] - 1.0, min(bus[2], cg1[2]), low + 4.0)
-
-    # Rg1 and itrim
+    extend(g1, low - 4.0)
+    # g1 reaches Cg1 by a TopMetal1 jog under the band, clear of C1
+    plate_stack(strap_x(g1), low - 5.0)
+    cg1 = mims["cg1"]
+    rect(METAL[6], cg1[2] - 7.0, low - 6.5, g1[2] + 1.0, low - 3.5)
+    rect(METAL[6], cg1[2] - 7.0, low - 6.5, cg1[2] - 4.0, low + 4.0)
     g1_end, itrim_end = resistor("rg1", col1, band_top + 2.4, turned=True)
     yr = band_top + 2.65
     to_strap(land(g1_end, "left", 0.6, 4), g1, yr)
-    extend(g1, yr + 1.0)
     extend(inp["itrim"], yr + 2.3)
     pad = land(itrim_end, "right", 0.6, 4)
     to_strap(pad, inp["itrim"], yr + 2.0)
@@ -737,52 +668,20 @@ def main(path):
     rect(METAL[5], ix + 0.2, iy + 3.5, vdd[2], iy + 4.06)
     stack(3, 5, vdd[0], iy + 3.5, vdd[2], iy + 4.06)
 
-    # Metal4 doubles the replica's drain straps between the Metal4 links
-    # that cross them, which holds the drain pair with every line on full
-    # rows of cuts
-    for strap, crossings in ((inp["d1r"], ((29.5, 31.5), (iy + 1.385, iy + 3.2))),
-                             (gain["xr"], ((26.7, 27.3), (29.5, 31.5)))):
-        y1 = strap[1]
-        for low_edge, high_edge in crossings + ((strap[3] + 0.4, None),):
-            stack(3, 4, strap[0], y1, strap[2], low_edge - 0.4)
-            y1 = high_edge and high_edge + 0.4
-
-    # d1 and x straps up to TopMetal2 inside the band
-    # Each keeps its Metal4 and Metal5 off the links that cross it, and the
-    # x strap's TopMetal2 stops 2.5 um under the d1 line to Cc1.
-    # Both meet the stacks above the top rows and R1's links, which land on
-    # both straps at 30.5 with cuts of their own, on metal alone, for the
-    # same reason as on rf_in.
-    d1, x = inp["d1"], gain["x"]
-    for strap, start, end_y, held in ((d1, inp_rows[-2]["d1"][1] + 0.5, yr + 2.8, ((4, 29.5, 31.5), (4, iy + 1.0, iy + 3.6))),
-                                      (x, gain_rows[-1]["x"][1] + 0.5, yr + 0.3, ((4, 26.3, 27.7), (4, 29.5, 31.5), (5, iy + 3.1, iy + 4.46)))):
-        broken_stack(strap, 5.6, start - 0.4, 7, held)
-        rect(METAL[4], strap[0], 29.5, strap[2], 31.5)
-        for k in (4, 5, 6):
-            rect(METAL[k], strap[0], start - 0.9, strap[2], start + 0.5)
-        rect(METAL[7], strap[0], 5.6, strap[2], end_y)
-        cuts(7, strap[0], start, strap[2], min(end_y, yr - 0.8))
-
     # x to C1, d1 to Cc1
-    x = gain["x"]
-    extend(x, low - 2.5)
-    # the stack on the x strap keeps off the itrim link on Metal4
-    stack(3, 6, x[0], gain_rows[-1]["x"][1] + 0.5, x[2], yr + 1.2)
-    stack(3, 6, x[0], yr + 2.8, x[2], low - 2.5)
-    rect(METAL[6], x[0], yr + 1.0, x[2], yr + 3.0)
-    rect(METAL[6], x[0] - 0.5, low - 6.5, x[2] + 0.5, low + 4.0)
+    # strap-wide stacks into the plates: a 3 um stack alone was 0.6 ohm
+    stack(3, 6, gain["x"][0], low - 6.5, gain["x"][2], low - 2.5)
+    extend(gain["x"], low - 4.0)
+    rect(METAL[6], gain["x"][0] - 0.5, low - 6.5, gain["x"][2] + 0.5, low + 4.0)
     d1 = inp["d1"]
-    extend(d1, low - 0.5)
+    extend(d1, low - 7.0)
     cc1 = mims["cc1"]
-    # the stack on the d1 strap keeps off the Rg1 and itrim links on Metal4
-    # and below the vss_in bridge on Metal5
-    stack(3, 6, d1[0], inp_rows[-2]["d1"][1] + 0.5, d1[2], yr - 0.8)
-    stack(3, 7, d1[0], yr + 2.8, d1[2], low - 2.0)
-    rect(METAL[6], d1[0], yr - 1.0, d1[2], yr + 3.0)
-    # TopMetal2 over C1 into Cc1's plate
-    rect(METAL[7], d1[0], yr + 2.8, cc1[0] + 12.0, low - 2.0)
-    rect(METAL[7], cc1[0], yr + 2.8, cc1[0] + 12.0, low + 12.0)
-    cuts(7, cc1[0] + 1.0, low + 1.0, cc1[0] + 11.0, low + 11.0)
+    # 4 um of Metal5, clear of the ig2 line on Metal4 and the plate stacks;
+    # the stack on the strap keeps above the Rg1 links on Metal4
+    stack(3, 5, d1[0], low - 8.8, d1[2], low - 7.0)
+    rect(METAL[5], d1[0], low - 14.0, cc1[0] + 6.5, low - 7.0)
+    stack(5, 6, cc1[0] + 3.5, low - 14.0, cc1[0] + 6.5, low - 3.5)
+    rect(METAL[6], cc1[0] + 3.5, low - 8.0, cc1[0] + 6.5, low + 4.0)
 
     # ig2 up to Cg2
     ig2 = gain["ig2"]
@@ -810,12 +709,6 @@ def main(path):
     end("r2_top.port", 3, pad[0], 0, pad[2], 0.6)
     load_x = grid(pad[2] + 2.0)
 
-    # g2 bus over the gain array, down to its port beside cc1_out
-    bus = gate_bus(gain_rows, "g2")
-    rect(METAL[6], bus[0], 0, bus[2], bus[1] + 1.0)
-    label(6, "g2", bus[2] - 5.0, 0.5)
-    end("g2.port", 6, bus[2] - 10.0, 0, bus[2], 1.0)
-
     # Rg2 above R2
     g2_end, ig2_end = resistor("rg2", col2 + 1.0, 16.0)
     low_pad = land(g2_end, "down", 0.6, 4)
@@ -828,8 +721,7 @@ def main(path):
         stack(3, 4, d2[0], y1, d2[2], y2)
 
     # Cc1 bottom plate to cc1_out, Cc2 to cc2_in and g4
-    # cc1_out runs down clear of the g2 bus, beside its port
-    x1 = grid(cc1[2] - 1.5)
+    x1 = grid(cc1[2] - 7.0)
     rect(METAL[5], x1, low - 8.0, x1 + 3.0, low)
     stack(5, 6, x1, low - 8.0, x1 + 3.0, low - 5.0)
     rect(METAL[6], x1, 0, x1 + 3.0, low - 5.0)
@@ -838,25 +730,15 @@ def main(path):
     rect(METAL[6], cc2[0] + 1.0, 0, cc2[0] + 4.0, low + 4.0)
     label(6, "cc2_in", cc2[0] + 2.5, 0.5)
     g4 = out["g4"]
-    centre = out_rows[1]["columns"][0]
-    bus = gate_bus(out_rows[1:], "g4", [centre - 6.5, centre + 6.5], 10.6)
-
-    # Rs4 under Cc2, between its bottom plate and the g4 bus
-    # The stopper lies across the gap below Cc2, so both ends are full
-    # contact rows of its width. It starts clear of the cc2_in line on
-    # TopMetal1 and above the ibuf link on Metal4.
-    x = grid(cc2[0] + 6.5)
-    y = grid(low - 8.6)
-    bus_end, plate_end = resistor("rs4", x, y)
-    resistor_ends("Rs4", plate_end, bus_end)
-    pad = land(plate_end, "up", 2.0, 5)
-    rect(METAL[5], pad[0], pad[1], min(pad[2], cc2[2]), low + 1.0)
-    pad = land(bus_end, "down", 2.6, 5)
-    cuts(6, *pad)
-    # the riser joins both strips and keeps clear of the s4 jog to Cout
-    riser = grid(mims["cout"][2] - 9.0)
-    rect(METAL[6], pad[0], pad[1], riser, low - 2.5)
-    rect(METAL[6], bus[0], bus[3] - 1.0, riser, low - 2.5)
+    x1 = grid(cc2[2] - 7.0)
+    # Cc2 to the follower's gate on Metal4 and Metal5 side by side, because
+    # series resistance here damps the L7 resonance of the gate
+    rect(METAL[5], x1, low - 12.0, x1 + 4.0, low)
+    stack(4, 5, x1, low - 12.0, x1 + 4.0, low - 9.5)
+    rect(METAL[4], x1, low - 12.0, g4[2], low - 9.5)
+    rect(METAL[5], x1, low - 11.0, g4[2], low - 7.0)
+    extend(g4, low - 7.0)
+    stack(3, 5, g4[0], low - 12.0, g4[2], low - 7.0)
     g4_end, vdd_end = resistor("rg4", col3 + 1.0, 3.0)
     to_strap(land(g4_end, "down", 0.6, 4), g4, g4_end[1] - 0.3)
     rg4_pad = land(vdd_end, "up", 0.6, 4)
@@ -872,18 +754,6 @@ def main(path):
     cout = mims["cout"]
     rect(METAL[6], cout[2] - 7.0, low - 6.5, s4[2], low - 3.5)
     rect(METAL[6], cout[2] - 7.0, low - 6.5, cout[2] - 4.0, low + 4.0)
-    # s4 bus over both source lines, below the g4 bus, and on TopMetal2
-    # over the g4 riser straight into Cout
-    # The follower's stacks start above the inverter's vdd line on Metal5,
-    # which crosses the s4 line there.
-    centre = out_rows[1]["columns"][0]
-    follower = dict(out_rows[1], s4=(grid(iy + 4.5), out_rows[1]["s4"][1]))
-    bus = gate_bus([out_rows[0], follower], "s4", [centre + 4.0 * k for k in range(-5, 6)], 3.0, follower["s4"][1] + 2.0)
-    riser = (grid(centre - 13.0), grid(centre + 7.0))
-    rect(METAL[7], riser[0], follower["s4"][0], riser[1], low + 12.0)
-    for x1, x2 in ((riser[0], centre - 1.0), (centre + 1.0, riser[1])):
-        cuts(7, x1, follower["s4"][0], x2, bus[3])
-    cuts(7, riser[0], low + 1.0, riser[1], low + 12.0)
     rect(METAL[5], cout[2], low + 20.0, width, low + 30.0)
     label(5, "rf_out", width - 0.5, low + 25.0)
 
@@ -987,7 +857,7 @@ def main(path):
     stack(4, 5, 0.0, 0.0, VSS_STRIP, 5.0)
 
     # bottom-edge ports
-    for block, names in ((inp, ("itrim", "trim_en", "d1")), (gain, ("x", "d2", "ig2", "irep")), (out, ("ibuf",))):
+    for block, names in ((inp, ("itrim", "trim_en", "d1")), (gain, ("x", "g2", "d2", "ig2", "irep")), (out, ("ibuf",))):
         for name in names:
             down_to_edge(block[name], name)
 

@@ -48,8 +48,7 @@ PASSIVES = {
     "Cs":    ("cap_cmim", {"rf_in", "vss_in"}),
     "Cc1":   ("cap_cmim", {"d1", "cc1_out"}),
     "C1":    ("cap_cmim", {"x", "vss_in"}),
-    "Cc2":   ("cap_cmim", {"cc2_in", "xbuffer_g4c"}),
-    "Rs4":   ("rppd",     {"xbuffer_g4c", "xbuffer_g4"}),
+    "Cc2":   ("cap_cmim", {"cc2_in", "xbuffer_g4"}),
     "Cout":  ("cap_cmim", {"xbuffer_s4", "rf_out"}),
     "R2":    ("rppd",     {"d2", "r2_top"}),
 }
@@ -62,8 +61,7 @@ ROUTES = {
     #          net           start                   end
     "g1":    Route("xinput_g1",  ["M1"],                ["Cg1"]),
     "g2":    Route("g2",         ["port"],              ["M2"]),
-    "g4":    Route("xbuffer_g4", ["Rs4"],               ["M4"]),
-    "g4c":   Route("xbuffer_g4c", ["Cc2"],              ["Rs4"]),
+    "g4":    Route("xbuffer_g4", ["Cc2"],               ["M4"]),
     "d1":    Route("d1",         ["M1"],                ["Cc1", "port"]),
     "x":     Route("x",          ["M2"],                ["C1", "port"]),
     "rf_in": Route("rf_in",      ["M1"],                ["Cs", "port"]),
