@@ -44,6 +44,16 @@ L6     5.7 nH   14 ohm     damped resonant load with R2, from vdd_load
 L7     5.0 nH   13 ohm     series peaking into the follower
 =====  =======  =========  ===================================
 
+L5 deviates from the specification, which asks for series peaking into M2's
+gate. M2's input capacitance with its wiring is about 1 pF behind Cc1, so a
+series coil of 0.2 to 2.5 nH adds capacitance at d1 faster than it lifts
+the gate, and the first stage's peak falls below the band's centre. With the
+routes' resistance and the RF model at tt, 1.0 nH lowered S21 from 11.74 to
+10.69 dB least in band and the first-stage gain at 4 GHz from 2.21 to 1.56,
+and no retune of L1, L4 and L7 recovered it (design failures, section 1.20).
+L5 is therefore kept as a 0.05 nH connection. The sparam bench prints S21
+at 4.85 GHz with L5 built and shorted (13.31 and 13.38 dB at tt).
+
 The bias comes from a cascoded constant-gm reference (``bias_gen``) with a
 start-up that turns itself off. M1 takes its gate from the diode M1D, fed by
 the trim DAC through its scaled copy of the L1 resistance. M2 takes its gate
@@ -99,10 +109,7 @@ code_out      out        found code in series, code[3] first, one bit a clock
 ----------------------------
 
 Every figure of this section comes from the fresh-clone CI run of commit
-6c69e16 (``bash .ci/run``), whose whole sign-off met every row and ended
-SIGNOFF FAIL only on a pending row for a planted fault that it caught, read
-from a second ``signoff run signoff/uwb_lna.toml`` in that clone with the
-row removed (the README gives why), which ends SIGNOFF PASS. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
+8443dcc (``bash .ci/run``), whose two sign-offs ended SIGNOFF PASS. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
 -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V,
 85 C, fast passives), under the
 conditions of section 11. In the View column, core means lna_core from its
@@ -200,44 +207,38 @@ runs about a third high at 85 C, which the route budgets of section 10
 carry.
 
 The sign-off extracts lna_core's capacitance only, as the kit notes advise.
-``make review-rc`` runs a copy of the configuration with the routes'
-resistance extracted as well (``parasitics = "rc"`` on lna_core). Magic's
-extraction drops the kit's ``rfmode`` parameter, so the review now simulates
-S-parameters, noise and the replica ratio on a copy of that netlist with
-``rfmode=1`` on every finger of M1, M2, M4 and M5, which gives 6.46 dB of
-noise figure and 11.76 dB of S21 at tt. The table below gives the figures of
-its earlier run on this core without the RF model, beside the
-capacitance-only ones of the CI run.
+``make review-rc`` extracts it with the routes' resistance as well
+(``parasitics = "rc"``), sets ``rfmode=1`` (the kit's RF model) on every
+finger of M1, M2, M4 and M5 in a copy of that netlist, and runs the sparam,
+noise and replica_ratio benches at every corner and the trim search at
+27 C on it. Its figures, from its run on commit 8443dcc, are given in the
+table below beside the capacitance-only ones of the CI run, as
+capacitance only / with route resistance and the RF model.
 
-==================================  ===========  ==========================  ===========================
-Figure                              Limit        Capacitance only (CI run)   With route resistance
-==================================  ===========  ==========================  ===========================
-S21, least in band, tt              >= 12 dB     13.31 dB                    10.02 dB, missed
-S21, least in band, ss_hot          >= 12 dB     13.26 dB                    10.04 dB, missed
-S21 ripple, tt and ss_hot           <= 3 dB      2.04 and 2.56 dB            2.15 and 2.55 dB
-S11, greatest, tt and ss_hot        <= -9 dB     -10.77 and -9.54 dB         -10.51 and -10.43 dB
-K, least, tt and ss_hot             > 1          1.65 and 1.50               3.07 and 3.05
-Noise figure, tt and ss_hot         <= 5.5 dB    4.88 and 5.02 dB            6.40 and 6.57 dB, missed
-I_S / (2 I_rep) over the codes      within 2%    0.981 to 1.033 (3)          0.986 to 1.036 (2)
-Trim error, 27 C, 1.08 and 1.32 V   <= 10%       6.2% (3)                    4.9% (ss_cold, 1.32 V)
-==================================  ===========  ==========================  ===========================
+====================  ========  ===============  ===============  ===============  ===============  ===============
+Figure                Limit     tt               ss_cold          ss_hot           ff_cold          ff_hot
+====================  ========  ===============  ===============  ===============  ===============  ===============
+S21, least (dB)       >= 12     13.31 / 11.76    12.25 / 11.04    13.26 / 11.89    12.84 / 11.13    14.18 / 12.35
+S21 ripple (dB)       <= 3      2.04 / 1.74      2.75 / 2.16      2.56 / 1.87      1.61 / 1.64      1.38 / 1.40
+S11, greatest (dB)    <= -9     -10.77 / -10.50  -10.34 / -10.84  -9.54 / -10.42   -11.46 / -10.81  -10.89 / -10.23
+K, least              > 1       1.65 / 3.23      2.12 / 3.58      1.50 / 2.96      1.88 / 3.63      1.19 / 2.58
+Noise figure (dB)     <= 5.5    4.88 / 6.46      4.48 / 5.94      5.02 / 6.65      4.88 / 6.38      5.34 / 6.98
+====================  ========  ===============  ===============  ===============  ===============  ===============
 
-(2) 1.006 to 1.009 at tt, 1.020 to 1.027 at ss_cold, 1.024 to 1.036 at
-ss_hot, 0.986 to 0.989 at ff_cold and 0.987 to 0.988 at ff_hot. The ratio
-holds within 2% at tt, ff_cold and ff_hot; at the slow corners the rppd
-corner against the fixed coil resistance moves it as in the
-capacitance-only netlist.
-
-(3) Not a CI row: ``signoff sim signoff/uwb_lna.toml replica_ratio`` at
-every corner and ``trim --samples 0`` at 27 C, 1.08 and 1.32 V on tt,
-ss_cold and ff_cold, the conditions of ``make review-rc``. The ratio there is
-1.004 to 1.006 at tt, 1.018 to 1.026 at ss_cold, 1.022 to 1.033 at ss_hot,
-0.982 to 0.986 at ff_cold and 0.981 to 0.983 at ff_hot.
-
-The rows that miss with the routes' resistance stay open in
-``signoff/pending``: the rest of the loss sits in the device fingers and
-lines of the arrays, in series with the bypass and coupling capacitors
-(design failures, sections 5.5 and 5.6).
+With route resistance and the RF model S21 misses the binding 12 dB at four
+corners (11.04 dB at ss_cold) and the noise figure misses 5.5 dB at every
+corner (6.98 dB at ff_hot), which stay open in ``signoff/pending``. The
+route resistance costs most of it (every route resistor cut to 1% gives
+5.04 dB and 14.75 dB at tt, ``make rf-sensitivity``), and the floorplan passes
+that cut it lost the upper band edge on the capacitance-only core (design
+failures, sections 5.10 and 5.11). I_S / (2 I_rep) over the codes is 1.006
+to 1.009 at tt, 1.020 to 1.027 at ss_cold, 1.024 to 1.036 at ss_hot, 0.986
+to 0.989 at ff_cold and 0.987 to 0.988 at ff_hot, so it holds within 2% at
+tt and the fast corners, and at the slow corners the rppd corner against
+the fixed coil resistance moves it as in the capacitance-only netlist
+(1.018 to 1.026 and 1.022 to 1.033 with ``signoff sim signoff/uwb_lna.toml
+replica_ratio``). The trim search at 27 C, 1.08 and 1.32 V on tt, ss_cold
+and ff_cold ends within 4.92% of its target (ss_cold, 1.32 V).
 
 4 Curves
 --------

@@ -4,7 +4,8 @@ Design review
 The architecture was reviewed before design by working concrete cases
 through it by hand. A second reading of the plan added R-11 and R-12, and a
 review of the landed schematic with short runs on a copy added R-13 to R-16,
-and a review of the drawn and signed-off core added R-17 to R-23.
+a review of the drawn and signed-off core added R-17 to R-23, and a review
+of the core redrawn to its route budget added R-24 to R-28.
 The table below gives each failing case, its severity, the fix taken and the
 test or run that covers it. Figures of DR-1 to R-12 are from the schematic
 runs named in the last column, and figures of R-13 on are from the extracted
@@ -279,6 +280,66 @@ core unless a row says otherwise.
      - Serious
      - Open.
      - Not yet covered; listed in ``signoff/pending``.
+   * - R-24
+     - The RF nets of the drawn core cost the noise and gain rows: with the
+       routes' resistance S21 is 10.02 dB and the noise figure 6.40 dB at
+       tt, against 13.31 and 4.88 dB capacitance only.
+     - Critical
+     - Open. Two floorplan passes (design failures, section 5.10) brought
+       the noise figure with resistance and the RF model to 5.21 dB at tt,
+       within 0.44 dB of the capacitance-only core, but cost the
+       capacitance-only core 3.9 dB of S21 at the upper band edge, and no
+       retune held both band edges (section 5.11), so neither landed. The
+       route check has no RF paths on the built core.
+     - ``make review-rc`` and ``make rf-routes`` (each RF net's extracted
+       resistance, ``tools/rf_netlist.py``) and ``make rf-sensitivity``
+       (each net's resistance cut to 1% at tt). Listed in
+       ``signoff/pending``.
+   * - R-25
+     - Cg1 (2.4 pF) lets M1's gate follow its source, and opens a path from
+       d1 into g1.
+     - Serious
+     - Open. Cg1 at 4.8 pF lowered the noise figure with resistance by
+       0.17 dB, but needs the second unit drawn, which only the floorplan of
+       R-24 did. At 4 GHz and tt g1 follows 0.26 of the source swing
+       against vss_in (``g1_ratio_4g``), and vss_in itself swings 0.42 of
+       rf_in through its lead (``vss_in_ratio_4g``), which R-19 takes up.
+     - ``sparam`` bench, printed figures. Listed in ``signoff/pending``.
+   * - R-26
+     - L5 (0.05 nH) realises no series peaking.
+     - Serious
+     - Three recorded attempts (design failures, section 1.20) show that
+       series peaking at 0.2 to 2.5 nH lowers the upper band edge, because
+       its branch loads d1. L5 stays a connection, stated as a deviation in
+       the datasheet.
+     - ``sparam`` bench: S21 at 4.85 GHz with L5 built and shorted
+       (``s21_4g85_db`` 13.31 dB, ``s21_4g85_l5_shorted_db`` 13.38 dB at
+       tt, extracted core).
+   * - R-27
+     - The RF devices run the kit's non-RF MOS model.
+     - Serious
+     - Open. rfmode=1 on M1, M2, M4 and M5 in the schematic put K at 0.85
+       at ff_hot on the capacitance-only core (design failures, section
+       1.19), so the schematic keeps the non-RF model. The sign-off's
+       extraction was found to carry each device's rfmode onto its
+       extracted fingers (it also gave M5D's finger rfmode=1 where the
+       schematic had none). ``make rf-routes`` sets rfmode=1 on every
+       finger of M1, M2, M4 and M5 in its copy of the resistance-extracted
+       core and checks their counts (80, 120, 48 and 28).
+     - ``make review-rc`` at five corners on that copy. Listed in
+       ``signoff/pending``.
+   * - R-28
+     - CI time grows toward the cut of a 2-core machine: 2949 s on 8 cores,
+       8250 s of processor time in the trim rows' 90 transients.
+     - Moderate
+     - The trim bench takes the trapezoidal rule at the stock truncation
+       tolerance and charge floor, waits 2 us for the bias before the
+       search and steps up to 50 ns outside it (design failures, section
+       4.19): 13.6 to 18.6 s of processor time a run against 57 to 92 s,
+       with the same code and within 0.002 points of error in 29 compared
+       runs.
+     - The fresh-clone CI run of commit 8443dcc: 901 s on 8 cores and
+       5009 s of user processor time (bench times below).
 
 The runs below close the corners that the review left open. Each is a make
 target outside CI on the extracted core, and each gives its results in the
@@ -327,3 +388,21 @@ core before that redraw and were not rerun.
    * - ``make code-tie``
      - Sense difference and trim error at every code, 27 C and 1.2 V.
      - See DR-6.
+
+The fresh-clone CI run of commit 8443dcc took 901 s on 8 cores, with
+5009 s of user processor time. The 90 trim runs at 27 C took 13 to 20 s
+each (1428 s together), the logic bench under a second and the flow's
+report reading 2 s. The time of every other bench run, from the start of
+its simulation to the end of its post step, is given in the table below in
+seconds.
+
+==========  ====  =======  ======  =======  ======  =====
+Bench       tt    ss_cold  ss_hot  ff_cold  ff_hot  Total
+==========  ====  =======  ======  =======  ======  =====
+sparam      23    20       18      24       27      112
+noise       11    13       14      13       13      64
+headroom    17    14       12      16       14      73
+startup     26    31       25      30       25      137
+system      238   237      241     244      238     1198
+model       228   231      249     138      151     997
+==========  ====  =======  ======  =======  ======  =====

@@ -142,6 +142,42 @@ the fix. Open items are also listed in ``signoff/pending``.
    code 0101, three trim steps lower (ff_hot 1.355, ss_cold 0.608 in the
    CI run).
 
+1.19 K of 0.85 at ff_hot with the kit's RF model
+   Cause: with rfmode=1 on M1, M2, M4 and M5 in the schematic, which the
+   sign-off's extraction carries onto the extracted fingers, the
+   capacitance-only core at ff_hot gave K 0.85 and mu 0.96 near 5.0 GHz,
+   where S22 rose to -2.0 dB (K 1.29 at tt, 1.65 before). L7 and Cc2 drive
+   the follower's gate from an inductive source above the band, which turns
+   its output resistance negative, and the RF model's gain there is
+   higher. A gate stopper of 3, 6 and 10 ohm between Cc2 and M4's gate gave
+   K 0.95, 1.06 and 1.20 at ff_hot for 0.3, 0.5 and 0.9 dB of S21 at the
+   upper band edge, and drawn on the floorplan of section 5.10 as a 6 ohm
+   rppd (K 1.43) its plate and pads cost another 0.8 dB there. Fix: none
+   landed. The schematic keeps the non-RF model, and the review run with
+   route resistance sets rfmode=1 on the RF devices itself. Open in
+   ``signoff/pending``.
+
+1.20 Series peaking by L5 lowered the upper band edge
+   Cause: L5 resonates M2's input capacitance, about 1 pF with the g2
+   wiring and Miller charge, behind Cc1, and its branch adds capacitance at
+   d1 faster than it lifts M2's gate, so the first stage's peak falls below
+   the band's centre. Three recorded attempts, each with the routes'
+   resistance and the RF model at tt:
+   (1) on the built core, nothing retuned, L5 of 1.0, 1.5, 2.0 and 2.5 nH
+   gave 10.69, 10.05, 9.40 and 8.75 dB least in band against 11.74 dB at
+   0.05 nH, the first-stage gain at 4 GHz falling from 2.21 to 1.56, 1.24,
+   0.96 and 0.77;
+   (2) on the second floorplan of section 5.10, 0.2, 0.4 and 0.6 nH gave
+   10.66, 10.38 and 10.09 dB with a ripple of 3.38 to 3.87 dB against
+   10.86 and 3.23 dB at 0.05 nH, and 0.3 nH with L4 at 2.0 nH 11.19 dB but
+   a noise figure of 5.91 dB;
+   (3) on the first floorplan, 1.0 and 1.5 nH with L1 at 3.4 to 4.2 nH, L4
+   at 2.2 and 2.4 nH and L7 at 5.0 to 6.0 nH (six cases) gave 8.53 to
+   9.36 dB and a ripple of 4.3 to 5.5 dB.
+   Fix: none; L5 stays a 0.05 nH connection, a deviation from the
+   specification's series peaking that the datasheet states. The sparam
+   bench prints S21 with L5 shorted beside the built value.
+
 2 Bias and trim DAC
 -------------------
 
@@ -404,63 +440,56 @@ the fix. Open items are also listed in ``signoff/pending``.
    cores against 1800 s. The trim rows' 90 transients take about 127 s
    each, and the fifth corner adds the RF, start-up, system and model
    benches and two planted faults there. Running the drawn core's sign-off
-   beside the whole one took its 2.5 minutes off the critical path. Open in
-   ``signoff/pending``: no bench is thinned yet.
+   beside the whole one took its 2.5 minutes off the critical path. Fix:
+   the trim bench's integration and waits (section 4.19) cut each of its
+   runs to 13 to 20 s with no sample, corner or supply dropped, and the
+   fresh-clone CI run of commit 8443dcc took 901 s on 8 cores.
 
-5.10 Gate lines fed through one cut a row
-   Cause: each gate row of M1, M2 and M4 met a 0.6 to 1 um Metal3 strap at
-   one end through one to four Via2 cuts, on 0.5 to 0.8 um lines, and Cg1
-   and Cc2 sat 20 to 80 um away. The route check gave 11.2 ohm from Cg1 to
-   M1's gates, 3.5 ohm from the g2 port to M2's and 9.4 ohm from Cc2 to
-   M4's, with 1 mA over the budget of the single cuts. The script also drew
-   one of the two Cg1 units, which LVS refused.
-   Fix: a TopMetal1 gate bus over each array, on a Metal2 to TopMetal1
-   stack at every unit column of every gate line, rising straight into
-   Cg1's plates, down to the g2 port beside cc1_out, and to a Metal5 tab of
-   Cc2's bottom plate (0.28, 0.20 and 0.49 ohm), and both Cg1 units, one
-   above the other. On the way, a plate over a whole array failed Slt.c.TM1
-   (over 30 um wide), so each bus is cut into strips under 28 um and a
-   column under a gap is left out. The two strips of the follower's bus,
-   joined on one side only, left g4 at 1.87 ohm until the riser spanned
-   both, the g2 bus down to the edge shorted cc1_out, which now runs down
-   Cc1's right edge, and the s4 bus met the inverter's vdd line on Metal5.
+5.10 An RF floorplan that lost the band edge
+   Cause: route resistance on the RF nets costs the resistance-extracted
+   core 1.5 dB of noise figure (R-24). Two layout passes on the drawn core,
+   each signed off by ``signoff run signoff/lna_core.toml`` (SIGNOFF PASS),
+   cut it. The first fed the gate lines of M1, M2 and M4 from TopMetal1
+   buses over the arrays on a stack at every unit column (Cg1 to M1's gates
+   11.4 to 0.64 ohm, the g2 port to M2's 3.8 to 0.44 ohm, Cc2 to M4's 9.8
+   to 1.1 ohm as extracted), drew both units of a 4.8 pF Cg1, stacked the
+   d1, x and rf_in straps into their capacitors and put s4 on a TopMetal2
+   bus into Cout. The second drew the gate stopper Rs4 (section 1.19),
+   filled every line-to-strap junction with cuts and stacked the rf_in, d1
+   and x straps to TopMetal2 (0.72, 0.79 and 0.71 ohm extracted, from 1.38,
+   1.42 and 1.07), with the replica's lines widened to hold its pairs. With
+   the routes' resistance and the RF model the noise figure at tt fell from
+   6.46 to 5.21 dB, within 0.44 dB of the capacitance-only 4.77 dB. But on
+   the capacitance-only netlist that the sign-off holds (RF model on), S21
+   at 4.85 GHz fell from 14.79 dB to 12.99 dB after the gate buses alone
+   and to 10.93 dB after the second pass, and the ripple rose from 1.45 to
+   2.85 and 4.32 dB (ss_cold 9.80 dB least, 4.94 dB ripple). The first
+   stage's peak moved down, M2's stage lost 0.6 dB at the upper edge as the
+   L7 resonance with the follower's gate fell to 4.6 GHz, and the input
+   node lost 1.1 dB there. Cuts drawn twice over the stacked straps (V3.a
+   to TV1.b) and replica pairs lost after the line work (0.32 and 0.61 ohm
+   over budgets of 0.17 and 0.11 ohm) were mended on the way. A second
+   contact on the gate pads and Metal3 and Metal4 over the array lines were
+   tried and taken out, each costing 0.1 to 0.6 dB of S21 for under 0.1 dB
+   of noise figure.
+   Fix: none landed. The retune of section 5.11 found no coil setting that
+   holds the band on these floorplans, so lna_core stays the core signed off
+   before these passes. The passes are commits ddfb8d2 to 4d416ab and 1ae984e to
+   fc0601d in the history. The finding stays open in ``signoff/pending``.
 
-5.11 Wider metal and taller gate bars cost gain
-   Cause: with the gate buses in place, four more steps each cut a route
-   but lowered S21 at tt on both netlists. Metal3 and Metal4 over the source
-   and drain lines of M1, M2 and their replicas, under the gate buses, cut
-   d1, x and rf_in by 0.14 to 0.2 ohm and S21 by 0.6 dB. A second contact
-   on every gate pad needed a gate bar 0.34 um taller, which the drain
-   stubs cross, for 0.3 dB. Metal4 over the matched straps cut those
-   routes by another 0.1 ohm for 0.2 dB, with the ripple of the
-   capacitance-only core at 3.05 dB. TopMetal1 over the d2 strap took d2
-   from 0.96 to 0.92 ohm for 0.1 dB with the routes' resistance. None moved
-   the noise figure with the routes' resistance by more than 0.1 dB.
-   Fix: none of the four is kept. The lines stay on Metal2 and the gate
-   pads on one contact, and the matched straps keep the widths that hold
-   the replica pairs.
-
-5.12 Cuts drawn twice over the stacked straps
-   Cause: the stacks that take the rf_in, d1 and x straps up to TopMetal2
-   were first drawn over the rf_in port stub, the Cs stack, the stacks above
-   the top rows and R1's links on Metal4, which hold cuts of their own. The
-   two grids of cuts merged into cuts of the wrong size and space, which
-   KLayout's deck reported as V3.a, V3.b, V4.a, V4.b, TV1.a and TV1.b.
-   Fix: each new stack leaves out its cuts where another stack has them and
-   joins it on metal alone.
-
-5.13 Replica pairs lost after the line work
-   Cause: full rows of cuts where each line meets its strap, and the main
-   straps stacked to TopMetal2, cut M1's source route from 1.25 to 0.65 ohm
-   and the d1 and x routes to their ports from 1.10 and 1.08 ohm to 0.75 and
-   0.72 ohm. The replica, still on 0.9 um lines, then read 0.32 ohm over
-   twice M1's on the source pair and 0.61 ohm over on the drain pair,
-   against budgets of 0.17 and 0.11 ohm. Fix: the s1r line at 1.4 um and its
-   strap at 6 um, stacked to Metal5, the d1r and xr lines at 1.2 um on
-   4.6 um straps with Metal4 between the links that cross them, and the vss
-   pin 1 um below R1S. The pairs now differ by 0.12 and 0.01 ohm. Replica
-   lines of 1.3 um, on three rows of cuts, overshot the drain pair by
-   0.35 ohm.
+5.11 No coil setting that holds both band edges on the RF floorplan
+   Cause: on the second floorplan of section 5.10 the noise figure at
+   3.1 GHz rises steeply as L4 falls (capacitance only, tt: 4.72 dB at
+   2.2 nH, 5.18 dB at 2.0 nH, 5.79 dB at 1.8 nH), while the upper band edge
+   needs L4 near 1.8 nH (S21 13.02 dB, ripple 2.74 dB there). Three
+   recorded attempts at tt: a coordinate search over L1, L4, L6, L7, Cs and
+   R1 on the resistance-extracted core (from 9.94 dB and 4.42 dB of ripple
+   to 11.49 dB and 2.31 dB, with the noise figure at 6.33 dB); the same
+   search on the capacitance-only core (13.02 dB, 2.74 dB ripple, 5.79 dB);
+   and a grid of Cs 4 and 6 um, L1 2.9 and 3.2 nH, L4 2.1 and 2.2 nH and L7
+   4.6 and 5.0 nH (S21 at most 11.59 dB with a ripple of 3.47 to 4.27 dB).
+   The corners add about 0.5 dB of noise figure (ss_hot) and 0.6 dB of
+   ripple (ss_cold) to tt. Fix: none; the floorplan was not landed.
 
 6 Tools
 -------

@@ -30,14 +30,9 @@ datasheet, `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the fresh-clone CI run of commit 6c69e16
-(`bash .ci/run`, which runs `make test`, 2949 s on 8 cores). Its whole
-sign-off met every row and caught every planted fault, and ended SIGNOFF
-FAIL only on the pending row of the gain-stage fault, which that run caught
-(a ripple of 3.0013 dB against 3 dB); the next commit removes the row. A
-faults-only run in the same clone then overwrote the report, so the table
-was read from a second `signoff run signoff/uwb_lna.toml` in that clone with
-the row removed, which ends SIGNOFF PASS. lna_core
+The figures below come from the fresh-clone CI run of commit 8443dcc
+(`bash .ci/run`, which runs `make test`, 901 s on 8 cores). Both of its
+sign-offs ended SIGNOFF PASS, and every planted fault was caught. lna_core
 is simulated from its extracted netlist (capacitance), and bias_gen,
 trim_dac and trim_comparator from their schematics with wire loads, which is
 why signoff labels the rows "on the schematic". The RF benches feed the
@@ -99,11 +94,15 @@ of the bias start-up, the gain stage (by 1.3 mdB of ripple, design
 failures, section 5.8) and the search logic.
 
 The sign-off extracts lna_core's capacitance only. `make review-rc` runs the
-same benches with the routes' resistance extracted as well: the replica
-ratio holds within 2% at tt (1.006 to 1.009), ff_cold and ff_hot and within
-3.6% at the slow corners, as the capacitance-only netlist does, the trim
-error stays within 4.9%, but S21 falls to 10.02 dB at tt and the noise
-figure rises to 6.40 dB, which stay open. The runs of the design review
+RF benches at every corner with the routes' resistance extracted as well
+and the kit's RF model on M1, M2, M4 and M5 (run of commit 8443dcc): the
+replica ratio holds within 2% at tt and the fast corners and within 3.6% at
+the slow ones, as the capacitance-only netlist does, and the trim error
+stays within 4.9%, but S21 falls to 11.04 to 12.35 dB (11.76 dB at tt) and
+the noise figure rises to 5.94 to 6.98 dB (6.46 dB at tt), which stay open.
+Two passes of an RF floorplan cut the noise figure there to 5.21 dB at tt
+but lost the upper band edge of the capacitance-only core, and were not
+landed (design failures, sections 5.10 and 5.11). The runs of the design review
 outside CI (crossings of the ranges, 100 trim samples, a pad beyond rf_in,
 coil DC resistance, the long tone sweep) are given in the datasheet and the
 design review. Every open finding, with its figure and reason, is listed in
@@ -159,9 +158,10 @@ code-tie` (sense difference at every code), `make trim-100` (100 mismatch
 samples of the trim), `make crossings` (the crossings of the ranges) and
 `make iip3-sweep` (a single 4 GHz tone at ss_cold from -45 to -15 dBm, about
 20 CPU minutes). CI (`.ci/run`) installs what it
-uses, runs `make test` and prints `signoff/pending`. Its last run in a fresh
-clone took 49 min (2949 s) on 8 cores, over the bound of 30 minutes, which
-stays open in `signoff/pending`.
+uses, runs `make test` and prints `signoff/pending`. Its run of commit
+8443dcc in a fresh clone took 901 s on 8 cores, with 5009 s of user
+processor time, within the bound of 1500 s (the design review gives each
+bench's time).
 
 ## Layout of the repository
 
