@@ -59,7 +59,7 @@ iiref iref 0 1.5m
 * Window marks
 * The corners of this source put timepoints at the start of the two 20 ns
 * windows that the post averages, 200 ns apart and the last ending with the
-* run, so they move with the end of the run. The 50 ns steps of the settled
+* run, so they must move with the end of the run. The 50 ns steps of the settled
 * tail would leave the windows nearly empty.
 vmark mark 0 pwl(0 0 2980n 0 3000n 0 3180n 0)
 
