@@ -110,6 +110,11 @@ ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 # not rest on the extraction carrying it, and a second copy of the
 # configuration names that copy in place of the layout. A missed
 # row here is a finding to record, so each run goes on after one.
+# A copy of the configuration with lna_core taken from netlist $(1), written
+# to $(2); the grep fails the target when the layout line was not replaced.
+netlist_config = sed 's|^layout    = "build/gds/lna_core.gds"|netlist   = "$(1)"|' $(ROOT)/$(CONFIG) > $(2) \
+	&& grep -q '^netlist   = "$(1)"' $(2)
+
 RC_CONFIG       := $(BUILD)/review/uwb_lna_rc.toml
 RF_CONFIG       := $(BUILD)/review/uwb_lna_rf.toml
 RC_NETLIST      := build/review/lna_core_rc.spice
@@ -127,8 +132,7 @@ rf-routes: rtl gate-level layout
 	cd $(ROOT) && $(PYTHON) tools/rf_netlist.py $(RC_NETLIST) --rfmode $(RF_NETLIST) --report \
 	    > $(BUILD)/review/rf_routes.txt
 	cat $(BUILD)/review/rf_routes.txt
-	sed 's|^layout    = "build/gds/lna_core.gds"|netlist   = "$(RF_NETLIST)"|' $(ROOT)/$(CONFIG) > $(RF_CONFIG)
-	grep -q '^netlist   = "$(RF_NETLIST)"' $(RF_CONFIG)
+	$(call netlist_config,$(RF_NETLIST),$(RF_CONFIG))
 
 review-rc: rf-routes
 	-cd $(ROOT) && $(SIGNOFF) sim $(RF_CONFIG) sparam --corner $(RC_CORNERS) -j $(SIM_JOBS) \
@@ -153,8 +157,7 @@ rf-sensitivity: rf-routes
 	    netlist=$(SENSITIVITY)/lna_core_$$case.spice; \
 	    if [ $$case = none ]; then cp $(RF_NETLIST) $$netlist; \
 	    else $(PYTHON) tools/rf_netlist.py $(RC_NETLIST) --rfmode $$netlist --scale $$case=0.01 || exit 1; fi; \
-	    sed 's|^layout    = "build/gds/lna_core.gds"|netlist   = "'$$netlist'"|' $(CONFIG) \
-	        > $(SENSITIVITY)/uwb_lna_$$case.toml; \
+	    $(call netlist_config,'"$$netlist"',$(SENSITIVITY)/uwb_lna_$$case.toml) || exit 1; \
 	    $(SIGNOFF) sim $(SENSITIVITY)/uwb_lna_$$case.toml sparam noise --corner tt -j $(SIM_JOBS) \
 	        --out $(SENSITIVITY)/$$case > $(SENSITIVITY)/$$case.log 2>&1; \
 	    awk -F, -v name=$$case '$$1 == "nf_max" { nf = $$3 } $$1 == "s21_min" { s21 = $$3 } \

@@ -67,28 +67,15 @@ def test_capacitor_units_share_the_current():
 # Failures
 # ----------------------------------------------------------------------------
 
-def test_swapped_finger_fails(tmp_path):
-    path = variant(tmp_path, "rf_line.spice",
-                   "X2 d1__n3 xinput_g1", "X2 xinput_g1 d1__n3")
-    with pytest.raises(rf_netlist.NetlistError, match="M1 .* 3 fingers, not 4"):
-        line_resistance(path)
-
-
-def test_swapped_capacitor_net_fails(tmp_path):
-    path = variant(tmp_path, "rf_line.spice", "X4 d1 cc1_out", "X4 d1 x")
-    with pytest.raises(rf_netlist.NetlistError, match="no Cc1"):
-        line_resistance(path)
-
-
-def test_missing_port_fails(tmp_path):
-    path = variant(tmp_path, "rf_line.spice", "vss d1 rf_in", "vss rf_in")
-    with pytest.raises(rf_netlist.NetlistError, match="d1 is no port"):
-        line_resistance(path)
-
-
-def test_open_net_fails(tmp_path):
-    path = variant(tmp_path, "rf_line.spice", "Rw2 d1__n2 d1__n3 1\n", "")
-    with pytest.raises(rf_netlist.NetlistError, match="d1 is open"):
+@pytest.mark.parametrize("old, new, message", [
+    ("X2 d1__n3 xinput_g1", "X2 xinput_g1 d1__n3", "M1 .* 3 fingers, not 4"),
+    ("X4 d1 cc1_out", "X4 d1 x", "no Cc1"),
+    ("vss d1 rf_in", "vss rf_in", "d1 is no port"),
+    ("Rw2 d1__n2 d1__n3 1\n", "", "d1 is open"),
+], ids=["swapped finger", "capacitor on the wrong net", "missing port", "open net"])
+def test_broken_line_fails(tmp_path, old, new, message):
+    path = variant(tmp_path, "rf_line.spice", old, new)
+    with pytest.raises(rf_netlist.NetlistError, match=message):
         line_resistance(path)
 
 

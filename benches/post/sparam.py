@@ -18,12 +18,16 @@ STABILITY = (0.1e9, 20e9)
 GROUNDS = ["v(xdut.xcore.xinput_g1)", "v(vss_in)"]
 
 
+def same_sweep(freq, other, what):
+    if len(freq) != len(other) or (abs(freq - other) > 1e-6 * freq).any():
+        raise ValueError(f"{what} have different frequencies")
+
+
 def s_parameters(forward, reverse, extra=()):
     """Two-port S-parameters from port voltages with a 1 V source behind 50 ohm."""
     freq, driven = rf.read_wrdata(forward, ["v(p1)", "v(rf_out)", "v(rf_in)", "v(xdut.d1)", *extra])
     freq_reverse, reversed_ = rf.read_wrdata(reverse, ["v(p1)", "v(rf_out)"])
-    if len(freq) != len(freq_reverse) or (abs(freq - freq_reverse) > 1e-6 * freq).any():
-        raise ValueError("forward and reverse runs have different frequencies")
+    same_sweep(freq, freq_reverse, "forward and reverse runs")
     s11 = 2 * driven["v(p1)"] - 1
     s21 = 2 * driven["v(rf_out)"]
     s12 = 2 * reversed_["v(p1)"]
@@ -77,8 +81,7 @@ def main(folder):
     # The same trimmed run with L5 shorted, at the upper band edge and 4 GHz.
     shorted_freq, shorted = rf.read_wrdata(folder / "band_l5_shorted.dat",
                                            ["v(p1)", "v(rf_out)", "v(rf_in)", "v(xdut.d1)"])
-    if len(shorted_freq) != len(freq) or (abs(shorted_freq - freq) > 1e-6 * freq).any():
-        raise ValueError("the run with L5 shorted has other frequencies")
+    same_sweep(freq, shorted_freq, "the runs with L5 built and shorted")
     s21_shorted = rf.db20(2 * shorted["v(rf_out)"])
     print(f"s21_4g85_db = {rf.value_at(freq, rf.db20(s21), BAND[1]):.4f}")
     print(f"s21_4g85_l5_shorted_db = {rf.value_at(freq, s21_shorted, BAND[1]):.4f}")
