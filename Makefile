@@ -13,7 +13,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 CORNERS  := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all rtl layout test unit signoff sim review review-rc rf-routes rf-sensitivity pad coil-dc code-tie trim-100 crossings iip3-sweep plots clean
+.PHONY: all rtl layout test unit signoff sim review review-rc rf-routes rf-sensitivity leads pad coil-dc code-tie trim-100 crossings iip3-sweep plots clean
 
 all: rtl
 
@@ -166,6 +166,43 @@ rf-sensitivity: rf-routes
 	        || { echo "rf-sensitivity: no figures for $$case, see $(SENSITIVITY)/$$case.log"; exit 1; }; \
 	done
 	cat $(ROOT)/$(SENSITIVITY)/summary.txt
+
+# K, mu and S11 at every corner with other package leads: each ground at
+# 0.1 nH, one ground at 0.1 nH and the other two at 0.4 nH in turn, the
+# three grounds joined on one 0.2 nH lead, and the long set of the rows
+# k_min_long_leads and mu_min_long_leads. Each case says whether K and mu
+# stay above 1 at every corner.
+LEADS      := build/review/leads
+LONG_LEADS := --at l_vss=0.4n --at l_vss_in=0.4n --at l_vss_out=0.4n --at r_vss=0.2 --at r_vss_in=0.2 \
+              --at r_vss_out=0.2 --at l_vdd=2n --at r_vdd=0.5
+LEAD_CASES := short mixed_vss mixed_vss_in mixed_vss_out joined long
+leads_short         := --at l_vss=0.1n --at l_vss_in=0.1n --at l_vss_out=0.1n
+leads_mixed_vss     := --at l_vss=0.1n --at l_vss_in=0.4n --at l_vss_out=0.4n
+leads_mixed_vss_in  := --at l_vss=0.4n --at l_vss_in=0.1n --at l_vss_out=0.4n
+leads_mixed_vss_out := --at l_vss=0.4n --at l_vss_in=0.4n --at l_vss_out=0.1n
+leads_joined        := --at r_join=1m --at r_vss_in=1e9 --at r_vss_out=1e9
+leads_long          := $(LONG_LEADS)
+
+# One case of the leads target; a missed row is a finding, so only missing
+# figures stop the target.
+define lead_case
+cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) sparam --corner $(ALL_CORNERS) -j $(SIM_JOBS) $(leads_$(1)) \
+	    --out $(LEADS)/$(1) > $(LEADS)/$(1).log 2>&1; \
+	awk -F, -v name=$(1) '$$1 == "k_min" { k = (nk++ == 0 || $$3 < k) ? $$3 : k } \
+	    $$1 == "mu_min" { mu = (nm++ == 0 || $$3 < mu) ? $$3 : mu } \
+	    $$1 == "s11_max" { s11 = (ns++ == 0 || $$3 > s11) ? $$3 : s11 } \
+	    END { if (nk != 5 || nm != 5 || ns != 5) exit 1; \
+	          printf "%-14s %7.3f %7.3f %9.2f  %s\n", name, k, mu, s11, (k > 1 && mu > 1) ? "yes" : "no" }' \
+	    $(ROOT)/$(LEADS)/$(1)/spec/values.csv >> $(ROOT)/$(LEADS)/summary.txt \
+	    || { echo "leads: no figures at five corners for $(1), see $(LEADS)/$(1).log"; exit 1; }
+
+endef
+
+leads: rtl layout
+	rm -rf $(ROOT)/$(LEADS) && mkdir -p $(ROOT)/$(LEADS)
+	printf '%-14s %7s %7s %9s  %s\n' case k_min mu_min s11_max holds > $(ROOT)/$(LEADS)/summary.txt
+	$(foreach case,$(LEAD_CASES),$(call lead_case,$(case)))
+	cat $(ROOT)/$(LEADS)/summary.txt
 
 # Pad and route beyond the core at rf_in, 100 fF and up
 pad: rtl layout

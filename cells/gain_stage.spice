@@ -2,7 +2,7 @@
 * gain_stage.spice    Current-reuse common-source stage M2
 * ----------------------------------------------------------------------------
 
-.subckt gain_stage vdd vss vss_in d1 x cc1_out g2 vg2 r2_top vdd_load d2
+.subckt gain_stage vdd vss d1 x cc1_out g2 vg2 r2_top vdd_load d2
 
 * M2, thirty equal units
 * 300u/0.2u keeps VGS2 low enough at ss_hot for the vg2 feed to stay in
@@ -40,7 +40,7 @@ xm2_29 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
 xm2_30 d2 g2 x vss sg13_lv_nmos w=10u l=0.2u ng=4
 
 * Node x to RF ground
-xc1 x vss_in cap_cmim w=60u l=60u    $ 5.4 pF, returns on the input ground so M2 stays off the bias ground
+xc1 x vss cap_cmim w=60u l=60u       $ 5.4 pF, beside Cf, so M2's signal current stays on the chip
 
 * Interstage coupling and gate bias
 xcc1 d1 cc1_out cap_cmim w=38.9u l=38.9u    $ 2.3 pF, a near short at 3 GHz

@@ -30,15 +30,18 @@ xm1_19 d1 g1 rf_in vss sg13_lv_nmos w=12u l=0.2u ng=4
 xm1_20 d1 g1 rf_in vss sg13_lv_nmos w=12u l=0.2u ng=4
 
 * Gate bias and RF ground
-xrg1 vb1 g1 vss rppd w=0.5u l=77u   $ about 40 kohm, so Cg1 barely loads the replica gate line
-xcg1 g1 vss_in cap_cmim w=40u l=40u   $ 2.4 pF, 17 ohm at 3.9 GHz
+xrg1  vb1 g1 vss rppd w=0.5u l=77u         $ about 40 kohm, so Cg1 barely loads the replica gate line
+xcg1  g1 g1_return cap_cmim w=48u l=48u    $ 3.5 pF, 12 ohm at 3.9 GHz
 
-* Source capacitor
-* Adds to Cgs so L1 stays small, because (gm + gmb) R_L1 sets how far M1
-* departs from its replica over the resistor corners.
-xcs rf_in vss_in cap_cmim w=8u l=8u      $ 0.1 pF, centres the match for 0 to 150 fF beyond the core with the drawn rf_in
+* Gate stoppers
+* With a short vss lead beside long vss_in and vss_out leads, the vss_in lead
+* resonates with M1's gate near 12.6 GHz, where the common-gate input shows
+* a negative resistance (K -0.6). About 2 ohm in series with Cg1 damps it
+* for 0.08 dB of noise figure.
+xrs1a g1_return vss_in vss rppd w=48u l=0.5u   $ about 4.2 ohm each, 2.1 ohm together
+xrs1b g1_return vss_in vss rppd w=48u l=0.5u
 
 * First-stage load
-xr1 d1 x vss rppd w=2u l=5.07u    $ about 690 ohm across L4, damps the first-stage peak
+xr1 d1 x vss rppd w=2u l=5.57u    $ about 750 ohm across L4, damps the first-stage peak
 
 .ends input_stage

@@ -33,7 +33,7 @@ MOS = {
 # name      w (um)  l (um)
 RES = {
     "rg1":  (0.5,    77.0),
-    "r1":   (2.0,    5.07),
+    "r1":   (2.0,    5.57),
     "rg2":  (1.0,    20.0),
     "r2":   (10.0,   1.5),
     "rg4":  (1.0,    40.0),
@@ -43,14 +43,14 @@ RES = {
     "rx":   (1.0,    12.5),
     "rd":   (40.0,   0.5),
     "rf":   (10.0,   0.5),
+    "rs1":  (48.0,   0.5),
 }
 
 # MIM.g caps one plate at 5625 um2, so larger capacitors are drawn as equal
 # units in parallel, which LVS adds up by area.
 # name      side (um)  units
 CAP = {
-    "cg1":  (40.0,     1),
-    "cs":   (8.0,      1),
+    "cg1":  (48.0,     1),
     "c1":   (60.0,     1),
     "cc1":  (38.9,     1),
     "cout": (58.0,     1),
@@ -81,7 +81,7 @@ CUT = [None, None,
        ((133, 0), 0.90, 1.06, 0.50, 0.50)]
 
 GAP = 0.4           # between wires of one layer
-CS_SLOT = 12.0      # room kept for Cs in the capacitor row
+RS1_SLOT = 14.0     # beside Cg1, for the vss_in strip and one gate stopper
 SLOT_GAP = 0.8      # between units of an array
 MIM_GAP = 2.0       # between capacitor plates, for TM1.b
 TAP = 0.6           # substrate tie strip
@@ -517,7 +517,7 @@ def resistor_ends(name, low, high):
 LEFT_COLUMN = 10.6      # vss strip, R1S and R1D
 MIDDLE = 24.0           # R4R, RX, R1 and the trim_en inverter
 RIGHT_COLUMN = 40.0     # R2, Rg2 and the vdd_load line
-CHANNEL = 28.0          # vdd and vss_out on TopMetal2, Rd between them
+CHANNEL = 28.0          # vdd and vss_out on TopMetal2
 VSS_STRIP = 3.0         # Metal4 vss up the left edge
 VDD_LOAD = 20.0         # TopMetal2 line from Rf down to the vdd_load port
 
@@ -535,21 +535,19 @@ def main(path):
 
     # capacitor bands
     low = grid(band_top + 14.4)
-    x = 1.6
+    x = RS1_SLOT
     mims = {}
-    # Cs keeps a 12 um slot, so retuning it moves nothing else
-    for name in ("cs", "cg1", "c1"):
+    for name in ("cg1", "c1"):
         if name == "c1":
             # C1 sits over the x strap, so M2's source bypass has no jog
             x = max(x, grid(strap_x(gain["x"]) - side("c1") / 2))
         mims[name] = capacitor(name, x, low)
-        x = grid(x + max(side(name), CS_SLOT if name == "cs" else 0.0) + MIM_GAP)
-    # vss_in plates: Cs and Cg1 on one sheet, C1 on its own, joined by a
-    # 10 um bridge, since Metal5 wider than 30 um needs slits
-    tall = max(side(n) for n in ("cs", "cg1", "c1"))
-    rect(METAL[5], 0, low - 0.6, mims["cg1"][2] + 0.6, low + tall + 0.6)
-    rect(METAL[5], mims["cg1"][2], low - 0.6, mims["c1"][0], low + 10.0)
-    rect(METAL[5], mims["c1"][0] - 0.6, low - 0.6, mims["c1"][2] + 0.6, low + tall + 0.6)
+        x = grid(x + side(name) + MIM_GAP)
+    # Bottom plates: Cg1 on its own sheet behind the gate stoppers, and C1 on
+    # vss, bridged to the Cb5 plate once the upper band is placed
+    for name in ("cg1", "c1"):
+        box = mims[name]
+        rect(METAL[5], box[0] - 0.6, low - 0.6, box[2] + 0.6, box[3] + 0.6)
     for name in ("cc1", "cc2", "cout"):
         x = grid(x + 5.0)
         mims[name] = capacitor(name, x, low)
@@ -569,6 +567,8 @@ def main(path):
     mims["cb5"] = capacitor("cb5", 1.6 + s + MIM_GAP, high)
     rect(METAL[5], 1.0, high - 0.6, 1.6 + s + 0.6, mims["cg2", 1][3] + 0.6)
     height = mims["cd", 1, 0][3] + 4.0
+    c1, cb5 = mims["c1"], mims["cb5"]
+    rect(METAL[5], cb5[0] + 10.0, c1[3], c1[0] + 20.0, high + 5.0)
 
     # vss up the left edge, labelled where R1S returns
     rect(METAL[4], 0.0, 0.0, VSS_STRIP, high + 2.0)
@@ -608,21 +608,31 @@ def main(path):
     rect(METAL[4], rf_in[0], top - 4.0, rf_in[2], top + 1.0)
     label(3, "rf_in", 0.5, top + 6.0)
     end("rf_in.port", 3, 0.0, top + 1.0, 0.6, top + 11.0)
-    extend(rf_in, low - 4.0)
-    # rf_in reaches Cs by a TopMetal1 jog under the band, clear of Cg1
-    stack(3, 6, rf_in[0], low - 6.5, rf_in[2], low - 3.5)
-    cs = mims["cs"]
-    rect(METAL[6], cs[0] + 4.0, low - 6.5, rf_in[2] + 0.5, low - 3.5)
-    rect(METAL[6], cs[0] + 4.0, low - 6.5, cs[0] + 7.0, low + 4.0)
-    rect(METAL[5], 0, top + 5.0, 4.0, low)
+    # Gate stoppers Rs1, one on each side of Cg1, between its plate and
+    # vss_in. The left one lands on the vss_in strip up the edge, the right
+    # one on a strip fed by a run under the plate.
+    cg1 = mims["cg1"]
+    rect(METAL[5], 0, top + 5.0, 4.5, cg1[3])
+    rect(METAL[5], 0, low - 3.0, cg1[2] + 6.4, low - 1.4)
+    rect(METAL[5], cg1[2] + 4.9, low - 3.0, cg1[2] + 6.4, cg1[3])
     label(5, "vss_in", 0.5, top + 12.5)
+    for side_, x in (("left", 6.0), ("right", grid(cg1[2] + 2.4))):
+        outer_end, inner_end = resistor("rs1", x, low, turned=True)
+        if side_ == "right":
+            outer_end, inner_end = inner_end, outer_end
+        resistor_ends(f"Rs1{side_[0]}", outer_end, inner_end)
+        if side_ == "left":
+            stack(1, 5, 4.0, low, outer_end[2], cg1[3])
+            land(inner_end, "right", cg1[0] - inner_end[2], 5)
+        else:
+            land(outer_end, "right", cg1[2] + 5.2 - outer_end[2], 5)
+            land(inner_end, "left", inner_end[0] - cg1[2] - 0.4, 5)
 
     # g1, Rg1 and itrim
     g1 = inp["g1"]
     extend(g1, low - 4.0)
     # g1 reaches Cg1 by a TopMetal1 jog under the band, clear of C1
     plate_stack(strap_x(g1), low - 5.0)
-    cg1 = mims["cg1"]
     rect(METAL[6], cg1[2] - 7.0, low - 6.5, g1[2] + 1.0, low - 3.5)
     rect(METAL[6], cg1[2] - 7.0, low - 6.5, cg1[2] - 4.0, low + 4.0)
     g1_end, itrim_end = resistor("rg1", col1, band_top + 2.4, turned=True)
@@ -795,14 +805,6 @@ def main(path):
     label(7, "vss_out", outer[1] - 1.0, high + 43.0)
     end("vss_out.port", 7, outer[1] - 2.0, high + 42.0, outer[1], high + 44.0)
 
-    # Rd between the Cd bottom plates and vss_out, under the two strips
-    x = grid(channel + 12.0)
-    dmid_end, low_end = resistor("rd", x, high, turned=True)
-    resistor_ends("Rd", dmid_end, low_end)
-    land(dmid_end, "left", dmid_end[0] - right + 0.6, 5)
-    end("dmid.plates", 5, right - 0.6, high - 0.6, right, mims["cd", 1, 0][3] + 0.6)
-    land(low_end, "right", 8.0, 7)
-
     # ibuf to Cb5 through gap B
     ibuf = out["ibuf"]
     cb5 = mims["cb5"]
@@ -836,6 +838,23 @@ def main(path):
     # the supply pad keeps 2 um from the Cd bottom plates on Metal5
     pad = land(supply_end, "right", 9.0, 6)
     rect(METAL[6], pad[0], pad[1], mims["cd", 1, 1][0] + 2.0, pad[3])
+
+    # Rd between the Cf plate (vss) and the Cd bottom plates
+    cf, cd = mims["cf"], mims["cd", 0, 1]
+    x = grid((cf[2] + cd[0]) / 2 - RES["rd"][1] / 2)
+    vss_end, dmid_end = resistor("rd", x, cf[1], turned=True)
+    resistor_ends("Rd", vss_end, dmid_end)
+    land(vss_end, "left", vss_end[0] - cf[2], 5)
+    end("vss.plates", 5, cf[2], cf[1] - 0.6, cf[2] + 0.6, cf[3] + 0.6)
+    land(dmid_end, "right", cd[0] - dmid_end[2], 5)
+    end("dmid.plates", 5, cd[0] - 0.6, high - 0.6, cd[0], mims["cd", 1, 1][3] + 0.6)
+    # A second vss pin on the top edge above Rd, since the first, placed for
+    # the replica, is 4.5 ohm away down the edge strip
+    strap = (grid(cf[2] + 5.4), grid(cf[2] + 34.9))     # TM2 needs slits past 30 um
+    stack(5, 7, strap[0], cf[1] + 1.0, vss_end[0] - 1.0, cf[3] - 13.0)
+    rect(METAL[7], strap[0], cf[1] + 1.0, strap[1], height)
+    label(7, "vss", (strap[0] + strap[1]) / 2, height - 0.5)
+    end("vss.top", 7, strap[0], height - 1.0, strap[1], height)
 
     # vdd_load on TopMetal2 from Rf down to the bottom edge beside r2_top
     load = ENDS["Rf.low"]["boxes"][0]
