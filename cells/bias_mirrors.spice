@@ -60,7 +60,7 @@ xrx xd vss vss rppd w=1u l=12.5u      $ about 3.4 kohm, sets X near 0.34 V at tt
 xcg2 ig2 vss cap_cmim w=82u l=82u     $ 10 pF, holds vg2 when the replica turns on
 
 * Buffer sink reference
-xm5d ibuf ibuf vss vss sg13_lv_nmos w=4u l=0.3u ng=1    $ 1/35 of M5
+xm5d ibuf ibuf vss vss sg13_lv_nmos w=4u l=0.13u ng=1    $ 1/35 of M5
 xcb5 ibuf vss cap_cmim w=26u l=26u     $ 1 pF
 
 .ends bias_mirrors

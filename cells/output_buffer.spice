@@ -10,9 +10,15 @@
 xm4 vdd g4 s4 vss sg13_lv_nmos w=264u l=0.13u ng=48
 
 * Current sink
-* Mirrors M5D 35 to 1. The 0.3u length keeps VDSAT near 0.2 V, because s4
-* sits only about 0.3 V above vss at 1.08 V, slow and cold.
-xm5 s4 vb5 vss_out vss sg13_lv_nmos w=140u l=0.3u ng=28
+* Mirrors M5D 35 to 1. s4 sits one VGS of M4 below vdd, about 0.40 V above
+* vss_out at 1.08 V on both slow corners. ss_hot is the tight case, because
+* the reference raises the sink current with temperature (7.0 mA there, 4.7 mA
+* at ss_cold) while the mobility falls. At the least length VDSAT is 0.25 V
+* at ss_hot, 0.20 V at ss_cold and 0.24 V at tt, which leaves 157 mV of
+* VDS - VDSAT at ss_hot. At 0.3u the same width left 80 mV there. A wider
+* sink at 0.2u reached the same margin but cost 0.2 dB of S21 at ss_cold,
+* through its larger drain on s4 and the longer s4 lines of its row.
+xm5 s4 vb5 vss_out vss sg13_lv_nmos w=140u l=0.13u ng=28
 
 * AC-coupled gate, biased to vdd
 * A DC-coupled follower would leave the sink without headroom.

@@ -24,8 +24,8 @@ MOS = {
     "m2":   (10.0,   0.20,   4),
     "m2d":  (10.0,   0.20,   2),
     "m4":   (264.0,  0.13,   48),
-    "m5":   (35.0,   0.30,   7),
-    "m5d":  (4.0,    0.30,   1),
+    "m5":   (35.0,   0.13,   7),
+    "m5d":  (4.0,    0.13,   1),
     "msw":  (4.0,    0.13,   2),
     "mpd":  (1.0,    0.13,   1),
 }
@@ -433,8 +433,8 @@ GAIN_STRAPS = {"xd": ("left", 0.6), "x": ("left", 6.0), "xr": ("left", 3.6),
                "g2": ("right", 1.0), "irep": ("right", 0.6), "ig2": ("right", 0.6), "d2": ("right", 6.0)}
 
 # The follower's lines are 12 um wide, within the route budget of 1 mA/um on
-# Metal2 (half the kit's limit) at its 7 mA at tt and its 10.4 mA at ff, 85 C
-# and 1.32 V, with room for crowding.
+# Metal2 (half the kit's limit) at its 6.9 mA at tt and its 10.5 mA at ff,
+# 85 C and 1.32 V, with room for crowding.
 # vss_out leaves through a stack over its line, not a strap.
 OUTPUT_ROWS = [([M5X, M5, M5, M5D, M5, M5, M5X], [("vss_out", 12.0, 0.7)], [("ibuf", 0.5, 0.7), ("s4", 12.0, 0.7)]),
                ([M4], [("s4", 12.0, 0.7)], [("g4", 0.8, 0.7), ("vdd", 13.5, 0.7)])]
