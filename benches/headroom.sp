@@ -1,11 +1,12 @@
-UWB LNA stack headroom after trim
+UWB LNA stack, feed and sink headroom after trim
 * ----------------------------------------------------------------------------
-* headroom.sp    Saturation margin of the current-reuse stack
+* headroom.sp    Saturation margin of the stack, feed and sink
 * ----------------------------------------------------------------------------
 * VDS comes from labelled nets. VDSAT comes from bench twins of one M1 unit,
-* one M2 unit and one finger of the vg2 feed, whose terminals follow the same
-* nets, because device probes inside the core do not survive extraction.
-* The feed is a pMOS, so its VDS and VDSAT are taken as magnitudes.
+* one M2 unit, one finger of the vg2 feed and one M5 unit, whose terminals
+* follow the same nets, because device probes inside the core do not survive
+* extraction. The feed is a pMOS, so its VDS and VDSAT are taken as
+* magnitudes.
 
 .include ../cells/uwb_lna_analog.spice
 .include include/bench_pins.inc
@@ -34,6 +35,13 @@ edf tdf 0 xdut.ig2 0 1
 egf tgf 0 xdut.vbp 0 1
 xtwf tdf tgf vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
 
+* Follower sink twin
+* s4 is read under its extracted name, so this bench needs the drawn core.
+ed5 td5 0 xdut.xcore.xbuffer_s4 0 1
+eg5 tg5 0 xdut.ibuf 0 1
+es5 ts5 0 vss_out 0 1
+xtw5 td5 tg5 ts5 vss sg13_lv_nmos w=35u l=0.13u ng=7
+
 .control
 set num_threads=1
 
@@ -48,7 +56,9 @@ let vdsat_m2 = @n.xtw2.nsg13_lv_nmos[vdss]
 let vds_feed = v(vdd) - v(xdut.ig2)
 let vdsat_feed = abs(@n.xtwf.nsg13_lv_pmos[vdss])
 let x_volts = v(xdut.x)
-print vds_m1 vdsat_m1 vds_m2 vdsat_m2 vds_feed vdsat_feed x_volts > headroom.txt
+let vds_m5 = v(xdut.xcore.xbuffer_s4) - v(vss_out)
+let vdsat_m5 = @n.xtw5.nsg13_lv_nmos[vdss]
+print vds_m1 vdsat_m1 vds_m2 vdsat_m2 vds_feed vdsat_feed x_volts vds_m5 vdsat_m5 > headroom.txt
 
 * Code ends, for the vg2 feed and node x
 alter vc3 dc=0

@@ -31,6 +31,9 @@ xtw2 td2 tg2 ts2 0 sg13_lv_nmos w=10u l=0.2u ng=4
 edf tdf 0 xdut.ig2 0 1
 egf tgf 0 xdut.vbp 0 1
 xtwf tdf tgf vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
+ed5 td5 0 xdut.xcore.xbuffer.s4 0 1
+eg5 tg5 0 xdut.ibuf 0 1
+xtw5 td5 tg5 0 0 sg13_lv_nmos w=35u l=0.13u ng=7
 
 .control
 set num_threads=1
@@ -43,9 +46,13 @@ let twin_m1 = @n.xtw1.nsg13_lv_nmos[vdss]
 let probe_m1 = @n.xdut.xcore.xinput.xm1_01.nsg13_lv_nmos[vdss]
 let twin_m2 = @n.xtw2.nsg13_lv_nmos[vdss]
 let probe_m2 = @n.xdut.xcore.xgain.xm2_01.nsg13_lv_nmos[vdss]
+let twin_m5 = @n.xtw5.nsg13_lv_nmos[vdss]
+let probe_m5 = @n.xdut.xcore.xbuffer.xm5.nsg13_lv_nmos[vdss]
 let twin_m1_error_mv = 1000*(twin_m1 - probe_m1)
 let twin_m2_error_mv = 1000*(twin_m2 - probe_m2)
-print twin_m1 probe_m1 twin_m2 probe_m2 twin_m1_error_mv twin_m2_error_mv
+let twin_m5_error_mv = 1000*(twin_m5 - probe_m5)
+print twin_m1 probe_m1 twin_m2 probe_m2 twin_m5 probe_m5
+print twin_m1_error_mv twin_m2_error_mv twin_m5_error_mv
 .endc
 
 .end

@@ -161,12 +161,12 @@ def test_noise_rejects_missing(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# headroom: the least margin of M1 and M2, in both orders
+# headroom: the least margin of M1 and M2, in both orders, and the sink's
 # ----------------------------------------------------------------------------
 
-def write_headroom(folder, m1, m2, feed_code15=0.25):
+def write_headroom(folder, m1, m2, feed_code15=0.25, m5=(0.40, 0.25)):
     stack = {"vds_m1": m1[0], "vdsat_m1": m1[1], "vds_m2": m2[0], "vdsat_m2": m2[1],
-             "vds_feed": 0.25, "vdsat_feed": 0.1, "x_volts": 0.4}
+             "vds_feed": 0.25, "vdsat_feed": 0.1, "x_volts": 0.4, "vds_m5": m5[0], "vdsat_m5": m5[1]}
     (folder / "headroom.txt").write_text("".join(f"{name} = {value:e}\n" for name, value in stack.items()))
     for code in (0, 15):
         ends = {name: stack[name] for name in headroom.ENDS}
@@ -188,6 +188,15 @@ def test_headroom_feed_judged_at_range_end(tmp_path, capsys):
     write_headroom(tmp_path, (0.3, 0.2), (0.5, 0.2), feed_code15=0.08)
     headroom.main(tmp_path)
     assert printed(capsys)["feed_margin_mv"] == pytest.approx(-20.0)
+
+
+@pytest.mark.parametrize("m5, margin", [((0.40, 0.25), 150.0), ((0.20, 0.25), -50.0)])
+def test_headroom_sink_margin(tmp_path, capsys, m5, margin):
+    write_headroom(tmp_path, (0.3, 0.2), (0.5, 0.2), m5=m5)
+    headroom.main(tmp_path)
+    values = printed(capsys)
+    assert values["m5_margin_mv"] == pytest.approx(margin)
+    assert values["margin_mv"] == pytest.approx(100.0)
 
 
 def test_headroom_rejects_missing_file(tmp_path):

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# headroom.py    Stack saturation margin from the headroom bench
+# headroom.py    Saturation margins from the headroom bench
 # ----------------------------------------------------------------------------
 
 import os
@@ -9,7 +9,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from tools import rfmeasure as rf
 
-STACK = ["vds_m1", "vdsat_m1", "vds_m2", "vdsat_m2", "vds_feed", "vdsat_feed", "x_volts"]
+STACK = ["vds_m1", "vdsat_m1", "vds_m2", "vdsat_m2", "vds_feed", "vdsat_feed", "x_volts",
+         "vds_m5", "vdsat_m5"]
 ENDS = ["vds_m1", "vdsat_m1", "vds_feed", "vdsat_feed", "x_volts"]
 
 
@@ -20,6 +21,9 @@ def main(folder):
     print(f"m1_margin_mv = {rf.vds_margin_mv(stack[:1]):.2f}")
     print(f"m2_margin_mv = {rf.vds_margin_mv(stack[1:]):.2f}")
     print(f"x_mv = {1000 * trimmed['x_volts']:.1f}")
+    print(f"m5_margin_mv = {rf.vds_margin_mv([(trimmed['vds_m5'], trimmed['vdsat_m5'])]):.2f}")
+    print(f"m5_vds_mv = {1000 * trimmed['vds_m5']:.1f}")
+    print(f"m5_vdsat_mv = {1000 * trimmed['vdsat_m5']:.1f}")
 
     # The feed is judged at the trimmed code and both ends of the range
     feed = [(trimmed["vds_feed"], trimmed["vdsat_feed"])]
