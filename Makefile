@@ -197,9 +197,11 @@ crossings: rtl layout
 	cd $(ROOT) && $(SIGNOFF) sim $(REVIEW) trim_op --samples 0 --corner $(CROSSING) --at temp=27 \
 	    --out $(BUILD)/review/crossings_trim
 
-# Single 4 GHz tone from -45 to -15 dBm at ss_cold, with M1's least VDS - VDSAT
+# Single 4 GHz tone from -45 to -15 dBm at ss_cold and ss_hot, with the least
+# VDS - VDSAT of M1 and of the follower's sink M5
 iip3-sweep: layout
-	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) iip3_sweep --corner ss_cold --out $(BUILD)/review/iip3_sweep
+	cd $(ROOT) && $(SIGNOFF) sim $(CONFIG) iip3_sweep --corner ss_cold,ss_hot -j 2 \
+	    --out $(BUILD)/review/iip3_sweep
 
 # ----------------------------------------------------------------------------
 # Datasheet plots

@@ -41,6 +41,14 @@ eg1 tg1 0 xdut.itrim 0 1
 es1 ts1 0 rf_in 0 1
 xtw1 td1 tg1 ts1 0 sg13_lv_nmos w=12u l=0.2u ng=4
 
+* M5 twin
+* One sink unit on ibuf and vss_out, read against s4 under its extracted
+* name, as in headroom.sp.
+ed5 td5 0 xdut.xcore.xbuffer_s4 0 1
+eg5 tg5 0 xdut.ibuf 0 1
+es5 ts5 0 vss_out 0 1
+xtw5 td5 tg5 ts5 vss sg13_lv_nmos w=35u l=0.13u ng=7
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -70,9 +78,9 @@ else
   * the interpolation has points at their ends.
   let tone_stop = tone_settle + 2*tone_window + 4*tone_tmax
   let tone_start = tone_settle - 4*tone_tmax
-  save v(src) v(rf_out) v(rf_in) v(xdut.d1) @n.xtw1.nsg13_lv_nmos[vdss]
+  save v(src) v(rf_out) v(rf_in) v(xdut.d1) @n.xtw1.nsg13_lv_nmos[vdss] v(xdut.xcore.xbuffer_s4) v(vss_out) @n.xtw5.nsg13_lv_nmos[vdss]
   tran $&tone_tmax $&tone_stop $&tone_start $&tone_tmax
-  wrdata tone.dat v(src) v(rf_out) v(rf_in) v(xdut.d1) @n.xtw1.nsg13_lv_nmos[vdss]
+  wrdata tone.dat v(src) v(rf_out) v(rf_in) v(xdut.d1) @n.xtw1.nsg13_lv_nmos[vdss] v(xdut.xcore.xbuffer_s4) v(vss_out) @n.xtw5.nsg13_lv_nmos[vdss]
 
 end
 .endc

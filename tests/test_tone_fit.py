@@ -101,7 +101,9 @@ def write_level(path, level_dbm, a1=5.0, a3=-40.0, drift=0.0):
     inner = source / 2
     output = (a1 * (1 + drift * (time - time[0]) / tone.WINDOW)) * inner + a3 * inner ** 3
     drain = 0.3 + 0.01 * np.cos(2 * np.pi * tone.F0 * time)
-    columns = [time, source, output, np.full_like(time, 0.02), drain, np.full_like(time, 0.2)]
+    sink = 0.4 + output / 2
+    columns = [time, source, output, np.full_like(time, 0.02), drain, np.full_like(time, 0.2),
+               sink, np.full_like(time, 0.005), np.full_like(time, 0.25)]
     names = ["time"] + tone.SIGNALS
     lines = [" ".join(names)] + [" ".join(f"{x:.12e}" for x in row) for row in zip(*columns)]
     path.write_text("\n".join(lines) + "\n")
@@ -116,6 +118,8 @@ def test_level_known_answer(tmp_path):
     assert abs(figures["gain"]) == pytest.approx(fundamental / inner, rel=1e-5)
     assert figures["h3_dbc"] == pytest.approx(20 * math.log10(10.0 * inner ** 3 / fundamental), abs=0.01)
     assert figures["margin_mv"] == pytest.approx(70.0, abs=0.01)
+    peak = 5.0 * inner - 40.0 * inner ** 3
+    assert figures["m5_margin_mv"] == pytest.approx(1000 * (0.4 - peak / 2 - 0.005 - 0.25), abs=0.01)
 
 
 def test_level_still_moving_is_refused(tmp_path):

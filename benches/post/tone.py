@@ -41,7 +41,8 @@ SETTLED_DB = 0.005
 SETTLED_MARGIN_MV = 1.0
 SOURCE_TOLERANCE = 0.01
 
-SIGNALS = ["v(src)", "v(rf_out)", "v(rf_in)", "v(xdut.d1)", "@n.xtw1.nsg13_lv_nmos[vdss]"]
+SIGNALS = ["v(src)", "v(rf_out)", "v(rf_in)", "v(xdut.d1)", "@n.xtw1.nsg13_lv_nmos[vdss]",
+           "v(xdut.xcore.xbuffer_s4)", "v(vss_out)", "@n.xtw5.nsg13_lv_nmos[vdss]"]
 FAILURE = re.compile(r"error|already run|unknown model|cannot open|unable to|timestep too small",
                      re.IGNORECASE)
 
@@ -139,11 +140,14 @@ def window_figures(time, data, start):
     inside = (time >= start) & (time <= start + WINDOW)
     vds = data["v(xdut.d1)"][inside] - data["v(rf_in)"][inside]
     vdsat = data["@n.xtw1.nsg13_lv_nmos[vdss]"][inside]
+    sink_vds = data["v(xdut.xcore.xbuffer_s4)"][inside] - data["v(vss_out)"][inside]
+    sink_vdsat = data["@n.xtw5.nsg13_lv_nmos[vdss]"][inside]
     return {
         "source": source,
         "gain": 2 * output / source,
         "h3_dbc": float(rf.db20(third / output)),
         "margin_mv": float(1000 * np.min(vds - vdsat)),
+        "m5_margin_mv": float(1000 * np.min(sink_vds - sink_vdsat)),
     }
 
 
@@ -209,7 +213,7 @@ def run_sweep(folder, levels_dbm, code=None, parallel=False):
         figures = read_level(place / f"{name}.dat", level)
         rows.append({"level_dbm": float(level), "gain": complex(figures["gain"]),
                      "h3_dbc": figures["h3_dbc"], "margin_mv": figures["margin_mv"],
-                     "cpu_s": cpu[level]})
+                     "m5_margin_mv": figures["m5_margin_mv"], "cpu_s": cpu[level]})
     return {"code": code, "search_cpu_s": search_cpu, "rows": rows}
 
 
@@ -312,11 +316,11 @@ def print_sweep(sweep):
     fit = fit_cubic(levels, gains)
     p1db = p1db_dbm(levels, gains)
 
-    print("level_dbm    gain_db  phase_deg   h3_dbc  margin_mv    cpu_s")
+    print("level_dbm    gain_db  phase_deg   h3_dbc  margin_mv  m5_margin_mv    cpu_s")
     for row in rows:
         print(f"{row['level_dbm']:9.1f} {rf.db20(row['gain']):10.4f} "
               f"{math.degrees(np.angle(row['gain'])):10.2f} {row['h3_dbc']:8.1f} "
-              f"{row['margin_mv']:10.2f} {row['cpu_s']:8.1f}")
+              f"{row['margin_mv']:10.2f} {row['m5_margin_mv']:13.2f} {row['cpu_s']:8.1f}")
     print(f"search: code {sweep['code']}, {sweep['search_cpu_s']:.1f} s CPU")
     if fit["levels_used"]:
         print(f"fit: {levels[0]:g} to {fit['top_dbm']:g} dBm, {fit['levels_used']} levels, "
@@ -328,6 +332,7 @@ def print_sweep(sweep):
     print(f"iip3_dbm = {fit['iip3_dbm']:.3f}")
     print(f"cubic_per_mw = {fit['cubic_per_mw']:.4f}")
     print(f"margin_min_mv = {min(row['margin_mv'] for row in rows):.2f}")
+    print(f"m5_margin_min_mv = {min(row['m5_margin_mv'] for row in rows):.2f}")
     print(f"trim_code = {sweep['code']}")
 
 
