@@ -29,7 +29,7 @@ xcore vdd vss vss_in vss_out rf_in rf_out d1 x cc1_out g2 r2_top vdd_load d2 cc2
 xl1 rf_in vss_in coil l=3.4n    $ resonates the input capacitance near 3.9 GHz
 xl4 d1 x       coil l=2.3n    $ first-stage load, resonates d1 with Cgs2 and the drawn d1 and x wiring
 xl5 cc1_out g2 coil l=0.05n   $ a short route, the drawn g2 wiring took over its peaking
-xl6 vdd_load r2_top coil l=6.0n    $ with R2, a damped resonant load that lifts the band edges
-xl7 d2 cc2_in  coil l=5.0n    $ series peaking into the follower gate
+xl6 vdd_load r2_top coil l=6.6n    $ with R2, a damped resonant load that lifts the band edges
+xl7 d2 cc2_in  coil l=5.4n    $ series peaking into the follower gate
 
 .ends uwb_lna_analog

@@ -23,9 +23,10 @@ Device     Size                          Current    Reason
 M1         20 units of 12u/0.2u          3.0 mA     gm + gmb near 40 mS with ro included
 M2         30 units of 10u/0.2u          3.0 mA     VGS2 low enough for the vg2 feed at ss_hot
 M4         264u/0.13u                    7 mA       gain near 0.7 into 50 ohm
-M5         140u/0.3u                     7 mA       VDSAT near 0.2 V at 1.08 V
+M5         140u/0.13u                    7 mA       157 mV of VDS - VDSAT at ss_hot
 M1R, M2R   10 and 15 units               1.5 mA     replica of half the stack width
-Cs         0.1 pF                                   centres the match for a pad beyond the core
+Cg1        3.5 pF                                   M1's gate to vss_in, 12 ohm at 3.9 GHz
+Rs1        2 x 4.2 ohm in parallel                  gate stoppers between Cg1 and vss_in
 Rf, Cf     20 ohm, 4 pF                             supply filter of L6
 Cd         2 x 15 pF with 5 ohm                     damped supply decoupling
 =========  ============================  =========  ====================================
@@ -38,10 +39,10 @@ tuned on the extracted core.
 Coil   Value    Loss       Role
 =====  =======  =========  ===================================
 L1     3.4 nH   8.5 ohm    input resonance, DC path of M1
-L4     2.2 nH   5.5 ohm    first-stage load
+L4     2.3 nH   5.8 ohm    first-stage load
 L5     0.05 nH  0.1 ohm    route from Cc1 to the M2 gate
-L6     5.7 nH   14 ohm     damped resonant load with R2, from vdd_load
-L7     5.0 nH   13 ohm     series peaking into the follower
+L6     6.6 nH   17 ohm     damped resonant load with R2, from vdd_load
+L7     5.4 nH   14 ohm     series peaking into the follower
 =====  =======  =========  ===================================
 
 L5 deviates from the specification, which asks for series peaking into M2's
@@ -60,11 +61,13 @@ the trim DAC through its scaled copy of the L1 resistance. M2 takes its gate
 from M2D stacked on RX, fed by one wide uncascoded pMOS, because vg2 sits
 within 0.25 V of vdd. The follower sink mirrors M5D.
 
-The core has three grounds. vss carries the bias, the bulks and every
-substrate tie. The input stage and C1 return on vss_in, and the follower
-sink and the supply decoupling on vss_out. The follower's load current
-therefore stays out of the leads under M1's gate and bulk, where it closed a
-loop from the output back to the input.
+The core has three grounds. vss is the RF ground. It carries the bias, the
+bulks, every substrate tie, C1, Cf and the damped supply decoupling, so the
+gain stage's signal current closes on the chip between C1 and Cf, and the
+follower's current returns through the vss lead. vss_in holds only L1 and
+Cg1, the reference of the common-gate input, and vss_out only the DC
+current of the follower sink. Cg1 returns through two rppd gate stoppers,
+which damp a resonance of the vss_in lead with M1's gate near 12.6 GHz.
 
 2 Ports
 -------
@@ -78,9 +81,9 @@ Port        Direction  Function
 rf_in       in         50 ohm RF input, DC-blocked outside, at I_S x R_L1
 rf_out      out        RF output through Cout into 50 ohm
 vdd         supply     1.08 to 1.32 V
-vss         ground     bias, bulks and substrate
-vss_in      ground     return of L1, Cg1, Cs and C1
-vss_out     ground     return of the follower sink and the decoupling
+vss         ground     RF ground: bias, bulks, substrate, C1, Cf and decoupling
+vss_in      ground     return of L1 and Cg1
+vss_out     ground     return of the follower sink
 iref        in         tester reference current, sunk through RSM during trim
 clk         in         50 MHz trim clock, held low in use
 code[3:0]   in         trim code from trim_sar
@@ -104,6 +107,31 @@ trim_en       out        replica enable
 done          out        search finished, or fuses loaded
 code_out      out        found code in series, code[3] first, one bit a clock
 ============  =========  ==========================================================
+
+The three grounds must be bonded separately, each on its own down-bond or
+package lead, and vss on both of its pins. The rows hold with the datasheet's
+leads (0.2 nH and 0.1 ohm on each ground, 1 nH and 0.3 ohm on the supply).
+Two of the project's rows take 0.4 nH and 0.2 ohm on every ground and 2 nH
+and 0.5 ohm on the supply. ``make leads`` runs the other lead cases on the
+sparam bench at every corner, and its run on commit LEADS_RUN gives the
+least K and mu and the greatest S11 over the five corners in the table
+below.
+
+=====================================================  =======  =======  =========  =====
+Ground leads                                           K        mu       S11 (dB)   Holds
+=====================================================  =======  =======  =========  =====
+0.1 nH on each                                         3.62     1.010    -9.21      yes
+vss at 0.1 nH, vss_in and vss_out at 0.4 nH            1.77     1.010    -10.00     yes
+vss_in at 0.1 nH, vss and vss_out at 0.4 nH            2.05     1.010    -8.49      yes
+vss_out at 0.1 nH, vss and vss_in at 0.4 nH            2.36     1.010    -8.97      yes
+0.4 nH on each, 2 nH supply lead                       1.32     1.010    -9.08      yes
+the three joined on one 0.2 nH and 0.1 ohm lead        0.12     0.56     -5.72      no
+=====================================================  =======  =======  =========  =====
+
+Joined grounds oscillate: the follower's and the gain stage's currents then
+share the input's lead, and K falls to 0.12 at its worst corner. S11 with
+long leads is printed for information; its limit holds with the
+datasheet's leads.
 
 3 Electrical characteristics
 ----------------------------
@@ -484,14 +512,17 @@ runs the routed netlist against the transistors, as section 7 describes.
 The core measures 322.3 um by 294.1 um, and the CI run of ``signoff run
 signoff/lna_core.toml`` gives lna_core.area_um2 = 97,456 um2. The
 MIM capacitors take most of it: the supply decoupling (upper right), Cg2,
-Cb5 and Cf (upper left), and the row of Cs, Cg1, C1, Cc1, Cc2 and Cout.
+Cb5 and Cf (upper left), Rd between Cf and the decoupling, and the row of
+Cg1 with its two gate stoppers, C1, Cc1, Cc2 and Cout.
 The transistor arrays sit along the lower edge, from left to right the input
 array (M1, M1R and M1D), the gain array (M2, M2R and M2D) and the output
 array (M5, M5D and M4). Each matched set is common-centroid with dummies at
 the ends of every row, and substrate ties run between the rows. Both ports
 of every coil sit on one edge, side by side, as the table below gives (label
 positions in um from the lower left corner). rf_out and vss_out are on the
-right edge, vdd on the upper edge and vss on the left edge.
+right edge, vdd on the upper edge, and vss on the left edge, where the
+replica's source route reads, and on the upper edge above Rd, for the
+decoupling's current. Both vss pins are bonded.
 
 ====  =====================  =======================  =====  ============
 Coil  Port and position      Port and position        Edge   Apart

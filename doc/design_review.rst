@@ -249,10 +249,23 @@ core unless a row says otherwise.
        row there (27 C, 1.08 and 1.32 V: at most 4.92%, at ss_cold and 1.32 V, against 6.23% capacitance only).
    * - R-19
      - With each ground lead at 0.4 nH and 0.2 ohm K is -0.10 at tt, -0.03 at
-       ff_cold and -0.15 at ss_hot.
+       ff_cold and -0.15 at ss_hot. On the core redrawn to its route budget,
+       with the supply lead at 2 nH as well, K is -0.35 at tt near 4.4 GHz.
      - Critical
-     - Open: the loop is not yet found.
-     - Not yet covered; listed in ``signoff/pending``.
+     - The loop ran through the ground leads: C1 returned on vss_in and Cf
+       on vss, so the gain stage's signal current left through one lead and
+       came back through the other, and the follower's current moved the
+       sink's source on vss_out against its gate on vss. vss is now the RF
+       ground: C1 and the damped decoupling return there beside Cf, and
+       vss_in holds only L1 and Cg1, which returns through 2.1 ohm of gate
+       stoppers against a mode near 12.6 GHz with a short vss lead (design
+       failures, sections 1.21 and 1.22). The grounds must be bonded
+       separately, because joined on one 0.2 nH lead K is 0.12.
+     - Rows k_min_long_leads and mu_min_long_leads at every corner, with
+       0.4 nH and 0.2 ohm on each ground and 2 nH and 0.5 ohm on the
+       supply (K 1.32 and mu 1.010 least); ``make leads`` for 0.1 nH
+       grounds, each ground at 0.1 nH with the other two at 0.4 nH, and the
+       three joined; the planted fault ``gain_stage_c1_ground``.
    * - R-20
      - The model's block gains are node ratios of the whole circuit, so their
        product equals its S21 at a fit code by construction.
@@ -263,8 +276,13 @@ core unless a row says otherwise.
      - M5 has 83 mV of VDS - VDSAT at ss_hot, so about -27 dBm in puts it in
        triode, and no row holds it.
      - Serious
-     - Open.
-     - Not yet covered; listed in ``signoff/pending``.
+     - M5 and M5D at the least length, 140u/0.13u and 4u/0.13u, keep the
+       sink row short and its VDSAT at 0.25 V at ss_hot, where the
+       reference raises the sink current as mobility falls: 157 mV of
+       margin there (design failures, section 1.23).
+     - Row sink_headroom (at least 100 mV) at every corner on the headroom
+       bench, from a twin of one sink unit; ``make iip3-sweep`` at ss_cold
+       and ss_hot with M5's least margin beside M1's.
    * - R-22
      - L6's ports vdd_load and r2_top sat on opposite edges of the core,
        about 305 um apart.
@@ -299,11 +317,13 @@ core unless a row says otherwise.
      - Cg1 (2.4 pF) lets M1's gate follow its source, and opens a path from
        d1 into g1.
      - Serious
-     - Open. Cg1 at 4.8 pF lowered the noise figure with resistance by
-       0.17 dB, but needs the second unit drawn, which only the floorplan of
-       R-24 did. At 4 GHz and tt g1 follows 0.26 of the source swing
-       against vss_in (``g1_ratio_4g``), and vss_in itself swings 0.42 of
-       rf_in through its lead (``vss_in_ratio_4g``), which R-19 takes up.
+     - Open. Cg1 is 3.5 pF, the largest unit that the capacitor row holds
+       beside C1. Cg1 at 4.8 pF lowered the noise figure with resistance by
+       0.17 dB, but needs a second unit, which only the floorplan of R-24
+       drew (design failures, section 5.10). At 4 GHz and tt g1 follows 0.21 of the
+       source swing against vss_in (``g1_ratio_4g``), and vss_in itself
+       swings 0.05 of rf_in (``vss_in_ratio_4g``, 0.42 before the RF ground
+       of R-19).
      - ``sparam`` bench, printed figures. Listed in ``signoff/pending``.
    * - R-26
      - L5 (0.05 nH) realises no series peaking.

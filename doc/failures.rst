@@ -178,6 +178,46 @@ the fix. Open items are also listed in ``signoff/pending``.
    specification's series peaking that the datasheet states. The sparam
    bench prints S21 with L5 shorted beside the built value.
 
+1.21 K below 0 with ground leads of 0.4 nH
+   Cause: C1 returned on vss_in and Cf on vss, so the gain stage's signal
+   current left the chip through the vss_in lead and came back through the
+   vss lead. At 4 GHz vss_in swung 0.42 of rf_in with the datasheet's leads
+   and 0.75 with every ground lead at 0.4 nH and 0.2 ohm, and the
+   follower's current, returned through Rd on vss_out, moved the source of
+   the sink M5 against its gate on vss. With 0.4 nH on every ground and
+   2 nH on the supply, K was -0.35 at tt and -0.50 at ff_hot near 4.4 GHz,
+   where S22 rose to +0.8 dB. One lead at a time put the loop in the vss
+   lead (K 0.14 with it alone at 0.4 nH). Moving single returns did not
+   cure it: C1 alone on vss gave K 2.3 in band but 0.2 near 10.6 GHz, Cf on
+   vss_in a ripple of 5.8 dB with the datasheet's leads, M1's and M2's bulks on vss_in (not
+   drawable in one substrate) 0.30, gate stoppers of 10 to 40 ohm at M4
+   -0.15 to 0.42, and the three grounds joined on the chip 0.71 at ff_hot.
+   A search over the returns of C1, Cf, Cg1, Cs, Rd and the bias
+   capacitors found the cure. Fix: vss is the RF ground. C1 and the damped
+   decoupling return there beside Cf, so the gain stage's loop closes on
+   the chip and the follower's current returns through the vss lead, and
+   vss_in holds only L1 and Cg1. L4, L6, L7 and R1 were retuned (2.3, 6.6
+   and 5.4 nH, 750 ohm) and Cs left out.
+
+1.22 K of -0.6 near 12.6 GHz with a short vss lead
+   Cause: with vss at 0.1 nH and vss_in and vss_out at 0.4 nH, the vss_in
+   lead resonates with M1's gate capacitance through Cg1, and the
+   common-gate input shows a negative resistance there (S11 +2.4 dB, K
+   -0.34 at tt and -0.62 at ff_hot). An R-C snubber of 10 or 30 ohm with
+   2 pF from vss_in to vss cured it but cut K to 0.14 and 0.68 with every
+   lead long, and 1 pF from g1 to vss moved the mode to 7.5 GHz. Fix: two
+   rppd gate stoppers of 4.2 ohm in parallel between Cg1 and vss_in, which
+   cost about 0.1 dB of noise figure (K 1.77 in that case). One stopper
+   alone (4.2 ohm) cost 0.2 dB of S21 at ss_cold.
+
+1.23 A wider sink cost S21 at ss_cold
+   Cause: M5 at 210u/0.2u held 157 mV of VDS - VDSAT at ss_hot, but its
+   output conductance and drain capacitance on s4 and the longer s4 lines
+   of the wider row lowered S21 at ss_cold from 12.25 to 12.06 dB, with a
+   ripple of 2.84 dB. Fix: M5 and M5D at the least length, 140u/0.13u and
+   4u/0.13u, which keeps the row short (157 mV at ss_hot, S21 12.29 dB at
+   ss_cold on the core of the time).
+
 2 Bias and trim DAC
 -------------------
 
@@ -355,6 +395,15 @@ the fix. Open items are also listed in ``signoff/pending``.
    the old setting was 0.12 mV off. The wait before the search is 2 us, by
    which every bias node is within 0.1 uV of its final value.
 
+4.20 The model read the follower 1.1 dB high
+   Cause: the model bench drove each stage from an ideal source at its
+   input node, and with L6 and L7 retuned for the RF ground of section
+   1.21 the follower's gain read from a source at d2 was 2.83 against 2.48
+   in the whole circuit, because L7 resonates the follower's gate against
+   d2's own source impedance. model_agreement rose to 0.97 to 1.27 dB.
+   Fix: the follower's gain is read in the gain stage's run, where d2 keeps
+   its source impedance (0.04 dB at tt and ss_cold).
+
 5 Layout
 --------
 
@@ -427,13 +476,19 @@ the fix. Open items are also listed in ``signoff/pending``.
    Open in ``signoff/pending``: Cs and L1 are still to be retuned for the
    drawn rf_in, with the benches that read R_L1 from L1.
 
-5.8 A planted fault nearly lost
+5.8 A planted fault nearly lost, then lost
    Cause: with L6 moved onto d2 and R2 left hanging, the core before the
    follower's routes were widened kept every S-parameter row (a ripple of
    2.85 dB at ss_cold against 3 dB), because the built core's own ripple
-   there had risen to 2.60 dB. On the final core the slip gives 3.0013 dB
-   and is caught, by 1.3 mdB (CI run), so the gain stage's fault has almost
-   no margin; a wider-band detector of it is not yet built.
+   there had risen to 2.60 dB. On the core of commit 8443dcc the slip gave
+   3.0013 dB and was caught by 1.3 mdB. With the RF ground of section 1.21
+   the same slip is caught by no row: at ss_cold it gives 12.75 dB least
+   in band and a ripple of 1.82 dB, within every limit, because the
+   retuned stage needs less damping than R2 gives it. Fix: the slip stays
+   in the sign-off as a listed miss in ``signoff/pending``. The ground
+   slip that the new rows guard, C1 on the vss_in strip, is planted beside
+   it and fails k_min_long_leads (and K with the datasheet's leads, -0.23
+   at tt).
 
 5.9 CI over its time bound
    Cause: the fresh-clone CI run of the redrawn core took 2949 s on 8
@@ -490,6 +545,15 @@ the fix. Open items are also listed in ``signoff/pending``.
    4.6 and 5.0 nH (S21 at most 11.59 dB with a ripple of 3.47 to 4.27 dB).
    The corners add about 0.5 dB of noise figure (ss_hot) and 0.6 dB of
    ripple (ss_cold) to tt. Fix: none; the floorplan was not landed.
+
+5.12 The decoupling's damping 4.5 ohm from its pin
+   Cause: Rd moved from vss_out to vss (section 1.21) and sits between the
+   Cf plate and the Cd bottom plates. The vss pin is placed for the
+   replica's route on the left edge, and from Rd to it the route check
+   measured 4.49 ohm down the 3 um Metal4 edge strip and ten Via4 cuts,
+   against 0.1 ohm (2% of Rd). Fix: a second vss pin on the top edge above
+   Rd, on a TopMetal2 strap of 29.5 um (30 um is the widest TopMetal2
+   without slits), 0.072 ohm from Rd.
 
 6 Tools
 -------

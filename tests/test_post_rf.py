@@ -111,6 +111,17 @@ def test_sparam_forward_and_reverse_not_swapped(tmp_path, capsys):
     assert values["mu_min"] == pytest.approx((1 - 0.01 ** 2) / (abs(0.01 - delta * 0.01) + 10 * 0.1), abs=1e-4)
 
 
+def test_sparam_output_match_and_isolation(tmp_path, capsys):
+    # S22 and S12 are each unequal to their mirror terms, so a swap shows.
+    constant = lambda value: (lambda freq: np.full_like(freq, value))
+    write_ports(tmp_path, constant(0.02), constant(10.0), constant(0.05), constant(0.4))
+    sparam.main(tmp_path)
+    values = printed(capsys)
+    assert values["s22_max_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-6)
+    assert values["s12_max_db"] == pytest.approx(20 * math.log10(0.05), abs=1e-6)
+    assert values["s11_max_db"] == pytest.approx(20 * math.log10(0.02), abs=1e-6)
+
+
 def test_sparam_band_edges_judged(tmp_path, capsys):
     # S11 peaks at the upper band edge, between the points of a log sweep.
     s11 = lambda freq: np.where(np.abs(freq - 4.85e9) < 2e6, 0.5, 0.01)

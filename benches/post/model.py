@@ -28,10 +28,13 @@ FAILURE = re.compile(r"error|already run|unknown model|cannot open|unable to|sin
                      re.IGNORECASE)
 
 # Nets that a block run holds. The input stage is driven at rf_in with the
-# source open, and the later stages at d1 or d2. A 1 F capacitor from each
-# net to its own source is a short at 4 GHz and open at DC, so the operating
-# point is never disturbed, and at 1e-30 F the source is out of the circuit.
-FORCED = {"input": "rf_in", "gain": "d1", "buffer": "d2"}
+# source open, and the gain stage at d1. A 1 F capacitor from each net to
+# its own source is a short at 4 GHz and open at DC, so the operating point
+# is never disturbed, and at 1e-30 F the source is out of the circuit.
+# The follower is read in the gain stage's run, where d2 keeps its own
+# source impedance, because L7 resonates the follower's gate against it. An
+# ideal source at d2 read the follower 1.1 dB high.
+FORCED = {"input": "rf_in", "gain": "d1"}
 
 
 # ----------------------------------------------------------------------------
@@ -176,7 +179,7 @@ def block_figures(folder, code):
         "z_in": -source["v(rf_in)"] / source["i(vf_input)"],
         "a1": whole["v(d1)"] / whole["v(rf_in)"],
         "a2": driven["gain"]["v(d2)"] / driven["gain"]["v(d1)"],
-        "a3": driven["buffer"]["v(rf_out)"] / driven["buffer"]["v(d2)"],
+        "a3": driven["gain"]["v(rf_out)"] / driven["gain"]["v(d2)"],
         "n_d1": abs(noise_d1) ** 2,
     }
     return figures

@@ -41,6 +41,7 @@ def main(folder):
     s21_band = rf.db20(rf.in_band(freq, s21, *BAND, edges=True))
     s11_band = rf.db20(rf.in_band(freq, s11, *BAND, edges=True))
     s22_band = rf.db20(rf.in_band(freq, s22, *BAND, edges=True))
+    s12_band = rf.db20(rf.in_band(freq, s12, *BAND, edges=True))
 
     # Stability over the wide log sweep and the band points together
     wide = s_parameters(folder / "forward.dat", folder / "reverse.dat")
@@ -58,6 +59,7 @@ def main(folder):
     print(f"s21_ripple_db = {rf.ripple_db(s21_band):.4f}")
     print(f"s11_max_db = {rf.worst(s11_band, 'max'):.4f}")
     print(f"s22_max_db = {rf.worst(s22_band, 'max'):.4f}")
+    print(f"s12_max_db = {rf.worst(s12_band, 'max'):.4f}")
     print(f"s11_untrimmed_db = {rf.worst(s11_untrimmed, 'max'):.4f}")
     print(f"k_min = {rf.worst(np.concatenate(k_factor), 'min'):.4f}")
     print(f"mu_min = {rf.worst(np.concatenate(mu_factor), 'min'):.4f}")
