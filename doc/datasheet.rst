@@ -207,15 +207,17 @@ planted faults of the table below are each caught in a copy of the project.
 Fault                  Slip                                            Caught by
 =====================  ==============================================  =================================
 startup_kicker_gate    start-up kicker gate tied to vdd                startup, I_S of 0 at every corner
-gain_stage_l6_port     L6 on d2 instead of r2_top, R2 left hanging     S21 ripple of 3.0013 dB at ss_cold
+gain_stage_c1_ground   C1 on the vss_in strip instead of vss           k_min_long_leads, K FAULT_K
+gain_stage_l6_port     L6 on d2 instead of r2_top, R2 left hanging     no row (listed miss)
 sar_wrong_bit          a high decision clears the bit above the trial  logic bench, 408 failures
 layout_row_ties        tie strips between the array rows left out      latch-up rule of the drawn core
 =====================  ==============================================  =================================
 
-The fault in the gain stage is caught by 1.3 mdB on the redrawn core
-(design failures, section 5.8). On the core before the route redraw it also
-moved the model: at tt its S21 rose from 14.76 dB to 15.24 dB, which the
-whole circuit followed (15.20 dB); that run was not repeated.
+The slip of L6 onto d2 is no longer caught: with vss as the RF ground the
+retuned gain stage needs less damping than R2 gives, and the slip leaves
+every row within its limit (12.75 dB least in band and a ripple of 1.82 dB
+at ss_cold). It stays in the sign-off as a listed miss in
+``signoff/pending`` (design failures, section 5.8).
 
 The power row holds at tt only, as the specification sets it. The supply
 power and I_S after trim at every corner, from the system bench of the same
@@ -285,11 +287,25 @@ The noise figure after trim at tt is shown below (extracted core,
 
 The gain, the third harmonic and M1's least instantaneous VDS - VDSAT of a
 single 4 GHz tone at ss_cold are shown below against the available input
-power (extracted core, ``make iip3-sweep``). The gain is 1 dB down at
--19.2 dBm, where M1 has just left saturation, and the cubic fit over
--45 to -24 dBm gives IIP3 = -8.9 dBm. This sweep (about 20 CPU minutes) ran
-on the drawn core before the route redraw of section 10 and was not rerun
-on the present one; the IIP3 row of section 3 comes from the CI run.
+power (extracted core, ``make iip3-sweep``, run on commit f04f5ab). The
+same sweep at ss_hot, where the follower's sink has the least headroom,
+gives the figures in the table below beside it. Each fit of the cubic term
+holds over the levels named.
+
+==============================  =====================  =====================
+Figure                          ss_cold                ss_hot
+==============================  =====================  =====================
+Gain 1 dB down (P1dB)           -18.2 dBm              -15.7 dBm
+IIP3 from the cubic fit         -8.3 dBm               -5.7 dBm
+Fit range                       -45 to -21 dBm         -45 to -18 dBm
+M1 leaves saturation            -21 to -18 dBm         near -18 dBm
+M5 leaves saturation            above -15 dBm          -21 to -18 dBm
+==============================  =====================  =====================
+
+At ss_cold the gain compresses as M1 leaves saturation. At ss_hot the sink
+M5 leaves saturation first, 3 to 6 dB below P1dB. Before its resize the
+design review put it in triode from about -27 dBm there (design failures,
+section 1.23).
 
 .. image:: img/tone_sweep_ss_cold.png
 
@@ -568,11 +584,11 @@ Capacitance beyond rf_in         none on the redrawn core (see below)
 The replica copies the L1 loss in rppd, so the trim sets I_S right only for
 a coil whose DC resistance equals its 4 GHz series loss. A coil at 0.7 of
 the loss leaves I_S up to 12.5% high after trim, and one at 0.5 up to 19.7%
-high (``make coil-dc``, ss_cold). On the redrawn core S11 is -9.54 dB at
-ss_hot with nothing beyond rf_in, and 50 fF beyond it already gives
--8.77 dB there (100, 150 and 200 fF give -8.08, -7.48 and -6.93 dB, ``make
-pad``), so the match holds only for a pad and route of a few fF until Cs and
-L1 are retuned for the drawn rf_in; the finding is open in
+high (``make coil-dc``, ss_cold). S11 is -9.43 dB at ff_hot with nothing
+beyond rf_in, and 50 fF beyond it gives -8.93 dB at ss_hot (100, 150 and
+200 fF give -8.43, -7.95 and -7.51 dB there, ``make pad`` on commit
+f04f5ab), so the match holds only for a pad and route of a few fF until L1
+is retuned for the drawn rf_in; the finding is open in
 ``signoff/pending``.
 
 12 Crossings of the ranges
@@ -583,24 +599,26 @@ The six crossings that the five corners leave out were run with
 85 C and 1.08 V, ss with fast passives at 85 C and at -20 C (1.08 V), and ff
 with slow passives at -20 C (1.32 V) and at 85 C (1.08 V). The trim runs at
 27 C, where the code is found. The least margin of each row over the six
-crossings is given in the table below.
+crossings, from the run of ``make crossings`` on commit f04f5ab with the
+datasheet's leads, is given in the table below.
 
 ==============================  ===============  ========================
 Row                             Worst            Crossing
 ==============================  ===============  ========================
-S21, least in band              12.37 dB         ff, slow passives, -20 C
-S21 ripple                      3.00 dB, missed  ff, slow passives, -20 C
-S11, greatest in band           -9.52 dB         ff, slow passives, 85 C
-K, least                        1.13             ss, fast passives, 85 C
-Noise figure, greatest in band  5.51 dB, missed  ss, fast passives, 85 C
+S21, least in band              12.21 dB         ss, fast passives, -20 C
+S21 ripple                      1.97 dB          ff, slow passives, -20 C
+S11, greatest in band           -9.16 dB         ff, slow passives, 85 C
+K, least                        2.45             ss, fast passives, -20 C
+Noise figure, greatest in band  5.42 dB          ss, fast passives, 85 C
 Start-up ratio, low             0.622            ss, -20 C, 1.32 V
-Start-up ratio, high            1.327            ff, 85 C, 1.08 V
-Stack margin                    97 mV            ss, -20 C, 1.32 V
-Trim error at 27 C              5.8%             ss, fast passives
+Start-up ratio, high            1.325            ff, 85 C, 1.08 V
+Stack margin                    96 mV            ss, -20 C, 1.32 V
+Trim error at 27 C              5.9%             ss, fast passives
 vg2 feed margin                 -25 mV, missed   ss, fast passives, 85 C
 ==============================  ===============  ========================
 
-Three rows miss at one crossing each on the redrawn core and stay open in
-``signoff/pending``: the vg2 feed margin (the feed pMOS leaves saturation
-by 25 mV), the noise figure by 0.01 dB and the ripple by 0.005 dB. The
-start-up ratio keeps at least 0.122 from either bound of its window.
+One row misses at one crossing and stays open in ``signoff/pending``: the
+vg2 feed margin, where the feed pMOS leaves saturation by 25 mV. The noise
+figure and the ripple, which missed by 0.01 dB and 0.005 dB on the core
+before the RF ground of section 1, now hold there. The start-up ratio keeps
+at least 0.122 from either bound of its window.

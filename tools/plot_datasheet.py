@@ -93,11 +93,11 @@ def sweep_plot():
     rows = []
     for line in SWEEP.read_text().splitlines():
         fields = line.split()
-        if len(fields) == 6 and re.fullmatch(r"-?\d+\.\d", fields[0]):
+        if len(fields) == 7 and re.fullmatch(r"-?\d+\.\d", fields[0]):
             rows.append([float(field) for field in fields])
     if len(rows) < 5:
         raise ValueError(f"{SWEEP}: {len(rows)} sweep rows")
-    level, gain, _, third, margin, _ = np.array(rows).T
+    level, gain, _, third, margin, sink_margin, _ = np.array(rows).T
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for axes in (top, bottom):
         axes.grid(True, color="0.8")
@@ -107,8 +107,11 @@ def sweep_plot():
     third_axes.plot(level, third, "s--", color="C1", label="Third harmonic")
     third_axes.set_ylabel("Third harmonic (dBc)")
     top.set_title("Single tone at 4 GHz, ss_cold, extracted core")
-    bottom.plot(level, margin, "o-", color="C2")
-    bottom.set_ylabel("Least VDS - VDSAT of M1 (mV)")
+    bottom.plot(level, margin, "o-", color="C2", label="M1")
+    bottom.plot(level, sink_margin, "s--", color="C3", label="M5")
+    bottom.axhline(0, color="0.4", linewidth=0.8)
+    bottom.legend()
+    bottom.set_ylabel("Least VDS - VDSAT (mV)")
     bottom.set_xlabel("Available input power (dBm)")
     figure.tight_layout()
     figure.savefig(IMAGES / "tone_sweep_ss_cold.png", dpi=90)

@@ -44,10 +44,9 @@ TRANSISTORS = {
 
 # Passives by the nets of their two ends
 PASSIVES = {
-    "Cg1":   ("cap_cmim", {"xinput_g1", "vss_in"}),
-    "Cs":    ("cap_cmim", {"rf_in", "vss_in"}),
+    "Cg1":   ("cap_cmim", {"xinput_g1", "xinput_g1_return"}),
     "Cc1":   ("cap_cmim", {"d1", "cc1_out"}),
-    "C1":    ("cap_cmim", {"x", "vss_in"}),
+    "C1":    ("cap_cmim", {"x", "vss"}),
     "Cc2":   ("cap_cmim", {"cc2_in", "xbuffer_g4"}),
     "Cout":  ("cap_cmim", {"xbuffer_s4", "rf_out"}),
     "R2":    ("rppd",     {"d2", "r2_top"}),
@@ -64,7 +63,7 @@ ROUTES = {
     "g4":    Route("xbuffer_g4", ["Cc2"],               ["M4"]),
     "d1":    Route("d1",         ["M1"],                ["Cc1", "port"]),
     "x":     Route("x",          ["M2"],                ["C1", "port"]),
-    "rf_in": Route("rf_in",      ["M1"],                ["Cs", "port"]),
+    "rf_in": Route("rf_in",      ["M1"],                ["port"]),
     "s4":    Route("xbuffer_s4", ["M4", "M5"],          ["Cout"]),
     "d2":    Route("d2",         ["M2"],                ["R2", "port"]),
 }

@@ -16,9 +16,9 @@ X9 vdd xbuffer_g4 xbuffer_s4 vss sg13_lv_nmos w=5.5u l=0.13u pre_layout=0
 X10 xbuffer_s4 ibuf vss_out vss sg13_lv_nmos w=5u l=0.3u pre_layout=0
 X11 vss_out ibuf xbuffer_s4 vss sg13_lv_nmos w=5u l=0.3u pre_layout=0
 X12 ibuf ibuf vss vss sg13_lv_nmos w=4u l=0.3u pre_layout=0
-X13 xinput_g1__p1 vss_in cap_cmim l=28.28u w=28.28u
-X14 xinput_g1__p2 vss_in__b cap_cmim l=28.28u w=28.28u
+X13 xinput_g1__p1 xinput_g1_return cap_cmim l=28.28u w=28.28u
+X14 xinput_g1__p2 xinput_g1_return__b cap_cmim l=28.28u w=28.28u
 Rw0 xinput_g1__a xinput_g1__p1 2
 Rw1 xinput_g1__a xinput_g1__p2 2
-Rw2 vss_in vss_in__b 0.1
+Rw2 xinput_g1_return xinput_g1_return__b 0.1
 .ends rf_roles
