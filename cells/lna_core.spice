@@ -7,7 +7,7 @@
 
 * Grounds
 * vss is the RF ground. It carries the bias, the bulks, every substrate tie,
-* the decoupling, Cs, C1 and Cf, so M2's signal current closes on the chip
+* the decoupling, C1 and Cf, so M2's signal current closes on the chip
 * and the follower's returns through the vss lead. vss_in holds only L1 and
 * Cg1, the reference of the common-gate input, and vss_out only the sink.
 * With C1 and the decoupling on those two, M2's current flowed in the vss_in

@@ -53,7 +53,7 @@ routes' resistance and the RF model at tt, 1.0 nH lowered S21 from 11.74 to
 10.69 dB least in band and the first-stage gain at 4 GHz from 2.21 to 1.56,
 and no retune of L1, L4 and L7 recovered it (design failures, section 1.20).
 L5 is therefore kept as a 0.05 nH connection. The sparam bench prints S21
-at 4.85 GHz with L5 built and shorted (13.31 and 13.38 dB at tt).
+at 4.85 GHz with L5 built and shorted (13.33 and 13.40 dB at tt).
 
 The bias comes from a cascoded constant-gm reference (``bias_gen``) with a
 start-up that turns itself off. M1 takes its gate from the diode M1D, fed by
@@ -113,7 +113,7 @@ package lead, and vss on both of its pins. The rows hold with the datasheet's
 leads (0.2 nH and 0.1 ohm on each ground, 1 nH and 0.3 ohm on the supply).
 Two of the project's rows take 0.4 nH and 0.2 ohm on every ground and 2 nH
 and 0.5 ohm on the supply. ``make leads`` runs the other lead cases on the
-sparam bench at every corner, and its run on commit LEADS_RUN gives the
+sparam bench at every corner, and its run on commit f04f5ab gives the
 least K and mu and the greatest S11 over the five corners in the table
 below.
 
@@ -137,7 +137,9 @@ datasheet's leads.
 ----------------------------
 
 Every figure of this section comes from the fresh-clone CI run of commit
-8443dcc (``bash .ci/run``), whose two sign-offs ended SIGNOFF PASS. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
+4999c18 (``bash .ci/run``). Its sign-off of the drawn core ended SIGNOFF
+PASS, and the whole sign-off ended SIGNOFF OPEN on one listed miss, a
+planted fault that no row catches any more (see below). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
 -20 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V,
 85 C, fast passives), under the
 conditions of section 11. In the View column, core means lna_core from its
@@ -151,29 +153,29 @@ that measures each.
 =========================================  ===============  ==========  ==========  ===========  ==========  =======
 Row                                        Limit            tt          Worst       Worst at     Bench       View
 =========================================  ===============  ==========  ==========  ===========  ==========  =======
-S21, least in band                         >= 12 dB         13.31 dB    12.25 dB    ss_cold      sparam      core
-S21 ripple in band                         <= 3 dB          2.04 dB     2.75 dB     ss_cold      sparam      core
-S11, greatest in band                      <= -9 dB         -10.77 dB   -9.54 dB    ss_hot       sparam      core
-S11 before trim (printed only)             none             -11.10 dB   -10.43 dB   ss_hot       sparam      core
-Stability factor K, 0.1 to 20 GHz          >= 1             1.65        1.19        ff_hot       sparam      core
-Noise figure, greatest in band             <= 5.5 dB        4.88 dB     5.34 dB     ff_hot       noise       core
+S21, least in band                         >= 12 dB         13.33 dB    12.51 dB    ss_cold      sparam      core
+S21 ripple in band                         <= 3 dB          1.23 dB     1.78 dB     ss_cold      sparam      core
+S11, greatest in band                      <= -9 dB         -9.73 dB    -9.43 dB    ff_hot       sparam      core
+S11 before trim (printed only)             none             -9.97 dB    -9.37 dB    ff_hot       sparam      core
+Stability factor K, 0.1 to 20 GHz          >= 1             2.56        2.43        ss_cold      sparam      core
+Noise figure, greatest in band             <= 5.5 dB        4.81 dB     5.26 dB     ff_hot       noise       core
 Start-up, I_S over 3 mA after ramp         0.5 to 1.5       0.894       0.608       ss_cold      startup     core
-Stack margin, VDS - VDSAT of M1 and M2     >= 50 mV         123 mV      76 mV       ss_cold      headroom    core
-Trim error, every sample (90 runs)         <= 10%           4.2%        7.6%        ss_cold (1)  trim        core
-Supply power while amplifying              <= 18 mW         12.8 mW                 tt only      system      core
-Gain of a 4 GHz tone, whole circuit        >= 12 dB         14.21 dB    13.35 dB    ff_cold      system      core
+Stack margin, VDS - VDSAT of M1 and M2     >= 50 mV         122 mV      75 mV       ss_cold      headroom    core
+Trim error, every sample (90 runs)         <= 10%           3.0%        6.2%        ss_cold (1)  trim        core
+Supply power while amplifying              <= 18 mW         12.6 mW                 tt only      system      core
+Gain of a 4 GHz tone, whole circuit        >= 12 dB         14.85 dB    14.03 dB    ff_cold      system      core
 Trim search time at 50 MHz                 <= 200 ns        115.1 ns    115.1 ns    every        system      core
-IIP3 at 4 GHz                              >= -12 dBm       -7.55 dBm   -10.02 dBm  ss_cold      model       model
-Model S21 against the whole circuit        <= 0.5 dB        0.05 dB     0.06 dB     ff_cold      model       model
+IIP3 at 4 GHz                              >= -12 dBm       -5.44 dBm   -8.11 dBm   ss_cold      model       model
+Model S21 against the whole circuit        <= 0.5 dB        0.04 dB     0.04 dB     ss_hot       model       model
 Logic bench failures                       0                0                                    logic       RTL
 Trim codes checked                         >= 16            16                                   logic       RTL
 Unknown outputs after reset                0                0                                    logic       RTL
 Setup slack, slow and fast                 >= 0 ns          3.198 ns                slow         flow        netlist
 Hold slack, slow and fast                  >= 0 ns          0.159 ns                fast         flow        netlist
 Routing and rule violations                0                0                                    flow        netlist
-Noise figure, stretch                      <= 4.5 dB        4.88 dB,                tt only      noise       core
+Noise figure, stretch                      <= 4.5 dB        4.81 dB,                tt only      noise       core
                                                             missed
-S11, stretch                               <= -12 dB        -10.77 dB,              tt only      sparam      core
+S11, stretch                               <= -12 dB        -9.73 dB,               tt only      sparam      core
                                                             missed
 =========================================  ===============  ==========  ==========  ===========  ==========  =======
 
@@ -181,21 +183,32 @@ S11, stretch                               <= -12 dB        -10.77 dB,          
 take ten mismatch samples at each of tt, ss_cold and ff_cold and each of
 1.08, 1.2 and 1.32 V. The tt column gives the worst sample at tt.
 
-Both stretch goals are missed at tt, the noise figure by 0.38 dB and S11
-by 1.23 dB. The project adds the rows given in the table below.
+Both stretch goals are missed at tt, the noise figure by 0.31 dB and S11
+by 2.27 dB. The project adds the rows given in the table below. The two
+long-lead rows take 0.4 nH and 0.2 ohm on every ground lead and 2 nH and
+0.5 ohm on the supply lead. S22 and S12 are printed with no limit. S22 is
+-4.3 dB at its worst in band, so the follower is a poor 50 ohm source, and
+the reverse isolation S12 is -32.9 dB at its worst (ss_hot).
 
 =========================================  ===============  ==========  ==========  ===========  ==========  =======
 Row                                        Limit            tt          Worst       Worst at     Bench       View
 =========================================  ===============  ==========  ==========  ===========  ==========  =======
-Trim error, mean and three sigma           within 10%       6.3%        9.3%        ss_cold (1)  trim        core
+Trim error, mean and three sigma           within 10%       4.3%        -7.9%       ff_cold (2)  trim        core
 Start-up from the zero-current state       0.5 to 1.5       0.894       0.608       ss_cold      startup     core
 Edwards-Sinsky mu, 0.1 to 20 GHz           > 1              1.015       1.010       ff_hot       sparam      core
+K with long package leads                  > 1              1.619       1.317       ff_hot       sparam      core
+mu with long package leads                 > 1              1.015       1.010       ff_hot       sparam      core
+S22, greatest in band (printed only)       none             -5.11 dB    -4.30 dB    ff_hot       sparam      core
+S12, greatest in band (printed only)       none             -33.25 dB   -32.94 dB   ss_hot       sparam      core
 vg2 feed margin, every code                >= 0 mV          235 mV      15 mV       ss_hot       headroom    core
+Follower sink margin, VDS - VDSAT of M5    >= 100 mV        308 mV      157 mV      ss_hot       headroom    core
 Logic bench failures on the routed logic   0                0                                    flow        netlist
 Latch-up and wide-metal violations         0                0                                    rules       drawn
 Input-stage current of the core alone      2.7 to 3.3 mA    2.99 mA     2.97 mA     ff_cold      core_bias   core
-Route paths and pairs over their budget    0                0 (0.997)                            routes      drawn
+Route paths and pairs over their budget    0                0 (0.998)                            routes      drawn
 =========================================  ===============  ==========  ==========  ===========  ==========  =======
+
+(2) At 27 C and 1.08 V.
 
 The last three rows come from the ``layout_rules`` (rules),
 ``lna_core_bias`` (core_bias) and ``route_check`` (routes, worst ratio to
@@ -207,7 +220,7 @@ planted faults of the table below are each caught in a copy of the project.
 Fault                  Slip                                            Caught by
 =====================  ==============================================  =================================
 startup_kicker_gate    start-up kicker gate tied to vdd                startup, I_S of 0 at every corner
-gain_stage_c1_ground   C1 on the vss_in strip instead of vss           k_min_long_leads, K FAULT_K
+gain_stage_c1_ground   C1 on the vss_in strip instead of vss           k_min_long_leads, K -0.96
 gain_stage_l6_port     L6 on d2 instead of r2_top, R2 left hanging     no row (listed miss)
 sar_wrong_bit          a high decision clears the bit above the trial  logic bench, 408 failures
 layout_row_ties        tie strips between the array rows left out      latch-up rule of the drawn core
@@ -227,8 +240,8 @@ supply), are given in the table below.
 ==========================  ======  =======  ======  =======  ======
 Figure                      tt      ss_cold  ss_hot  ff_cold  ff_hot
 ==========================  ======  =======  ======  =======  ======
-Supply power (mW)           12.8    8.4      12.8    13.1     20.0
-I_S after trim (mA)         3.02    2.47     4.01    2.36     3.91
+Supply power (mW)           12.6    8.1      12.6    13.1     20.2
+I_S after trim (mA)         3.01    2.46     4.00    2.36     3.90
 Trim code                   8       13       13      4        4
 ==========================  ======  =======  ======  =======  ======
 
@@ -241,34 +254,34 @@ The sign-off extracts lna_core's capacitance only, as the kit notes advise.
 (``parasitics = "rc"``), sets ``rfmode=1`` (the kit's RF model) on every
 finger of M1, M2, M4 and M5 in a copy of that netlist, and runs the sparam,
 noise and replica_ratio benches at every corner and the trim search at
-27 C on it. Its figures, from its run on commit 8443dcc, are given in the
+27 C on it. Its figures, from its run on commit 4999c18, are given in the
 table below beside the capacitance-only ones of the CI run, as
 capacitance only / with route resistance and the RF model.
 
 ====================  ========  ===============  ===============  ===============  ===============  ===============
 Figure                Limit     tt               ss_cold          ss_hot           ff_cold          ff_hot
 ====================  ========  ===============  ===============  ===============  ===============  ===============
-S21, least (dB)       >= 12     13.31 / 11.76    12.25 / 11.04    13.26 / 11.89    12.84 / 11.13    14.18 / 12.35
-S21 ripple (dB)       <= 3      2.04 / 1.74      2.75 / 2.16      2.56 / 1.87      1.61 / 1.64      1.38 / 1.40
-S11, greatest (dB)    <= -9     -10.77 / -10.50  -10.34 / -10.84  -9.54 / -10.42   -11.46 / -10.81  -10.89 / -10.23
-K, least              > 1       1.65 / 3.23      2.12 / 3.58      1.50 / 2.96      1.88 / 3.63      1.19 / 2.58
-Noise figure (dB)     <= 5.5    4.88 / 6.46      4.48 / 5.94      5.02 / 6.65      4.88 / 6.38      5.34 / 6.98
+S21, least (dB)       >= 12     13.33 / 11.47    12.51 / 11.00    13.52 / 11.75    12.69 / 10.81    13.88 / 11.82
+S21 ripple (dB)       <= 3      1.23 / 1.29      1.78 / 1.36      1.37 / 1.12      1.13 / 1.47      0.79 / 1.30
+S11, greatest (dB)    <= -9     -9.73 / -9.32    -10.13 / -9.67   -9.47 / -9.36    -10.01 / -9.56   -9.43 / -9.00
+K, least              > 1       2.56 / 4.18      2.43 / 4.07      2.54 / 4.23      2.55 / 4.10      2.64 / 4.16
+Noise figure (dB)     <= 5.5    4.81 / 6.46      4.43 / 5.96      5.01 / 6.71      4.76 / 6.32      5.26 / 6.97
 ====================  ========  ===============  ===============  ===============  ===============  ===============
 
-With route resistance and the RF model S21 misses the binding 12 dB at four
-corners (11.04 dB at ss_cold) and the noise figure misses 5.5 dB at every
-corner (6.98 dB at ff_hot), which stay open in ``signoff/pending``. The
-route resistance costs most of it (every route resistor cut to 1% gives
-5.04 dB and 14.75 dB at tt, ``make rf-sensitivity``), and the floorplan passes
-that cut it lost the upper band edge on the capacitance-only core (design
-failures, sections 5.10 and 5.11). I_S / (2 I_rep) over the codes is 1.006
-to 1.009 at tt, 1.020 to 1.027 at ss_cold, 1.024 to 1.036 at ss_hot, 0.986
-to 0.989 at ff_cold and 0.987 to 0.988 at ff_hot, so it holds within 2% at
-tt and the fast corners, and at the slow corners the rppd corner against
-the fixed coil resistance moves it as in the capacitance-only netlist
-(1.018 to 1.026 and 1.022 to 1.033 with ``signoff sim signoff/uwb_lna.toml
-replica_ratio``). The trim search at 27 C, 1.08 and 1.32 V on tt, ss_cold
-and ff_cold ends within 4.92% of its target (ss_cold, 1.32 V).
+With route resistance and the RF model S21 misses the binding 12 dB at
+every corner (10.81 dB at ff_cold), the noise figure misses 5.5 dB at every
+corner (6.97 dB at ff_hot) and S11 reaches -8.997 dB at ff_hot, which stay
+open in ``signoff/pending``. The route resistance costs most of it (on the
+core before the RF ground every route resistor cut to 1% gave 5.04 dB and
+14.75 dB at tt, ``make rf-sensitivity``), and the floorplan passes that cut
+it lost the upper band edge on the capacitance-only core (design failures,
+sections 5.10 and 5.11). I_S / (2 I_rep) over the codes is 1.004 to 1.007
+at tt, 1.018 to 1.025 at ss_cold, 1.022 to 1.034 at ss_hot, 0.983 to 0.987
+at ff_cold and 0.984 to 0.986 at ff_hot, so it holds within 2% at tt and
+the fast corners, and at the slow corners the rppd corner against the fixed
+coil resistance moves it as in the capacitance-only netlist. The trim
+search at 27 C, 1.08 and 1.32 V on tt, ss_cold and ff_cold ends within
+4.67% of its target (ss_cold, 1.32 V).
 
 4 Curves
 --------
@@ -525,8 +538,8 @@ runs the routed netlist against the transistors, as section 7 describes.
 10 Area and layout
 ------------------
 
-The core measures 322.3 um by 294.1 um, and the CI run of ``signoff run
-signoff/lna_core.toml`` gives lna_core.area_um2 = 97,456 um2. The
+The core measures 322.3 um by 302.3 um, and the CI run of ``signoff run
+signoff/lna_core.toml`` gives lna_core.area_um2 = 97,426 um2. The
 MIM capacitors take most of it: the supply decoupling (upper right), Cg2,
 Cb5 and Cf (upper left), Rd between Cf and the decoupling, and the row of
 Cg1 with its two gate stoppers, C1, Cc1, Cc2 and Cout.
@@ -561,7 +574,7 @@ platform LEF gives (sg13g2_tech.lef, DCCURRENTDENSITY AVERAGE): 0.5 mA/um
 on Metal1, 1 mA/um on Metal2 to Metal5, 7.5 and 8 mA/um on TopMetal1 and
 TopMetal2, 0.2 mA a cut of Via1 to Via4, 0.7 mA a TopVia1 and 5 mA a
 TopVia2, for the largest current in use at 85 C (4 mA in the stack, 8 mA
-in the follower). The CI run gives no violation, at worst 0.997 of
+in the follower). The CI run gives no violation, at worst 0.998 of
 a budget.
 
 .. image:: img/lna_core_layout.png

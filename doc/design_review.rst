@@ -168,15 +168,16 @@ core unless a row says otherwise.
      - With 0.5 nH and 0.2 ohm in the supply K fell to -3.2, and 0.25 nH in
        vss alone gave 0.87. The macro had no decoupling of its own.
      - Serious
-     - 30 pF of MIM decoupling damped by 5 ohm, three grounds (vss for bias,
-       bulks and ties, vss_in for L1, Cg1, Cs and C1, vss_out for the
-       follower sink and the decoupling), and L6 fed from vdd_load through
-       20 ohm and 4 pF. The RF benches feed vdd through 1 nH and 0.3 ohm and
+     - 30 pF of MIM decoupling damped by 5 ohm, three grounds, and L6 fed
+       from vdd_load through 20 ohm and 4 pF. The grounds were vss for bias,
+       bulks and ties, vss_in for L1, Cg1, Cs and C1 and vss_out for the
+       follower sink and the decoupling, until R-19 made vss the RF ground. The RF benches feed vdd through 1 nH and 0.3 ohm and
        each ground through 0.2 nH and 0.1 ohm.
      - ``sparam`` bench with the rows ``k_min`` and the project's own
-       ``mu_min``, 0.1 to 20 GHz at every corner. K is at least 1.72 and mu
-       at least 1.012 at the four corners, and K is 1.38 at the crossing of
-       slow MOS with fast passives at 85 C (``make crossings``).
+       ``mu_min``, 0.1 to 20 GHz at every corner. In the CI run of commit
+       4999c18 K is at least 2.43 and mu at least 1.010 at the five
+       corners, and K is at least 2.45 at the crossings (``make
+       crossings``).
    * - R-15
      - rf_in carried 10 fF, while a pad and its route add about 100 fF, which
        gave -8.9 dB of S11 at 4.85 GHz at ss_hot.
@@ -185,8 +186,10 @@ core unless a row says otherwise.
        for a pad beyond the core.
      - ``make pad`` at every corner. On the core before the route redraw
        of R-18, 150 fF gave -9.0 dB at ss_hot. On the redrawn core (Cs
-       0.1 pF) 50 fF gives -8.77 dB at ss_hot and 100 fF -8.08 dB, so the
-       finding is open again in ``signoff/pending``.
+       0.1 pF) 50 fF gave -8.77 dB at ss_hot. With vss as the RF ground and
+       Cs left out, 50 fF gives -8.93 dB at ss_hot and 100 fF -8.43 dB
+       (commit f04f5ab), so the finding is open again in
+       ``signoff/pending``.
    * - R-16
      - The replica copies R_L1 in rppd, so a coil whose DC resistance is
        below its 4 GHz loss leaves I_S high after trim.
@@ -333,8 +336,8 @@ core unless a row says otherwise.
        its branch loads d1. L5 stays a connection, stated as a deviation in
        the datasheet.
      - ``sparam`` bench: S21 at 4.85 GHz with L5 built and shorted
-       (``s21_4g85_db`` 13.31 dB, ``s21_4g85_l5_shorted_db`` 13.38 dB at
-       tt, extracted core).
+       (``s21_4g85_db`` 13.33 dB, ``s21_4g85_l5_shorted_db`` 13.40 dB at
+       tt, extracted core, CI run of commit 4999c18).
    * - R-27
      - The RF devices run the kit's non-RF MOS model.
      - Serious
