@@ -608,25 +608,23 @@ def main(path):
     rect(METAL[4], rf_in[0], top - 4.0, rf_in[2], top + 1.0)
     label(3, "rf_in", 0.5, top + 6.0)
     end("rf_in.port", 3, 0.0, top + 1.0, 0.6, top + 11.0)
-    # Gate stoppers Rs1, one on each side of Cg1, between its plate and
-    # vss_in. The left one lands on the vss_in strip up the edge, the right
-    # one on a strip fed by a run under the plate.
+    # vss_in up the left edge, and a run under Cg1's plate to a strip on
+    # its right
     cg1 = mims["cg1"]
     rect(METAL[5], 0, top + 5.0, 4.5, cg1[3])
     rect(METAL[5], 0, low - 3.0, cg1[2] + 6.4, low - 1.4)
     rect(METAL[5], cg1[2] + 4.9, low - 3.0, cg1[2] + 6.4, cg1[3])
     label(5, "vss_in", 0.5, top + 12.5)
-    for side_, x in (("left", 6.0), ("right", grid(cg1[2] + 2.4))):
-        outer_end, inner_end = resistor("rs1", x, low, turned=True)
-        if side_ == "right":
-            outer_end, inner_end = inner_end, outer_end
-        resistor_ends(f"Rs1{side_[0]}", outer_end, inner_end)
-        if side_ == "left":
-            stack(1, 5, 4.0, low, outer_end[2], cg1[3])
-            land(inner_end, "right", cg1[0] - inner_end[2], 5)
-        else:
-            land(outer_end, "right", cg1[2] + 5.2 - outer_end[2], 5)
-            land(inner_end, "left", inner_end[0] - cg1[2] - 0.4, 5)
+
+    # Gate stoppers Rs1 between Cg1's plate and the two vss_in strips
+    vss_end, plate_end = resistor("rs1", 6.0, low, turned=True)
+    resistor_ends("Rs1l", vss_end, plate_end)
+    stack(1, 5, 4.0, low, vss_end[2], cg1[3])
+    land(plate_end, "right", cg1[0] - plate_end[2], 5)
+    plate_end, vss_end = resistor("rs1", grid(cg1[2] + 2.4), low, turned=True)
+    resistor_ends("Rs1r", vss_end, plate_end)
+    land(plate_end, "left", plate_end[0] - cg1[2] - 0.4, 5)
+    land(vss_end, "right", cg1[2] + 5.2 - vss_end[2], 5)
 
     # g1, Rg1 and itrim
     g1 = inp["g1"]
