@@ -37,7 +37,7 @@ xcg1  g1 g1_return cap_cmim w=48u l=48u    $ 3.5 pF, 12 ohm at 3.9 GHz
 * With a short vss lead beside long vss_in and vss_out leads, the vss_in lead
 * resonates with M1's gate near 12.6 GHz, where the common-gate input shows
 * a negative resistance (K -0.6). About 2 ohm in series with Cg1 damps it
-* for 0.08 dB of noise figure.
+* for about 0.1 dB of noise figure.
 xrs1a g1_return vss_in vss rppd w=48u l=0.5u   $ about 4.2 ohm each, 2.1 ohm together
 xrs1b g1_return vss_in vss rppd w=48u l=0.5u
 
