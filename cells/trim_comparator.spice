@@ -9,8 +9,9 @@
 * ----------------------------------------------------------------------------
 * Every unit is the same rppd bar (0.5 um x 20 um, about 10.3 kohm), and
 * RSP and RSM each hold 41 in parallel. RSM adds a short wide bar of about
-* 1.6% of RSP in series, half of a DAC step at 27 C, so the search ends on
-* the nearest code. That bar is 1.6% of the total, so its own corner spread
+* 1.6% of RSP in series, about half of a DAC step at 27 C; the kickback into
+* the unequal capacitance at irep and iref can still end the search one code
+* from the nearest. That bar is 1.6% of the total, so its own corner spread
 * moves the ratio by less than 0.2%. One unit matches to about 0.7% sigma,
 * so each side averages to about 0.11% and the pair to about 0.15%.
 

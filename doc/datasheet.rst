@@ -179,7 +179,7 @@ S11, stretch                               <= -12 dB        -9.73 dB,           
                                                             missed
 =========================================  ===============  ==========  ==========  ===========  ==========  =======
 
-(1) At 27 C and 1.32 V, where the code is found and judged. The trim rows
+(1) Found at 27 C and 1.2 V, judged at 27 C and 1.32 V. The trim rows
 take ten mismatch samples at each of tt, ss_cold and ff_cold and each of
 1.08, 1.2 and 1.32 V. The tt column gives the worst sample at tt.
 
@@ -279,9 +279,9 @@ sections 5.10 and 5.11). I_S / (2 I_rep) over the codes is 1.004 to 1.007
 at tt, 1.018 to 1.025 at ss_cold, 1.022 to 1.034 at ss_hot, 0.983 to 0.987
 at ff_cold and 0.984 to 0.986 at ff_hot, so it holds within 2% at tt and
 the fast corners, and at the slow corners the rppd corner against the fixed
-coil resistance moves it as in the capacitance-only netlist. The trim
-search at 27 C, 1.08 and 1.32 V on tt, ss_cold and ff_cold ends within
-4.67% of its target (ss_cold, 1.32 V).
+coil resistance moves it as in the capacitance-only netlist. The trim,
+found at 27 C and 1.2 V on tt, ss_cold and ff_cold and judged at 1.08 and
+1.32 V, ends within 4.67% of its target (ss_cold, 1.32 V).
 
 4 Curves
 --------
@@ -337,9 +337,12 @@ The DAC gives itrim = I_base (0.70 + 0.04 code), where I_base follows the
 constant-gm reference over process. The replica stack (half the width of M1
 and M2) copies I_S while trim_en is high. The comparator compares the drop of
 the replica current across RSP with the drop of the tester current across
-RSM. RSM is RSP plus a bar of about 1.6%, half a step at 27 C, so the search
-ends on the nearest code. The search takes one settle cycle and four bit
-cycles, so done rises 115 ns after the start edge at 50 MHz.
+RSM. RSM is RSP plus a bar of about 1.6%, about half a step at 27 C. The
+search can end one code from the nearest, because the comparator's kickback
+depends on the capacitance at iref: a few pF on the tester pin move the fast
+corner a code low, and with none the slow corner ends a code high
+(tester_pin_trim in ``signoff/pending``). The search takes one settle cycle
+and four bit cycles, so done rises 115 ns after the start edge at 50 MHz.
 
 The measured error terms are given in the table below, from runs on the
 extracted core.
@@ -347,7 +350,7 @@ extracted core.
 =====================================  ============  =====================================
 Term                                   Size          Run
 =====================================  ============  =====================================
-Quantisation, nearest code             -1.7 to 1.6%  ``trim_step`` at tt (``make plots``)
+Quantisation, by operating point       -1.7 to 1.6%  ``trim_step`` at tt (``make plots``)
 rppd corner against the coil loss      -1.9 to 3.3%  ``replica_ratio``, every corner
 Supply 1.08 to 1.32 V after trim       2.0 to 2.5%   ``make trim-100``, difference of means
 Random, one sigma                      1.1 to 1.4%   ``make trim-100``, 100 samples a point
@@ -405,7 +408,10 @@ on code_out.
 The code is found once at 27 C on the tester and written to the fuses:
 
 1. Power the macro at 1.2 V with rst_n low and fuse_valid low, so the code
-   is 0101. Wait at least 5 us for the bias to settle.
+   is 0101. Wait at least 5 us for the bias to settle. The search needs
+   the 1.2 V supply. Run at 1.08 V on a slow part it fails: the replica
+   does not settle within a 50 MHz cycle, and the code ends high, beyond
+   the 10% limit.
 2. Sink I_REF = 1.5 mA from iref. The target stack current is 2 x I_REF.
 3. Release rst_n, clock clk at 50 MHz, and raise start ahead of a rising
    edge. done rises five clock cycles later (115 ns after the start edge).

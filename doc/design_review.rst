@@ -70,8 +70,9 @@ core unless a row says otherwise.
    * - DR-5
      - A clear-on-decision search truncates, so quantisation is a whole step.
      - Serious
-     - RSM is RSP plus a bar of about 1.6%, half a step at 27 C, so the
-       search ends on the nearest code.
+     - RSM is RSP plus a bar of about 1.6%, about half a step at 27 C. The
+       comparator's kickback can still end the search one code from the
+       nearest (datasheet, section 5).
      - ``trim_step`` bench at tt (``make review``, extracted core): with
        I_REF swept over 4% in 0.5% steps the error stays between -1.5% and
        +2.0%.
